@@ -1,0 +1,51 @@
+# 5 V LCD source-driver output channel (SKY130): build, simulate, sign off.
+# `make help` lists the targets. Everything is built under build/ from the sources.
+
+SHELL      := /bin/bash
+CELLS      := iref bias buffer ls ls_hi tgate
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG     ?= signoff/channel.toml
+BENCH      ?= line
+CORNER     ?= tt
+PYTHON     ?= python3
+XSCHEM_HOME := $(or $(HOME),/tmp)
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+COSIM      := build/cosim/slot_seq_cosim.vvp
+
+.PHONY: help netlists cosim sim signoff test pytest pending clean
+
+help:  ## this list
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
+
+netlists: $(NETLISTS)  ## xschem leaf cells -> build/netlist/CELL.spice
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o ../build/netlist $*.sch
+	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)  ## slot sequencer + d_cosim wrapper -> build/cosim (Icarus; ngspice loads its ivlng library at run time)
+
+$(COSIM): rtl/slot_seq.sv rtl/slot_seq_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ rtl/slot_seq_cosim.sv rtl/slot_seq.sv
+
+sim: netlists cosim  ## one bench at one corner: make sim BENCH=line CORNER=tt
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists cosim  ## signoff run on every configuration in signoff/
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+pytest:  ## the project's own tests (measurements, trim search, sequencer)
+	$(PYTHON) -m pytest -q tests
+
+pending:  ## print what is not met or not built yet
+	@echo "---- signoff/pending ----"; cat signoff/pending
+
+test: netlists cosim  ## what CI runs: signoff run on each configuration, own tests, then the pending list
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	 $(PYTHON) -m pytest -q tests || rc=1; \
+	 echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
+
+clean:  ## remove build/
+	rm -rf build

@@ -1,0 +1,350 @@
+"""Tests of the benches' measurements (benches/measure.py and the post scripts): known answers,
+both orders where a worst is picked, and missing or garbled inputs, which must fail."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure as m  # noqa: E402
+import post_line  # noqa: E402
+import post_loop  # noqa: E402
+import post_settle  # noqa: E402
+import post_startup  # noqa: E402
+import post_wake  # noqa: E402
+import trim  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def expo(target, step, tau, t0, t_end, n=4000):
+    """v(t) = target - step exp(-(t - t0)/tau) after t0, flat at target - step before it."""
+    ts = [t_end * i / n for i in range(n + 1)]
+    vs = [target - step * (math.exp(-(t - t0) / tau) if t >= t0 else 1.0) for t in ts]
+    return ts, vs
+
+
+# ---- settle_time -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [4.4, -4.4])
+def test_settle_time_exponential_both_directions(step):
+    # last time |err| >= 10 mV: tau ln(|step| / 0.01) after t0 = 100 ns
+    tau = 100e-9
+    ts, vs = expo(2.5, step, tau, 100e-9, 2e-6)
+    got = m.settle_time(ts, vs, 2.5, 100e-9, 1.9e-6)
+    assert got == pytest.approx(tau * math.log(4.4 / 0.01), rel=0.01)
+
+
+def test_settle_time_counts_from_window_start():
+    tau = 100e-9
+    ts, vs = expo(2.5, 1.0, tau, 300e-9, 3e-6)
+    # window opens 200 ns before the step: the figure includes that wait
+    got = m.settle_time(ts, vs, 2.5, 100e-9, 2.9e-6)
+    assert got == pytest.approx(200e-9 + tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_last_exit_of_ringing():
+    # a ring that leaves the band again at 600 ns, after first entering it at 300 ns
+    ts = [i * 1e-9 for i in range(1001)]
+    vs = []
+    for t in ts:
+        if t < 300e-9:
+            vs.append(1.0)
+        elif 590e-9 <= t <= 610e-9:
+            vs.append(0.05)
+        else:
+            vs.append(0.0)
+    got = m.settle_time(ts, vs, 0.0, 0.0, 900e-9)
+    assert got == pytest.approx(610e-9, abs=2e-9)
+
+
+def test_settle_time_still_out_at_end_fails():
+    ts, vs = expo(2.5, 4.4, 500e-9, 0.0, 1.2e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(ts, vs, 2.5, 0.0, 1.2e-6)
+
+
+def test_settle_time_reversed_window_fails():
+    ts, vs = expo(2.5, 1.0, 100e-9, 0.0, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(ts, vs, 2.5, 0.9e-6, 0.1e-6)
+
+
+# ---- edges, levels, files ----------------------------------------------------------------------
+
+def pulse(t_rise, t_fall, high=1.8, t_end=2e-6, edge=1e-9, n=2000):
+    ts = [t_end * i / n for i in range(n + 1)]
+    vs = []
+    for t in ts:
+        if t < t_rise or t > t_fall + edge:
+            vs.append(0.0)
+        elif t < t_rise + edge:
+            vs.append(high * (t - t_rise) / edge)
+        elif t < t_fall:
+            vs.append(high)
+        else:
+            vs.append(high * (1 - (t - t_fall) / edge))
+    return ts, vs
+
+
+def test_edges_rising_and_falling_are_not_swapped():
+    ts, vs = pulse(0.5e-6, 1.5e-6)
+    assert m.first_edge(ts, vs, 0.9, True) == pytest.approx(0.5e-6, abs=2e-9)
+    assert m.first_edge(ts, vs, 0.9, False) == pytest.approx(1.5e-6, abs=2e-9)
+
+
+def test_missing_edge_fails():
+    ts, vs = pulse(0.5e-6, 1.5e-6)
+    with pytest.raises(m.MeasureError):
+        m.first_edge(ts, vs, 0.9, True, after=1.0e-6)
+
+
+def test_code_levels():
+    assert m.code_level(0, 5.0) == pytest.approx(0.3)
+    assert m.code_level(255, 5.0) == pytest.approx(4.7)
+    assert m.code_level(128, 5.0) == pytest.approx(0.3 + 128 * 4.4 / 255)
+    with pytest.raises(m.MeasureError):
+        m.code_level(256, 5.0)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "nan.dat", "absent.dat"])
+def test_bad_files_fail(name):
+    cols = ["a"] if name == "nan.dat" else ["a", "b"]
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(os.path.join(CASES, name), cols)
+
+
+def test_value_outside_record_fails():
+    with pytest.raises(m.MeasureError):
+        m.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# ---- line and settle figures -------------------------------------------------------------------
+
+def line_waves(vdda, vddd, slots, err_v, swap_sel=False):
+    """Synthetic line: slot k from 1 us + (k-1) 1.2 us, SELk high over its first 1.16 us; COLk reaches
+    its target plus err_v[k-1] 100 ns in; the ladder mean lags by 5 mV."""
+    n = 2000
+    t_end = 1e-6 + 12 * 1.2e-6
+    ts = [t_end * i / n for i in range(n + 1)]
+    waves = {}
+    lvl = []
+    for t in ts:
+        k = min(max(int((t - 1e-6) // 1.2e-6), 0), 11)
+        lvl.append(m.code_level(post_line.PATTERN[k], vdda))
+    waves["lvl"] = (ts, lvl)
+    for k in range(1, slots + 1):
+        s0 = 1e-6 + (k - 1) * 1.2e-6
+        if swap_sel:
+            _, sv = pulse(s0, s0 + 1.16e-6, high=vddd, t_end=t_end, n=n)
+            sv = [vddd - x for x in sv]
+        else:
+            _, sv = pulse(s0, s0 + 1.16e-6, high=vddd, t_end=t_end, n=n)
+        waves[f"sel{k}"] = (ts, sv)
+        target = m.code_level(post_line.PATTERN[k - 1], vdda)
+        pre = vdda - target
+        col = [pre if t < s0 + 100e-9 else target + err_v[k - 1] for t in ts]
+        waves[f"col{k}"] = (ts, col)
+        waves[f"mean{k}"] = (ts, [x - 0.005 for x in col])
+    return waves
+
+
+def test_line_errors_known():
+    errs = [0.001 * k for k in range(1, 13)]
+    errs[4] = -0.007
+    rows = post_line.line_figures(line_waves(5.0, 1.8, 12, errs), 5.0, 12, 1.8)
+    assert [r[1] for r in rows] == pytest.approx([abs(1e3 * e) for e in errs], abs=1e-6)
+    assert rows[0][2] == pytest.approx(1.0 - 5.0, abs=1e-6)
+
+
+def test_line_inverted_select_fails():
+    errs = [0.001] * 12
+    with pytest.raises(m.MeasureError):
+        # with SEL inverted its first fall is at the slot's start, where the tap does not match
+        post_line.line_figures(line_waves(5.0, 1.8, 3, errs, swap_sel=True), 5.0, 3, 1.8)
+
+
+def test_line_wrong_supply_fails():
+    errs = [0.001] * 12
+    with pytest.raises(m.MeasureError):
+        post_line.line_figures(line_waves(5.0, 1.8, 3, errs), 4.5, 3, 1.8)
+
+
+def settle_waves(vdda, vddd, tau2, tau3):
+    n = 6000
+    t_end = 5e-6
+    ts = [t_end * i / n for i in range(n + 1)]
+    lo, hi = m.code_level(0, vdda), m.code_level(255, vdda)
+    starts = {1: 0.4e-6, 2: 1.6e-6, 3: 2.8e-6}
+    lvl = [hi if starts[2] + 10e-9 < t <= starts[3] + 10e-9 else lo for t in ts]
+    slat = [1.0 if any(s <= t < s + 40e-9 for s in starts.values()) else 0.0 for t in ts]
+    waves = {"lvl": (ts, lvl), "slat": (ts, slat)}
+    for k, (tau, a, b) in {2: (tau2, lo, hi), 3: (tau3, hi, lo)}.items():
+        s0 = starts[k]
+        _, sv = pulse(s0, s0 + 1.16e-6, high=vddd, t_end=t_end, n=n)
+        waves[f"sel{k}"] = (ts, sv)
+        col = [a if t < s0 else b + (a - b) * math.exp(-(t - s0) / tau) for t in ts]
+        waves[f"col{k}"] = (ts, col)
+        waves[f"mean{k}"] = (ts, col)
+    return waves
+
+
+@pytest.mark.parametrize("tau2,tau3", [(100e-9, 150e-9), (150e-9, 100e-9)])
+def test_settle_both_orders(tau2, tau3):
+    rows = post_settle.settle_figures(settle_waves(5.0, 1.8, tau2, tau3), 5.0, 1.8)
+    assert rows[0][1] == pytest.approx(1e6 * tau2 * math.log(4.4 / 0.01), rel=0.02)
+    assert rows[1][1] == pytest.approx(1e6 * tau3 * math.log(4.4 / 0.01), rel=0.02)
+
+
+def test_settle_unsettled_fails():
+    with pytest.raises(m.MeasureError):
+        post_settle.settle_figures(settle_waves(5.0, 1.8, 100e-9, 400e-9), 5.0, 1.8)
+
+
+# ---- wake and start-up -------------------------------------------------------------------------
+
+def test_wake_time_and_pd_current():
+    vdda, vddd = 5.0, 1.8
+    mid = m.code_level(128, vdda)
+    n = 5000
+    ts = [6e-6 * i / n for i in range(n + 1)]
+    pd = [vddd if t < 1.5e-6 else 0.0 for t in ts]
+    col = [0.3 if t < 1.5e-6 else mid + (0.3 - mid) * math.exp(-(t - 1.5e-6) / 200e-9) for t in ts]
+    idda = [5e-6 if t < 1.5e-6 else 80e-6 for t in ts]
+    waves = {"pd": (ts, pd), "col": (ts, col), "lvl": (ts, [mid] * len(ts)), "idda": (ts, idda)}
+    assert post_wake.wake_time(waves, vdda, vddd) == pytest.approx(
+        200e-9 * math.log((mid - 0.3) / 0.01), rel=0.02)
+    assert post_wake.pd_current(waves, vddd) == pytest.approx(5e-6, rel=1e-6)
+
+
+def test_startup_known_and_dead():
+    n = 4000
+    ts = [100e-6 * i / n for i in range(n + 1)]
+    vd = [min(5.0, 5.0 * t / 10e-6) for t in ts]
+    im = [1e-6 * (1 - math.exp(-t / 2e-6)) if t > 10e-6 else 0.0 for t in ts]
+    im = [1e-6 * (1 - math.exp(-(t - 10e-6) / 2e-6)) if t > 10e-6 else 0.0 for t in ts]
+    t, i = post_startup.startup_figures({"vdda": (ts, vd), "imon": (ts, im)})
+    assert t == pytest.approx(2e-6 * math.log(20), rel=0.03)
+    assert i == pytest.approx(1e-6, rel=1e-3)
+    with pytest.raises(m.MeasureError):
+        post_startup.startup_figures({"vdda": (ts, vd), "imon": (ts, [0.0] * len(ts))})
+
+
+# ---- loop gain ---------------------------------------------------------------------------------
+
+def _ngspice(deck, outdir):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(os.path.join(CASES, deck), outdir)
+    subprocess.run(["ngspice", "-b", deck], cwd=outdir, check=True, capture_output=True, timeout=120)
+
+
+def test_tian_matches_exact_break(tmp_path):
+    # the same ideal two-stage amplifier: Tian's injection at the output against a break at the
+    # first stage's controlling input, which is exact; UGF near gm1/(2 pi Cc) = 15.9 MHz
+    _ngspice("tian_loop.sp", tmp_path)
+    _ngspice("exact_loop.sp", tmp_path)
+    run_v = m.read_wrdata(str(tmp_path / "tian_v.dat"), ["re", "im"])
+    run_i = m.read_wrdata(str(tmp_path / "tian_i.dat"), ["re", "im"])
+    pm, ugf = post_loop.loop_figures(run_v, run_i)
+    ex = m.read_wrdata(str(tmp_path / "exact.dat"), ["re", "im"])
+    loop = [complex(a, b) for a, b in zip(ex["re"][1], ex["im"][1])]
+    pm_x, ugf_x = m.phase_margin(ex["re"][0], loop)
+    assert pm == pytest.approx(pm_x, abs=0.5)
+    assert ugf == pytest.approx(ugf_x, rel=0.01)
+    assert ugf == pytest.approx(100e-6 / (2 * math.pi * 1e-12), rel=0.1)
+    assert 50 < pm < 80
+
+
+def two_pole(freqs, a0, p1, p2, sign=1):
+    return [sign * a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in freqs]
+
+
+def test_phase_margin_two_pole_known():
+    # T = A0/((1+s/p1)(1+s/p2)), A0 1e4, p1 1 kHz, p2 10 MHz: UGF 7.86 MHz, PM 180 - 90 - 38.2 = 51.8
+    freqs = [10 ** (2 + i / 100) for i in range(700)]
+    pm, ugf = m.phase_margin(freqs, two_pole(freqs, 1e4, 1e3, 1e7))
+    wu = 1e7 * math.sqrt((math.sqrt(1 + 4 * (1e7 / 1e7) ** 2) - 1) / 2)
+    assert ugf == pytest.approx(wu, rel=0.02)
+    assert pm == pytest.approx(180 - 90 - math.degrees(math.atan(wu / 1e7)), abs=0.5)
+
+
+def crossing_twice(ph_first, ph_second):
+    """|T| falls through 1 near 1 MHz, rises over 1 again and falls through it near 10 MHz; the phase
+    is ph_first up to 3 MHz and ph_second beyond (degrees), starting at 0 deg at the lowest frequency."""
+    freqs = [1e4 * 10 ** (i / 100) for i in range(400)]
+    loop = []
+    for f in freqs:
+        if f < 1e6:
+            mag = 1e6 / f
+        elif f < 3e6:
+            mag = 1e6 / f if f < 1.5e6 else 0.66 * (f / 1.5e6) ** 2
+        else:
+            mag = 2.6 * (3e6 / f) ** 1.5 if f > 3e6 else 2.6
+        ph = 0.0 if f < 2e4 else (ph_first if f < 3e6 else ph_second)
+        loop.append(mag * complex(math.cos(math.radians(ph)), math.sin(math.radians(ph))))
+    return freqs, loop
+
+
+@pytest.mark.parametrize("first,second", [(-120.0, -150.0), (-150.0, -120.0)])
+def test_phase_margin_worst_of_two_crossings_both_orders(first, second):
+    freqs, loop = crossing_twice(first, second)
+    pm, ugf = m.phase_margin(freqs, loop)
+    assert pm == pytest.approx(30.0, abs=0.5)
+    assert ugf == pytest.approx(1e6 if first == -150.0 else 3e6 * 2.6 ** (1 / 1.5), rel=0.05)
+
+
+def test_phase_margin_positive_feedback_fails():
+    freqs = [10 ** (2 + i / 100) for i in range(700)]
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(freqs, two_pole(freqs, 1e4, 1e3, 1e7, sign=-1))
+
+
+def test_phase_margin_no_crossing_fails():
+    freqs = [10 ** (2 + i / 100) for i in range(300)]
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(freqs, two_pole(freqs, 1e4, 1e3, 1e9))
+
+
+# ---- trim search -------------------------------------------------------------------------------
+
+def test_nearest_code_known():
+    cur = {c: 0.8 + 0.4 * c / 15 for c in range(16)}
+    assert trim.nearest_code(cur, 1.005) == 8
+    assert trim.nearest_code(cur, 0.81) == 0
+    assert trim.nearest_code(cur, 1.25) == 15
+    cur2 = {c: 0.7 + 0.04 * c for c in range(16)}
+    assert trim.nearest_code(cur2, 1.001) == 8  # 0.98 at 7, 1.02 at 8
+    assert trim.nearest_code(cur2, 0.999) == 7
+
+
+def test_nearest_code_tie_both_orders():
+    a = {3: 0.9, 4: 1.1}
+    b = {4: 1.1, 3: 0.9}
+    assert trim.nearest_code(a, 1.0) == trim.nearest_code(b, 1.0) == 3
+
+
+@pytest.mark.parametrize("bad", [{}, {16: 1.0}, {3: -0.1}, {3: float("nan")}])
+def test_nearest_code_bad_input_fails(bad):
+    with pytest.raises(m.MeasureError):
+        trim.nearest_code(bad, 1.0)
+
+
+def test_trim_pins_code_bits():
+    text = trim.trim_pins(9)
+    assert "Xtie0 VSS VSS VDDD VDDD TRIM0 tie_nc0" in text
+    assert "Xtie1 VSS VSS VDDD VDDD tie_nc1 TRIM1" in text
+    assert "Xtie3 VSS VSS VDDD VDDD TRIM3 tie_nc3" in text
+
+
+def test_parse_imon_missing_and_garbled_fail():
+    assert trim.parse_imon("imon_at -40 = 0.97\nimon_at 27 = 1.0\n", [-40, 27]) == {-40: 0.97, 27: 1.0}
+    with pytest.raises(m.MeasureError):
+        trim.parse_imon("imon_at 27 = 1.0\n", [-40, 27])
+    with pytest.raises(m.MeasureError):
+        trim.parse_imon("imon_at 27 = 1.0x\n", [27])
