@@ -38,18 +38,18 @@ XDUT VDDA VDDD VSS VIN COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 
 + SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 BOOST PD ECO TRIM0 TRIM1 TRIM2 TRIM3 IMON channel
 
 * twelve columns, each precharged to VDDA minus its target
-Xc1 COL1 VSS column
-Xc2 COL2 VSS column
-Xc3 COL3 VSS column
-Xc4 COL4 VSS column
-Xc5 COL5 VSS column
-Xc6 COL6 VSS column
-Xc7 COL7 VSS column
-Xc8 COL8 VSS column
-Xc9 COL9 VSS column
-Xc10 COL10 VSS column
-Xc11 COL11 VSS column
-Xc12 COL12 VSS column
+Xc1 COL1 VSS panel_column
+Xc2 COL2 VSS panel_column
+Xc3 COL3 VSS panel_column
+Xc4 COL4 VSS panel_column
+Xc5 COL5 VSS panel_column
+Xc6 COL6 VSS panel_column
+Xc7 COL7 VSS panel_column
+Xc8 COL8 VSS panel_column
+Xc9 COL9 VSS panel_column
+Xc10 COL10 VSS panel_column
+Xc11 COL11 VSS panel_column
+Xc12 COL12 VSS panel_column
 .ic v(COL1)=0.3 v(xc1.n1)=0.3 v(xc1.n2)=0.3 v(xc1.n3)=0.3 v(xc1.n4)=0.3 v(xc1.n5)=0.3
 .ic v(COL2)={vdd-0.3} v(xc2.n1)={vdd-0.3} v(xc2.n2)={vdd-0.3} v(xc2.n3)={vdd-0.3} v(xc2.n4)={vdd-0.3} v(xc2.n5)={vdd-0.3}
 .ic v(COL3)=0.3 v(xc3.n1)=0.3 v(xc3.n2)=0.3 v(xc3.n3)=0.3 v(xc3.n4)=0.3 v(xc3.n5)=0.3

@@ -20,7 +20,7 @@ Vlvl lvl 0 {0.3+cm*(vdd-0.6)}
 Xtap lvl VIN VSS tap
 XDUT VDDA VDDD VSS VIN COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12
 + SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 BOOST PD ECO TRIM0 TRIM1 TRIM2 TRIM3 IMON channel
-Xc1 COL1 VSS column
+Xc1 COL1 VSS panel_column
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
-* column: one panel column as the specification gives it, five sections of 3 kOhm then 4 pF to VSS
+* panel_column: one panel column as the specification gives it, five sections of 3 kOhm then 4 pF to VSS
 * (15 kOhm, 20 pF in all). Ideal R and C: the panel's glass, not the IP. Ports: COL VSS.
 * Benches precharge a column with .ic on COL and n1..n5.
-.subckt column COL VSS
+.subckt panel_column COL VSS
 R1 COL n1 3k
 C1 n1 VSS 4p
 R2 n1 n2 3k
@@ -12,4 +12,4 @@ R4 n3 n4 3k
 C4 n4 VSS 4p
 R5 n4 n5 3k
 C5 n5 VSS 4p
-.ends column
+.ends panel_column
