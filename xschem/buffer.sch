@@ -25,13 +25,13 @@ C {ipin.sym} -1160 -680 0 0 {name=p11 lab=vb_p}
 C {ipin.sym} -1160 -640 0 0 {name=p12 lab=vb_nc}
 C {ipin.sym} -1160 -600 0 0 {name=p13 lab=vb_pc}
 T {NMOS input pair and its tail (8 uA, boost +16)} -1200 -380 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 0 0 {name=MN1 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 0 0 {name=MN1 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l_MN1_t lab=a1}
 C {lab_pin.sym} -20 -140 0 1 {name=l_MN1_g lab=INN}
 C {lab_pin.sym} 20 -110 0 0 {name=l_MN1_b lab=tn}
 C {lab_pin.sym} 20 -140 0 0 {name=l_MN1_k lab=VSS}
-T {MN1: W/L 12/4: Vov about 0.15 V at 4 uA; 48 um2 for a pair sigma near 1 mV (R11)} 60 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -140 0 0 {name=MN2 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MN1: W/L 48/4: near weak inversion at 4 uA, so its gm outweighs the mirror's and the folding sources' (offset, R11); 192 um2} 60 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -140 0 0 {name=MN2 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 0 {name=l_MN2_t lab=a2}
 C {lab_pin.sym} 1080 -140 0 1 {name=l_MN2_g lab=INP}
 C {lab_pin.sym} 1120 -110 0 0 {name=l_MN2_b lab=tn}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 2220 110 0 0 {name=l_STNB_b lab=stn}
 C {lab_pin.sym} 2220 80 0 0 {name=l_STNB_k lab=VSS}
 T {STNB: boost switch} 2260 70 0 0 0.2 0.2 {}
 T {PMOS input pair and its tail (8 uA, boost +16)} -1200 280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=MP1 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=MP1 L=4 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l_MP1_t lab=tp}
 C {lab_pin.sym} -20 520 0 1 {name=l_MP1_g lab=INN}
 C {lab_pin.sym} 20 550 0 0 {name=l_MP1_b lab=b1}
 C {lab_pin.sym} 20 520 0 0 {name=l_MP1_k lab=VDDA}
-T {MP1: W/L 24/4: twice the NMOS width for a like gm; 96 um2} 60 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 520 0 0 {name=MP2 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MP1: W/L 96/4: twice the NMOS width for a like gm near weak inversion; 384 um2} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 520 0 0 {name=MP2 L=4 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 0 {name=l_MP2_t lab=tp}
 C {lab_pin.sym} 1080 520 0 1 {name=l_MP2_g lab=INP}
 C {lab_pin.sym} 1120 550 0 0 {name=l_MP2_b lab=b2}
@@ -99,18 +99,18 @@ C {lab_pin.sym} 2220 770 0 0 {name=l_STPB_b lab=stpb}
 C {lab_pin.sym} 2220 740 0 0 {name=l_STPB_k lab=VDDA}
 T {STPB: boost switch} 2260 730 0 0 0.2 0.2 {}
 T {PMOS folding sources (12 uA each, boost +24 each): I_fold 1.5 I_tail in both states (R3)} -1200 940 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1180 0 0 {name=MF1 L=4 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1180 0 0 {name=MF1 L=8 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 0 {name=l_MF1_t lab=sf}
 C {lab_pin.sym} -20 1180 0 1 {name=l_MF1_g lab=vb_p}
 C {lab_pin.sym} 20 1210 0 0 {name=l_MF1_b lab=a1}
 C {lab_pin.sym} 20 1180 0 0 {name=l_MF1_k lab=VDDA}
-T {MF1: six units: 12 uA} 60 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1180 0 0 {name=MF2 L=4 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MF1: six units of W/L 8/8 (the unit's W/L at four times its area, for matching): 12 uA} 60 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1180 0 0 {name=MF2 L=8 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 1150 0 0 {name=l_MF2_t lab=sf}
 C {lab_pin.sym} 1080 1180 0 1 {name=l_MF2_g lab=vb_p}
 C {lab_pin.sym} 1120 1210 0 0 {name=l_MF2_b lab=a2}
 C {lab_pin.sym} 1120 1180 0 0 {name=l_MF2_k lab=VDDA}
-T {MF2: six units: 12 uA} 1160 1170 0 0 0.2 0.2 {}
+T {MF2: matched to MF1} 1160 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1180 0 0 {name=SF L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1150 0 0 {name=l_SF_t lab=VDDA}
 C {lab_pin.sym} 2180 1180 0 1 {name=l_SF_g lab=PDH}
@@ -166,13 +166,13 @@ C {lab_pin.sym} -20 2280 0 1 {name=l_MNC2_g lab=vb_nc}
 C {lab_pin.sym} 20 2310 0 0 {name=l_MNC2_b lab=b2}
 C {lab_pin.sym} 20 2280 0 0 {name=l_MNC2_k lab=VSS}
 T {MNC2: matched to MNC1} 60 2270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2280 0 0 {name=MB1 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2280 0 0 {name=MB1 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 2250 0 0 {name=l_MB1_t lab=b1}
 C {lab_pin.sym} 1080 2280 0 1 {name=l_MB1_g lab=gnl}
 C {lab_pin.sym} 1120 2310 0 0 {name=l_MB1_b lab=sb}
 C {lab_pin.sym} 1120 2280 0 0 {name=l_MB1_k lab=VSS}
-T {MB1: bottom mirror W/L 6/2, diode side through MNC1 and the floating source} 1160 2270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 2280 0 0 {name=MB2 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MB1: bottom mirror W/L 12/4: 48 um2, its mismatch refers to the input nearly 1:1 at the low CM (R11)} 1160 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 2280 0 0 {name=MB2 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 2250 0 0 {name=l_MB2_t lab=b2}
 C {lab_pin.sym} 2180 2280 0 1 {name=l_MB2_g lab=gnl}
 C {lab_pin.sym} 2220 2310 0 0 {name=l_MB2_b lab=sb}
@@ -185,30 +185,30 @@ C {lab_pin.sym} 20 2530 0 0 {name=l_SB_b lab=VSS}
 C {lab_pin.sym} 20 2500 0 0 {name=l_SB_k lab=VSS}
 T {SB: PD series switch of the mirror} 60 2490 0 0 0.2 0.2 {}
 T {floating current source (left) and floating class-AB control (right)} -1200 2700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2940 0 0 {name=MFP L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2940 0 0 {name=MFP L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 0 {name=l_MFP_t lab=gpl}
 C {lab_pin.sym} -20 2940 0 1 {name=l_MFP_g lab=vb_abp}
 C {lab_pin.sym} 20 2970 0 0 {name=l_MFP_b lab=gnl}
 C {lab_pin.sym} 20 2940 0 0 {name=l_MFP_k lab=VDDA}
 T {MFP: floating source, copy of MABP so both branches carry alike} 60 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2940 0 0 {name=MFN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2940 0 0 {name=MFN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 2910 0 0 {name=l_MFN_t lab=gpl}
 C {lab_pin.sym} 1080 2940 0 1 {name=l_MFN_g lab=vb_abn}
 C {lab_pin.sym} 1120 2970 0 0 {name=l_MFN_b lab=gnl}
 C {lab_pin.sym} 1120 2940 0 0 {name=l_MFN_k lab=VSS}
 T {MFN: floating source, copy of MABN} 1160 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2940 0 0 {name=MABP L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2940 0 0 {name=MABP L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 2910 0 0 {name=l_MABP_t lab=gp}
 C {lab_pin.sym} 2180 2940 0 1 {name=l_MABP_g lab=vb_abp}
 C {lab_pin.sym} 2220 2970 0 0 {name=l_MABP_b lab=gn}
 C {lab_pin.sym} 2220 2940 0 0 {name=l_MABP_k lab=VDDA}
-T {MABP: class-AB control, W/L 6/1: with MDP1 sets MOP's rest current} 2260 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3160 0 0 {name=MABN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MABP: class-AB control, W/L 12/2: with MDP1 sets MOP's rest current} 2260 2930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3160 0 0 {name=MABN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3130 0 0 {name=l_MABN_t lab=gp}
 C {lab_pin.sym} -20 3160 0 1 {name=l_MABN_g lab=vb_abn}
 C {lab_pin.sym} 20 3190 0 0 {name=l_MABN_b lab=gn}
 C {lab_pin.sym} 20 3160 0 0 {name=l_MABN_k lab=VSS}
-T {MABN: class-AB control, W/L 2/1: with MDN1 sets MON's rest current} 60 3150 0 0 0.2 0.2 {}
+T {MABN: class-AB control, W/L 4/2: with MDN1 sets MON's rest current} 60 3150 0 0 0.2 0.2 {}
 T {class-AB bias stacks: vb_abn = Vgs(MABN) + Vgs(MON) replica, vb_abp likewise; 2 uA each, boost x3} -1200 3360 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3600 0 0 {name=MSP1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l_MSP1_t lab=ssp1}
@@ -234,7 +234,7 @@ C {lab_pin.sym} -20 3820 0 1 {name=l_SSP1B_g lab=BSTBH}
 C {lab_pin.sym} 20 3850 0 0 {name=l_SSP1B_b lab=ssp1b}
 C {lab_pin.sym} 20 3820 0 0 {name=l_SSP1B_k lab=VDDA}
 T {SSP1B: boost switch} 60 3810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 3820 0 0 {name=MDN1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 3820 0 0 {name=MDN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 3790 0 0 {name=l_MDN1_t lab=vb_abn}
 C {lab_pin.sym} 1080 3820 0 1 {name=l_MDN1_g lab=vb_abn}
 C {lab_pin.sym} 1120 3850 0 0 {name=l_MDN1_b lab=dn1}
@@ -270,7 +270,7 @@ C {lab_pin.sym} -20 4260 0 1 {name=l_SSN1B_g lab=BSTH}
 C {lab_pin.sym} 20 4290 0 0 {name=l_SSN1B_b lab=ssn1}
 C {lab_pin.sym} 20 4260 0 0 {name=l_SSN1B_k lab=VSS}
 T {SSN1B: boost switch} 60 4250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 4260 0 0 {name=MDP1 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 4260 0 0 {name=MDP1 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 4230 0 0 {name=l_MDP1_t lab=dp1}
 C {lab_pin.sym} 1080 4260 0 1 {name=l_MDP1_g lab=vb_abp}
 C {lab_pin.sym} 1120 4290 0 0 {name=l_MDP1_b lab=vb_abp}
@@ -357,11 +357,11 @@ C {lab_pin.sym} 2220 5610 0 0 {name=l_SONA_b lab=xb}
 C {lab_pin.sym} 2220 5580 0 0 {name=l_SONA_k lab=VSS}
 T {SONA: its switch} 2260 5570 0 0 0.2 0.2 {}
 T {Miller compensation (kit MIM) and wire estimates} -1200 5780 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6020 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6020 0 0 {name=CCP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 5990 0 0 {name=l_CCP_t lab=a2}
 C {lab_pin.sym} 0 6050 0 0 {name=l_CCP_b lab=OUT}
-T {CCP: MIM 25 x 25 um, about 1.25 pF: unity-gain frequency near 5 MHz with the pairs' gm} 60 6010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 6020 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {CCP: MIM 35 x 35 um, about 2.5 pF: unity-gain frequency 5-8 MHz with the wide pairs} 60 6010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 6020 0 0 {name=CCN model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 5990 0 0 {name=l_CCN_t lab=b2}
 C {lab_pin.sym} 1100 6050 0 0 {name=l_CCN_b lab=OUT}
 T {CCN: matched to CCP} 1160 6010 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
-# 01: buffer and bias first cut (scratch runs, not yet cells)
+# 01: buffer and bias first cut (scratch runs before the cells were drawn)
 
-Symptom 1 (run: notes/bias-buffer-settle.sp at tt, follower with tgate and 5 x (3k, 4p) column):
+Symptom 1 (a scratch deck at tt, not kept: follower with tgate and 5 x (3k, 4p) column):
 the output sat at VDDA. Cause: INP and INN were on the wrong sides of both pairs (positive feedback
 through the folded cascode). Fix: INN on the left (mirror-input) branch of both pairs.
 
@@ -14,3 +14,5 @@ project's benches): settling to 10 mV at the tgate's column side, rising / falli
 ss_cold 0.55/0.73, ff_hot 0.58/0.62; economy: tt 1.26/1.12, ss_cold 1.19/1.10, ff_hot 1.32/1.16.
 VDDA (bias + buffer) at rest: fast 49/47/52 uA, economy 27/25/29 uA. Not run yet: loop gain, offset,
 power-down current, wake.
+
+The first cut was then drawn as xschem/bias.sch and xschem/buffer.sch; later changes are in note 03.
