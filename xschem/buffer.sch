@@ -185,7 +185,7 @@ C {lab_pin.sym} 20 2530 0 0 {name=l_SB_b lab=VSS}
 C {lab_pin.sym} 20 2500 0 0 {name=l_SB_k lab=VSS}
 T {SB: PD series switch of the mirror} 60 2490 0 0 0.2 0.2 {}
 T {floating current source (left) and floating class-AB control (right)} -1200 2700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2940 0 0 {name=MFP L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2940 0 0 {name=MFP L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 0 {name=l_MFP_t lab=gpl}
 C {lab_pin.sym} -20 2940 0 1 {name=l_MFP_g lab=vb_abp}
 C {lab_pin.sym} 20 2970 0 0 {name=l_MFP_b lab=gnl}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 1080 2940 0 1 {name=l_MFN_g lab=vb_abn}
 C {lab_pin.sym} 1120 2970 0 0 {name=l_MFN_b lab=gnl}
 C {lab_pin.sym} 1120 2940 0 0 {name=l_MFN_k lab=VSS}
 T {MFN: floating source, copy of MABN} 1160 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2940 0 0 {name=MABP L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2940 0 0 {name=MABP L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 2910 0 0 {name=l_MABP_t lab=gp}
 C {lab_pin.sym} 2180 2940 0 1 {name=l_MABP_g lab=vb_abp}
 C {lab_pin.sym} 2220 2970 0 0 {name=l_MABP_b lab=gn}
 C {lab_pin.sym} 2220 2940 0 0 {name=l_MABP_k lab=VDDA}
-T {MABP: class-AB control, W/L 12/2: with MDP1 sets MOP's rest current} 2260 2930 0 0 0.2 0.2 {}
+T {MABP: class-AB control, W/L 24/4: with MDP1 sets MOP's rest current; L 4, not 2: it stands about 2.5 V between the output gates, and at L 2 its impact-ionisation body current (7 % at ss -40 C) gave the gp/gn node a negative conductance (note 04)} 2260 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3160 0 0 {name=MABN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3130 0 0 {name=l_MABN_t lab=gp}
 C {lab_pin.sym} -20 3160 0 1 {name=l_MABN_g lab=vb_abn}
@@ -270,7 +270,7 @@ C {lab_pin.sym} -20 4260 0 1 {name=l_SSN1B_g lab=BSTH}
 C {lab_pin.sym} 20 4290 0 0 {name=l_SSN1B_b lab=ssn1}
 C {lab_pin.sym} 20 4260 0 0 {name=l_SSN1B_k lab=VSS}
 T {SSN1B: boost switch} 60 4250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 4260 0 0 {name=MDP1 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 4260 0 0 {name=MDP1 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 4230 0 0 {name=l_MDP1_t lab=dp1}
 C {lab_pin.sym} 1080 4260 0 1 {name=l_MDP1_g lab=vb_abp}
 C {lab_pin.sym} 1120 4290 0 0 {name=l_MDP1_b lab=vb_abp}
