@@ -189,26 +189,26 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2940 0 0 {name=MFP L=4 W=24 nf=1 mult=1 ad
 C {lab_pin.sym} 20 2910 0 0 {name=l_MFP_t lab=gpl}
 C {lab_pin.sym} -20 2940 0 1 {name=l_MFP_g lab=vb_abp}
 C {lab_pin.sym} 20 2970 0 0 {name=l_MFP_b lab=gnl}
-C {lab_pin.sym} 20 2940 0 0 {name=l_MFP_k lab=VDDA}
-T {MFP: floating source, copy of MABP so both branches carry alike} 60 2930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2940 0 0 {name=l_MFP_k lab=gpl}
+T {MFP: floating source, copy of MABP so both branches carry alike; own n-well on its source, as MABP} 60 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2940 0 0 {name=MFN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 2910 0 0 {name=l_MFN_t lab=gpl}
 C {lab_pin.sym} 1080 2940 0 1 {name=l_MFN_g lab=vb_abn}
 C {lab_pin.sym} 1120 2970 0 0 {name=l_MFN_b lab=gnl}
-C {lab_pin.sym} 1120 2940 0 0 {name=l_MFN_k lab=VSS}
-T {MFN: floating source, copy of MABN} 1160 2930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 2940 0 0 {name=l_MFN_k lab=gnl}
+T {MFN: floating source, copy of MABN; isolated p-well on its source, as MABN} 1160 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2940 0 0 {name=MABP L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 2910 0 0 {name=l_MABP_t lab=gp}
 C {lab_pin.sym} 2180 2940 0 1 {name=l_MABP_g lab=vb_abp}
 C {lab_pin.sym} 2220 2970 0 0 {name=l_MABP_b lab=gn}
-C {lab_pin.sym} 2220 2940 0 0 {name=l_MABP_k lab=VDDA}
-T {MABP: class-AB control, W/L 24/4: with MDP1 sets MOP's rest current; L 4, not 2: it stands about 2.5 V between the output gates, and at L 2 its impact-ionisation body current (7 % at ss -40 C) gave the gp/gn node a negative conductance (note 04)} 2260 2930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 2940 0 0 {name=l_MABP_k lab=gp}
+T {MABP: class-AB control, W/L 24/4: with MDP1 sets MOP's rest current. It stands 2.5-3.5 V between the output gates: its n-well sits on its source, so its impact-ionisation body current stays inside the gp/gn node instead of leaving it to VDDA (note 04)} 2260 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3160 0 0 {name=MABN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3130 0 0 {name=l_MABN_t lab=gp}
 C {lab_pin.sym} -20 3160 0 1 {name=l_MABN_g lab=vb_abn}
 C {lab_pin.sym} 20 3190 0 0 {name=l_MABN_b lab=gn}
-C {lab_pin.sym} 20 3160 0 0 {name=l_MABN_k lab=VSS}
-T {MABN: class-AB control, W/L 4/2: with MDN1 sets MON's rest current} 60 3150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3160 0 0 {name=l_MABN_k lab=gn}
+T {MABN: class-AB control, W/L 4/2: with MDN1 sets MON's rest current. Up to 4 V from drain to source at ff_hot: its p-well, isolated in a deep n-well, sits on its source so its body current stays in the gp/gn node (note 04)} 60 3150 0 0 0.2 0.2 {}
 T {class-AB bias stacks: vb_abn = Vgs(MABN) + Vgs(MON) replica, vb_abp likewise; 2 uA each, boost x3} -1200 3360 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3600 0 0 {name=MSP1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l_MSP1_t lab=ssp1}
@@ -238,14 +238,14 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 3820 0 0 {name=MDN1 L=2 W=4 nf=1 mult=1
 C {lab_pin.sym} 1120 3790 0 0 {name=l_MDN1_t lab=vb_abn}
 C {lab_pin.sym} 1080 3820 0 1 {name=l_MDN1_g lab=vb_abn}
 C {lab_pin.sym} 1120 3850 0 0 {name=l_MDN1_b lab=dn1}
-C {lab_pin.sym} 1120 3820 0 0 {name=l_MDN1_k lab=VSS}
-T {MDN1: replica of MABN} 1160 3810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 3820 0 0 {name=MDN2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 3820 0 0 {name=l_MDN1_k lab=dn1}
+T {MDN1: replica of MABN, p-well on its source as MABN's} 1160 3810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 3820 0 0 {name=MDN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 3790 0 0 {name=l_MDN2_t lab=dn1}
 C {lab_pin.sym} 2180 3820 0 1 {name=l_MDN2_g lab=dn1}
 C {lab_pin.sym} 2220 3850 0 0 {name=l_MDN2_b lab=VSS}
 C {lab_pin.sym} 2220 3820 0 0 {name=l_MDN2_k lab=VSS}
-T {MDN2: replica of MON at a quarter width: MON rests near 4 x 2 uA} 2260 3810 0 0 0.2 0.2 {}
+T {MDN2: replica of MON at an eighth of its width: MON rests near 8 x 2 uA, its gm keeps the output pole above the unity-gain frequency} 2260 3810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4040 0 0 {name=MSN1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 4010 0 0 {name=l_MSN1_t lab=vb_abp}
 C {lab_pin.sym} -20 4040 0 1 {name=l_MSN1_g lab=vb_n}
@@ -274,14 +274,14 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 4260 0 0 {name=MDP1 L=4 W=24 nf=1 mult=
 C {lab_pin.sym} 1120 4230 0 0 {name=l_MDP1_t lab=dp1}
 C {lab_pin.sym} 1080 4260 0 1 {name=l_MDP1_g lab=vb_abp}
 C {lab_pin.sym} 1120 4290 0 0 {name=l_MDP1_b lab=vb_abp}
-C {lab_pin.sym} 1120 4260 0 0 {name=l_MDP1_k lab=VDDA}
-T {MDP1: replica of MABP} 1160 4250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 4260 0 0 {name=MDP2 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 4260 0 0 {name=l_MDP1_k lab=dp1}
+T {MDP1: replica of MABP, n-well on its source as MABP's} 1160 4250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 4260 0 0 {name=MDP2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 4230 0 0 {name=l_MDP2_t lab=VDDA}
 C {lab_pin.sym} 2180 4260 0 1 {name=l_MDP2_g lab=dp1}
 C {lab_pin.sym} 2220 4290 0 0 {name=l_MDP2_b lab=dp1}
 C {lab_pin.sym} 2220 4260 0 0 {name=l_MDP2_k lab=VDDA}
-T {MDP2: replica of MOP at a quarter width} 2260 4250 0 0 0.2 0.2 {}
+T {MDP2: replica of MOP at an eighth of its width} 2260 4250 0 0 0.2 0.2 {}
 T {power-down: class-AB nets and output gates to their off rails (OUT high impedance)} -1200 4460 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4700 0 0 {name=PK1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 4670 0 0 {name=l_PK1_t lab=vb_abn}
@@ -357,11 +357,11 @@ C {lab_pin.sym} 2220 5610 0 0 {name=l_SONA_b lab=xb}
 C {lab_pin.sym} 2220 5580 0 0 {name=l_SONA_k lab=VSS}
 T {SONA: its switch} 2260 5570 0 0 0.2 0.2 {}
 T {Miller compensation (kit MIM) and wire estimates} -1200 5780 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6020 0 0 {name=CCP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6020 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 5990 0 0 {name=l_CCP_t lab=a2}
 C {lab_pin.sym} 0 6050 0 0 {name=l_CCP_b lab=OUT}
-T {CCP: MIM 35 x 35 um, about 2.5 pF: unity-gain frequency 5-8 MHz with the wide pairs} 60 6010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 6020 0 0 {name=CCN model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+T {CCP: MIM 30 x 30 um, about 1.8 pF: boosted internal slew 24 uA / 1.8 pF, about 13 V/us; phase margin 55 deg needs it at mid-supply, ff_hot} 60 6010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 6020 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 5990 0 0 {name=l_CCN_t lab=b2}
 C {lab_pin.sym} 1100 6050 0 0 {name=l_CCN_b lab=OUT}
 T {CCN: matched to CCP} 1160 6010 0 0 0.2 0.2 {}
