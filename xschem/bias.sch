@@ -8,9 +8,9 @@ T {bias: bias generator of the channel's buffer. Mirrors the reference's IOUT (1
 T {vb_p (PMOS sources, 2 uA a W/L 4/4 unit), vb_n (NMOS sources, 2 uA a unit), vb_nc and vb_pc (cascode gates).} -1200 -1360 0 0 0.3 0.3 {}
 T {ECO opens half of the master mirror, so every branch fed from vb_p or vb_n halves (economy).} -1200 -1320 0 0 0.3 0.3 {}
 T {BOOST acts in the buffer: its parallel tail, folding and class-AB units hang on these same nets, one ratio (x3, R3).} -1200 -1280 0 0 0.3 0.3 {}
-T {PD opens the master mirror's series switches; the IIN diode stays on and a trickle device keeps about 20 nA in the vb_p} -1200 -1240 0 0 0.3 0.3 {}
+T {PD opens the master mirror's series switches; the IIN diode stays on and a trickle device keeps 20-50 nA in the vb_p} -1200 -1240 0 0 0.3 0.3 {}
 T {diode, so every net rests at its weak-inversion level, a few hundred mV from its working voltage, for a power-down of any} -1200 -1200 0 0 0.3 0.3 {}
-T {length (R4), and the buffer's own series switches cut its branches. Fast: about 10 uA from VDDA; PD: well under 0.1 uA.} -1200 -1160 0 0 0.3 0.3 {}
+T {length (R4), and the buffer's own series switches cut its branches. Fast: about 10 uA from VDDA; PD: the trickle and its copies.} -1200 -1160 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -1080 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -1160 -1040 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1160 -1000 0 0 {name=p3 lab=IIN}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2220 490 0 0 {name=l_MTK_t lab=vb_p}
 C {lab_pin.sym} 2180 520 0 1 {name=l_MTK_g lab=IIN}
 C {lab_pin.sym} 2220 550 0 0 {name=l_MTK_b lab=VSS}
 C {lab_pin.sym} 2220 520 0 0 {name=l_MTK_k lab=VSS}
-T {MTK: trickle, W/L 0.42/20 (the kit's longest): about 1/50 of IIN, 20 nA, keeps the diodes alive in PD (0.5 % of the fast current)} 2260 510 0 0 0.2 0.2 {}
+T {MTK: trickle, W/L 0.42/20 (the kit's longest): 20-50 nA from IIN, keeps the diodes alive in PD (about 1 % of the fast current)} 2260 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 740 0 0 {name=MPD L=4 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l_MPD_t lab=VDDA}
 C {lab_pin.sym} -20 740 0 1 {name=l_MPD_g lab=vb_p}

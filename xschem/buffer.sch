@@ -319,19 +319,19 @@ C {lab_pin.sym} 2180 4920 0 1 {name=l_PK6_g lab=PDH}
 C {lab_pin.sym} 2220 4950 0 0 {name=l_PK6_b lab=VSS}
 C {lab_pin.sym} 2220 4920 0 0 {name=l_PK6_k lab=VSS}
 T {PK6: mirror gate parked low: MB1, MB2 off} 2260 4910 0 0 0.2 0.2 {}
-T {output stage: 1.5 mA peak with the auxiliary pair in boost (R1)} -1200 5120 0 0 0.35 0.35 {}
+T {output stage and the auxiliary pair that joins it in boost (R1: 1.5 mA peak)} -1200 5120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5360 0 0 {name=MOP L=0.5 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 5330 0 0 {name=l_MOP_t lab=VDDA}
 C {lab_pin.sym} -20 5360 0 1 {name=l_MOP_g lab=gp}
 C {lab_pin.sym} 20 5390 0 0 {name=l_MOP_b lab=OUT}
 C {lab_pin.sym} 20 5360 0 0 {name=l_MOP_k lab=VDDA}
-T {MOP: W/L 48/0.5: about 0.8 mA source at Vsg 2.5 V on its own} 60 5350 0 0 0.2 0.2 {}
+T {MOP: W/L 48/0.5: 4.0 mA source at Vsg 2.5 V and Vsd 2.25 V (ss_cold, scratch DC run), against the 1.1 mA the first column section draws (R1)} 60 5350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 5360 0 0 {name=MON L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 5330 0 0 {name=l_MON_t lab=OUT}
 C {lab_pin.sym} 1080 5360 0 1 {name=l_MON_g lab=gn}
 C {lab_pin.sym} 1120 5390 0 0 {name=l_MON_b lab=VSS}
 C {lab_pin.sym} 1120 5360 0 0 {name=l_MON_k lab=VSS}
-T {MON: W/L 16/0.5: about 0.8 mA sink at Vgs 2.5 V on its own} 1160 5350 0 0 0.2 0.2 {}
+T {MON: W/L 16/0.5: 3.5 mA sink at Vgs 2.5 V and Vds 2.25 V (ss_cold, scratch DC run)} 1160 5350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 5360 0 0 {name=MOPA L=0.5 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 5330 0 0 {name=l_MOPA_t lab=VDDA}
 C {lab_pin.sym} 2180 5360 0 1 {name=l_MOPA_g lab=gp}

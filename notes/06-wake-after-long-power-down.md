@@ -6,7 +6,7 @@ Cause: the bias generator held its nets in power-down by opening pass switches b
 net. Held charge is not a state: at DC the junction leakage takes vb_p to VDDA and vb_n to VSS, and on
 wake the halved economy current (2 uA) had to pull about 4 pF of mirror gates on vb_p through 1.5 V.
 Fix: no pass switches; the master mirror keeps its PD series switches, a trickle device (W/L 0.42/20 on
-IIN, about 20 nA) keeps the vb_p diode alive, and every branch fed from vb_p and vb_n runs at the same
+IIN, 20-50 nA) keeps the vb_p diode alive, and every branch fed from vb_p and vb_n runs at the same
 small fraction in power-down, so each net rests at its weak-inversion level, a few hundred mV from its
 working voltage, however long the power-down lasts. The buffer's own series switches still cut its
 branches. Wake at the three corners then 0.89-1.69 us (worst ss_cold economy), VDDA in settled
