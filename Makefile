@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o ../build/netlist $*.sch
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-GENERATED  := bias buffer
+GENERATED  := iref bias buffer
 
 schematics: $(GENERATED:%=build/sch/%.sch)  ## device lists xschem/src/CELL.list -> build/sch/CELL.sch (copy to xschem/ after an edit)
 
