@@ -14,7 +14,7 @@ from the runs named at the foot. "Not built yet" parts stand in signoff/pending.
 | R6 | phase margin at cmpos 0, 0.5, 1; the model's unity-gain frequency follows the common mode | `loop` at the three cmpos (row phase_margin); the model half is not built yet (pending: model) | loop half met: phase margin 60.2 deg worst (ff_hot, cmpos 0.5), all 72 states measured; model half not built yet |
 | R7 | trim once at 27 C, VDDA 5.0 V on IMON, then read over temperature at the corner's supply; code held inside 1..14 | benches/trim.py; rows iref_trimmed and trim_code; tests/test_measure.py (nearest code, ties both orders, bad input fails) | met: iref_trimmed 0.988-1.036 uA, code 6..10 at the three corners |
 | R8 | the level shifter at VDDD 1.62 V with VDDA 5.5 V, ss -40 C | not built yet: the crossings run (pending: crossings) | not built yet |
-| R9 | start-up through IMON in `channel`, level row; PD shifter powers up high; late VDDD, VDDA dip | `startup` (rows ref_startup, ref_startup_level); xschem/ls_hi.sch for PD; the power-up orders run outside CI is not built yet (pending: crossings) | level met (0.94-1.10 uA); ref_startup missed (23.6 us at tt, pending); ls_hi powers up high |
+| R9 | start-up through IMON in `channel`, level row; PD shifter powers up high; late VDDD, VDDA dip | `startup` (rows ref_startup, ref_startup_level); xschem/ls_hi.sch for PD; the power-up orders run outside CI is not built yet (pending: crossings) | level met (0.94-1.10 uA); ref_startup missed (23.5 us at tt, 20.4 at ss_cold; pending); ls_hi powers up high |
 | R10 | every non-dominant pole >= 8x the unity-gain frequency; current budget 77 uA | `loop` (phase margin in all 24 states), `idd` (row idd_fast) | phase margin met (60.2 deg worst); idd 81.4 uA at tt (limit 90; the 77 uA budget is exceeded by 4.4 uA, mostly the output stage rest current raised for phase margin, notes/05) |
 | R11 | offset sigma <= 2.2 mV at each rail-side CM | `offset`, 50 fixed-seed samples at cmpos 0, 0.5, 1 (row offset) | met: 3-sigma -8.2 mV worst (cmpos 0), 50 fixed-seed samples a point |
 | R12 | both NTC currents alike; drift span <= 3 % a corner; trim to a centring constant; untrimmed within +-15 % | xschem/iref.sch; `trim` (rows iref_trimmed, trim_code); `startup` level | drift and corners met (trimmed 0.988-1.036 uA); with mismatch the untrimmed current leaves the trim reach (trim_reach row, pending) |
