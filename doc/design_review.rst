@@ -44,6 +44,6 @@ devices only.
 Now: the project row ``trim_reach`` runs the ``trim`` bench with 8 fixed-seed mismatch samples at tt: the
 production trim (code chosen at 27 C and VDDA 5.0 V) must bring every sample into 0.94..1.06 uA over
 -40..85 C. It missed with the first centred cell: the trimmed current spanned 0.59..1.18 uA (20 of 48 values out),
-so the case holds for the design too. Lengthening the k IB copy pair narrowed it to 0.83..1.17 uA (11 of 48
-out; notes/02, item 8). The reference needs tighter copies of IA and k IB or a lower subtraction gain;
+so the case holds for the design too. Lengthening the k IB copy pair narrowed it to 0.81..1.18 uA (6 of 48
+out in the whole-channel run; notes/02, item 8). The reference needs tighter copies of IA and k IB or a lower subtraction gain;
 the row stays on the pending list with that figure. Status: still open (listed).

@@ -30,24 +30,24 @@ A rail-to-rail class-AB buffer with slew enhancement keyed to the second latch d
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 38557b4, 2026-12-22, on the schematic (no layout is drawn yet). The table is signoff's spec/table.md of that run, unchanged; "met on the schematic" marks a schematic figure, and the rows not met stand in signoff/pending.
+Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 3553620, 2026-12-22, on the schematic (no layout is drawn yet). The table is signoff's spec/table.md of that run, unchanged; "met on the schematic" marks a schematic figure, and the rows not met stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.80135 | us | ss_cold eco=0 | 0.55178 | 0.80135 | met on the schematic |
-| Fast-mode settling, stretch goal | at most 0.8 | 0.80135 | us | ss_cold eco=0 | 0.55178 | 0.80135 | missed on the schematic (stretch) |
-| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.2688 | us | ss_cold eco=1 | 1.0981 | 1.2688 | met on the schematic |
-| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -8.2249 | mV | tt cmpos=0, 3sigma of 50 samples | -8.2249 | 7.8227 | met on the schematic |
-| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 60.188 | deg | ff_hot boost=0 cmpos=0.5 column=1 eco=0 | 60.188 | 85.785 | met on the schematic |
-| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0363 | uA | ff_hot | 0.98815 | 1.0363 | met on the schematic |
-| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.6917 | us | ss_cold eco=1 | 0.88833 | 1.6917 | met on the schematic |
-| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 81.405 | uA | tt | 81.405 | 81.405 | met on the schematic |
-| Average VDDA current in fast mode, stretch goal | at most 60 | 81.405 | uA | tt | 81.405 | 81.405 | missed on the schematic (stretch) |
+| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.80209 | us | ss_cold eco=0 | 0.55683 | 0.80209 | met on the schematic |
+| Fast-mode settling, stretch goal | at most 0.8 | 0.80209 | us | ss_cold eco=0 | 0.55683 | 0.80209 | missed on the schematic (stretch) |
+| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.256 | us | ss_cold eco=1 | 1.0938 | 1.256 | met on the schematic |
+| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -8.7068 | mV | tt cmpos=0, 3sigma of 50 samples | -8.7068 | 6.3811 | met on the schematic |
+| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 60.125 | deg | ff_hot boost=0 cmpos=0.5 column=1 eco=0 | 60.125 | 85.762 | met on the schematic |
+| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0378 | uA | ff_hot | 0.98991 | 1.0378 | met on the schematic |
+| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.6856 | us | ss_cold eco=1 | 0.88918 | 1.6856 | met on the schematic |
+| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 80.492 | uA | tt | 80.492 | 80.492 | met on the schematic |
+| Average VDDA current in fast mode, stretch goal | at most 60 | 80.492 | uA | tt | 80.492 | 80.492 | missed on the schematic (stretch) |
 | Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 |  | % |  |  |  | not measured |
-| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.14858 | mV | tt | 0.010599 | 0.14858 | met on the schematic |
-| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 1.1836 | mV | ff_hot | 0.027166 | 1.1836 | met on the schematic |
-| Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 23.59 | us | tt tramp=1e-06 | 0 | 23.59 | missed on the schematic |
-| Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.94178 | uA | ss_cold tramp=0.001 | 0.94178 | 1.0969 | met on the schematic |
+| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.13782 | mV | tt | 0.014783 | 0.13782 | met on the schematic |
+| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 1.179 | mV | ff_hot | 0.041476 | 1.179 | met on the schematic |
+| Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 23.509 | us | tt tramp=1e-06 | 0 | 23.509 | missed on the schematic |
+| Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.94572 | uA | ss_cold tramp=0.001 | 0.94572 | 1.0975 | met on the schematic |
 | Self-checking bench of the slot sequencer around the channel model, both speeds | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer after routing: setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
@@ -56,9 +56,8 @@ Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 38557b4
 | Sequencer after routing: hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer after routing: detailed-route and antenna violations | at most 0 |  |  |  |  |  | not measured |
 | Project row (R7): the code chosen at 27 C and VDDA 5.0 V lies inside 1..14, leaving a step of reach each way | at least 1, at most 14 | 10 |  | ss_cold | 6 | 10 | met on the schematic |
-| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.5264 | uA | ff_hot eco=1 | 3.3627 | 3.5264 | met on the schematic |
-| Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 0.59338 | uA | tt sample 4 | 0.59338 | 1.1811 | missed on the schematic |
-
+| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.5298 | uA | ff_hot eco=1 | 3.3672 | 3.5298 | met on the schematic |
+| Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 0.81012 | uA | tt sample 6 | 0.81012 | 1.1795 | missed on the schematic |
 
 ## Set up and run
 
@@ -68,7 +67,9 @@ The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, py
     make sim BENCH=line          # one bench at one corner (CORNER=tt by default)
     make test                    # what CI runs: signoff run on each configuration, the own tests, the pending list
 
-`make help` lists the other targets. Benches are in benches/, their post scripts and the project's measurements
+`make help` lists the other targets. The schematics of iref, bias and buffer are generated from their device lists
+(xschem/src/CELL.list, one device a line with the reason for its size) by tools/schgrid.py (`make schematics`);
+signoff's rebuilt check holds the committed xschem/CELL.sch equal to what the list gives. Benches are in benches/, their post scripts and the project's measurements
 in benches/*.py, with tests in tests/.
 
 ## Sign-off
