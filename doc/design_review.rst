@@ -4,6 +4,8 @@ Design review: cases from the second reading of the plan
 Each case below was found by reading the plan and the specification, without simulation, and held for
 the plan as it stood. Each is written here in the project's words, with what the design and its benches
 now do about it and the run that shows it. Figures name their runs; none of them is a sign-off.
+Unless a case names another, its figures are from ``signoff run signoff/channel.toml`` at commit 3553620
+(2026-12-22), on the schematic.
 
 1. Wake-up after a power-down of any length
 -------------------------------------------
@@ -17,7 +19,8 @@ of a line period. Run 2 starts from the fully settled DC state with PD high, so 
 at its DC value, as after a blanking of any length. Both are held to the 3 us of the ``wake`` row.
 The bias generator no longer relies on held charge: in power-down a trickle of 20-50 nA keeps its
 diodes alive, so each bias net rests near its working voltage however long the power-down lasts (notes/06).
-Run 2 first gave 3.30 us at ss_cold in economy with the earlier held nets; with the trickle, ``wake`` gives
+Run 2 first gave 3.30 us at ss_cold in economy with the earlier held nets (``signoff sim signoff/channel.toml
+wake --corner ss_cold``, schematic, notes/06); with the trickle, ``wake`` gives
 0.89-1.69 us over both runs, both modes and the three corners (limit 3.0 us). Status: fixed.
 
 2. Current in power-down

@@ -19,4 +19,4 @@ from the runs named at the foot. "Not built yet" parts stand in signoff/pending.
 | R11 | offset sigma <= 2.2 mV at each rail-side CM | `offset`, 50 fixed-seed samples at cmpos 0, 0.5, 1 (row offset) | met: 3-sigma -8.7 mV worst (cmpos 0), 50 fixed-seed samples a point |
 | R12 | both NTC currents alike; drift span <= 3 % a corner; trim to a centring constant; untrimmed within +-15 % | xschem/iref.sch; `trim` (rows iref_trimmed, trim_code); `startup` level | drift and corners met (trimmed 0.990-1.038 uA); with mismatch the untrimmed current leaves the trim reach (trim_reach row, pending) |
 
-Runs: `signoff run signoff/channel.toml` on the schematic (all three corners, 50 mismatch samples for offset, 8 for trim_reach), and `make pytest`; the run is named in README.md.
+Runs: the figures are from `signoff run signoff/channel.toml` at commit 3553620 (2026-12-22), on the schematic (all three corners, 50 mismatch samples for offset, 8 for trim_reach), the same run as README.md's table; the R1 drive currents from a scratch DC deck of the output devices at ss_cold, not kept; R2 and R5 from `make pytest`.
