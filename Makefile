@@ -12,7 +12,7 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/cosim/slot_seq_cosim.vvp
 
-.PHONY: help netlists schematics cosim sim signoff test pytest pending clean
+.PHONY: help netlists cosim sim signoff test pytest pending clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -24,14 +24,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o ../build/netlist $*.sch
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-GENERATED  := iref bias buffer
-
-schematics: $(GENERATED:%=build/sch/%.sch)  ## device lists xschem/src/CELL.list -> build/sch/CELL.sch (copy to xschem/ after an edit)
-
-build/sch/%.sch: xschem/src/%.list tools/schgrid.py
-	@mkdir -p build/sch
-	$(PYTHON) tools/schgrid.py $< $@
-
 cosim: $(COSIM)  ## slot sequencer + d_cosim wrapper -> build/cosim (Icarus; ngspice loads its ivlng library at run time)
 
 $(COSIM): rtl/slot_seq.sv rtl/slot_seq_cosim.sv
@@ -41,7 +33,7 @@ $(COSIM): rtl/slot_seq.sv rtl/slot_seq_cosim.sv
 sim: netlists cosim  ## one bench at one corner: make sim BENCH=line CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists schematics cosim  ## signoff run on every configuration in signoff/
+signoff: netlists cosim  ## signoff run on every configuration in signoff/
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
@@ -50,7 +42,7 @@ pytest:  ## the project's own tests (measurements, trim search, sequencer)
 pending:  ## print what is not met or not built yet
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-test: netlists schematics cosim  ## what CI runs: signoff run on each configuration, own tests, then the pending list
+test: netlists cosim  ## what CI runs: signoff run on each configuration, own tests, then the pending list
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	 $(PYTHON) -m pytest -q tests || rc=1; \
 	 echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc

@@ -30,7 +30,7 @@ Xlst3 VDDA VDDD VSS TRIM3 t3_h  t3b_h  ls
 Xiref VDDA VSS t0_h t1_h t2_h t3_h iref_out IMON iref
 
 * bias generator: ECO halves, BOOST adds parallel devices in one ratio, PD opens the branches
-Xbias VDDA VSS iref_out pd_h pdb_h bst_h bstb_h eco_h ecob_h vb_n vb_p vb_nc vb_pc bias
+Xbias VDDA VSS iref_out pdb_h ecob_h vb_n vb_p vb_nc vb_pc bias
 
 * buffer: unity-gain follower when FB is tied to BUFOUT
 Xbuf VDDA VSS VIN FB BUFOUT pd_h pdb_h bst_h bstb_h vb_n vb_p vb_nc vb_pc buffer

@@ -67,9 +67,8 @@ The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, py
     make sim BENCH=line          # one bench at one corner (CORNER=tt by default)
     make test                    # what CI runs: signoff run on each configuration, the own tests, the pending list
 
-`make help` lists the other targets. The schematics of iref, bias and buffer are generated from their device lists
-(xschem/src/CELL.list, one device a line with the reason for its size) by tools/schgrid.py (`make schematics`);
-signoff's rebuilt check holds the committed xschem/CELL.sch equal to what the list gives. Benches are in benches/, their post scripts and the project's measurements
+`make help` lists the other targets. Each leaf cell's xschem schematic (xschem/CELL.sch) is its only source, with the reason
+for each size as text beside the device; `make netlists` turns them into build/netlist/CELL.spice. Benches are in benches/, their post scripts and the project's measurements
 in benches/*.py, with tests in tests/.
 
 ## Sign-off
