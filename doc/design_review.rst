@@ -1,52 +1,175 @@
-Design review: cases from the second reading of the plan
-========================================================
+Design review findings and their state
+======================================
 
-Each case below was found by reading the plan and the specification, without simulation, and held for
-the plan as it stood. Each is written here in the project's words, with what the design and its benches
-now do about it and the run that shows it. Figures name their runs; none of them is a sign-off.
-Unless a case names another, its figures are from ``signoff run signoff/channel.toml`` at commit 3553620
-(2026-12-22), on the schematic.
+One table for every finding of the channel's reviews: R1-R12 (the plan, read before any circuit), S1-S3
+(the second reading of the plan) and D1-D11 (the review of the first whole channel). Severity: *binding*,
+a binding row of the specification would fail; *major*, a row or budget of the plan would fail or a
+figure could not be trusted; *minor*, form or cost. Each names the row, bench or run that covers it. The
+figures are in README.md's results table (the whole run named there); the status column is from that run.
 
-1. Wake-up after a power-down of any length
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
 
-The plan proved wake-up only after 10 us of power-down, while power-down (reset, blanking, standby) has no
-upper bound. Bias nets that only hold charge drift over milliseconds, and a first line after a long
-blanking would start with bias nets far from their values.
-
-Now: the ``wake`` bench makes two runs in each mode. Run 1 powers down for 10 us, the longest blanking
-of a line period. Run 2 starts from the fully settled DC state with PD high, so every floating net is
-at its DC value, as after a blanking of any length. Both are held to the 3 us of the ``wake`` row.
-The bias generator no longer relies on held charge: in power-down a trickle of 20-50 nA keeps its
-diodes alive, so each bias net rests near its working voltage however long the power-down lasts (notes/06).
-Run 2 first gave 3.30 us at ss_cold in economy with the earlier held nets (``signoff sim signoff/channel.toml
-wake --corner ss_cold``, schematic, notes/06); with the trickle, ``wake`` gives
-0.89-1.69 us over both runs, both modes and the three corners (limit 3.0 us). Status: fixed.
-
-2. Current in power-down
-------------------------
-
-With PD high the bias nets keep their voltages (R4), and the plan only parked the output gates at their
-rails. The floating class-AB control between those gates, and the tail and folding sources on held
-bias nets, would then keep conducting, and no bench read the current in power-down.
-
-Now: in the buffer, PD opens a series switch in every tail, folding, mirror and class-AB bias branch, and
-pulls the class-AB bias nets to their off rails, so the control devices are off as well as the output
-gates. The ``wake`` bench prints ``pd_ua``, the VDDA current settled in power-down (run 2), and the
-project row ``pd_current`` holds it to the budget, the reference's 5 uA and under 0.1 uA for the rest,
-at every corner.
-``pd_current`` reads 3.36-3.53 uA at the three corners, both modes (limit 5.1 uA). Status: fixed.
-
-3. Trim reach with mismatch in the subtracting reference
---------------------------------------------------------
-
-The untrimmed spread of +-15 % covered process and supply only. A difference of two currents magnifies
-their mismatch, so a mismatched part could lie beyond the trim's reach, and the ``trim`` bench ran matched
-devices only.
-
-Now: the project row ``trim_reach`` runs the ``trim`` bench with 8 fixed-seed mismatch samples at tt: the
-production trim (code chosen at 27 C and VDDA 5.0 V) must bring every sample into 0.94..1.06 uA over
--40..85 C. It missed with the first centred cell: the trimmed current spanned 0.59..1.18 uA (20 of 48 values out),
-so the case holds for the design too. Lengthening the k IB copy pair narrowed it to 0.81..1.18 uA (6 of 48
-out in the whole-channel run; notes/02, item 8). The reference needs tighter copies of IA and k IB or a lower subtraction gain;
-the row stays on the pending list with that figure. Status: still open (listed).
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - binding
+     - line rows judged the column after release; boost drive too weak for the first section
+     - judge V(COLk) as SELk falls; ladder mean at release printed; output 1.5 mA peak in boost
+     - rows line_typical, line_corners; stretch row line_mean_err
+     - met (mean: stretch, missed, note 16)
+   * - R2
+     - major
+     - sel_k fell with the next slot's edges: the aux pair's kick reached a half-open column
+     - selects high on clocks 0..N-2, all open on N-1
+     - tests/test_slot_seq.py
+     - met
+   * - R3
+     - binding
+     - boost raised only the tails: folding branches and class-AB control starved
+     - tail, folding and class-AB units added in one ratio (x3); I_fold 1.5 I_tail
+     - rows settle_fast, settle_eco, phase_margin (boost 1)
+     - met
+   * - R4
+     - binding
+     - economy wake from parked bias nets took 3.2-4 us
+     - PD opens series switches, the IIN diode stays on, a trickle keeps the diodes alive
+     - row wake (10 us power-down and from the DC state)
+     - met
+   * - R5
+     - major
+     - settle measured against the live tap, clipped at the slot end
+     - ideal level, window ending as SELk falls, still out fails the run
+     - benches/post_settle.py, tests/test_measure.py
+     - met
+   * - R6
+     - binding
+     - loop and model taken at mid-scale only
+     - phase margin at cmpos 0, 0.5, 1; the model's unity-gain frequency follows the common mode
+     - row phase_margin; row model_agreement
+     - loop met; model not built (pending)
+   * - R7
+     - binding
+     - trim re-chosen at each corner's supply, on IOUT
+     - trim once at 27 C, 5.0 V on IMON; code held in 1..14
+     - rows iref_trimmed, trim_code
+     - met
+   * - R8
+     - major
+     - the level shifter's worst crossing was in no corner
+     - ls budget at ss -40 C, VDDA 5.5 V, VDDD 1.62 V, kept as a row on a short bench
+     - ls rows; ``make crossings`` (doc/crossings.rst)
+     - see README
+   * - R9
+     - major
+     - start-up judged against its own final value; shifters powered up to the wrong state
+     - ref_startup_level row; PD shifter powers up high; late VDDD, absent VDDD, a VDDA dip run
+     - rows ref_startup, ref_startup_level; power-up runs (doc/crossings.rst)
+     - see README
+   * - R10
+     - major
+     - large summing mirrors put a pole-zero pair near the unity-gain frequency
+     - non-dominant poles >= 8x; Cc 1.8 pF; output rest current raised
+     - row phase_margin, buffer_pm (drawn core)
+     - met
+   * - R11
+     - binding
+     - 3-sigma offset budget left 0.5 mV on a 50-sample draw
+     - sigma <= 2.2 mV at each rail-side CM: wide pairs, large mirrors
+     - row offset
+     - met
+   * - R12
+     - binding
+     - the reference's drift plus trim step already 6.1 % at tt
+     - both NTC currents alike; drift span <= 3 %; trim to a centring constant
+     - rows iref_trimmed, trim_code
+     - met
+   * - S1
+     - major
+     - wake proved only after 10 us of power-down
+     - wake run 2 from the DC state with PD high; trickle bias (note 06)
+     - row wake
+     - met
+   * - S2
+     - major
+     - no bench read the current in power-down; class-AB control kept conducting
+     - PD series switches in every branch, class-AB nets to their off rails
+     - project row pd_current
+     - met
+   * - S3
+     - binding
+     - trim reach with device mismatch not simulated
+     - see D1
+     - project row trim_reach
+     - see D1
+   * - D1
+     - binding
+     - reference: mismatch spread 13 % and start-up 23.5 us, from weak copies and a subtraction gain of 5
+     - copies in strong inversion, core currents raised, gain IA/I <= 3, start-up released by sensed current
+     - rows ref_startup, trim_reach (8 samples)
+     - see README
+   * - D2
+     - major
+     - column mean 12.7-14.1 mV short at release at tt
+     - stretch project row on the mean at release; faster slewing paid from rest current only
+     - stretch row line_mean_err
+     - stretch, missed (note 16)
+   * - D3
+     - minor
+     - leaf schematics written by a program on a label grid
+     - the .sch files are the only sources; generator and lists removed; iref drawn with wires
+     - xschem/\*.sch
+     - generator removed; bias and buffer wiring with the datasheet
+   * - D4
+     - minor
+     - two review files, figures copied into four documents
+     - this one table; figures only in README's table of a named run
+     - this file
+     - done
+   * - D5
+     - minor
+     - the bias cell took ports it did not use
+     - BSTH, BSTBH, ECOH and PDH removed from bias
+     - xschem/bias.sch, spice/channel.spice
+     - done
+   * - D6
+     - minor
+     - the aux output pair shares the main output gates
+     - kept; the plan says so
+     - row phase_margin (boost 1)
+     - kept
+   * - D7
+     - major
+     - a stronger boost does not fit the 90 uA row
+     - budget from the measured split; faster slewing only from rest current; boosted PM settled before drawing
+     - row idd_fast; note 16
+     - met; sizes frozen (note 16)
+   * - D8
+     - binding
+     - one slew rate per mode and direction misses model agreement by 10-19 % at ss_cold
+     - the model's slew follows the output level; the end of boost an event
+     - row model_agreement
+     - not built (pending)
+   * - D9
+     - major
+     - the buffer alone has no economy pin; an ideal bias would stand in for the reference
+     - the buffer's bench builds a level of the project's reference, bias and shifters around the drawn core
+     - row buffer_pm (signoff/buffer.toml)
+     - see README
+   * - D10
+     - major
+     - seq_bench with no corner would run the model on typed-in numbers
+     - seq_bench at tt makes the model bench's block runs itself
+     - row seq_bench
+     - not built (pending)
+   * - D11
+     - major
+     - the reference's 5 uA leaves no room for higher core currents
+     - the sensed start-up release switches its pull-ups off; a row on the reference's supply current
+     - project row on the reference's supply at code 15
+     - see README

@@ -79,4 +79,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means all that failed is on the pending
 CI prints: rows not met yet, with their best figures and attempts, and the parts not built yet.
 
 Design notes, one for each failure met with its cause and fix, are in notes/; the design review's findings
-and their coverage in docs/design-review.md and doc/design_review.rst.
+and their coverage in doc/design_review.rst (one table).
