@@ -11,8 +11,10 @@ PYTHON     ?= python3
 XSCHEM_HOME := $(or $(HOME),/tmp)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/cosim/slot_seq_cosim.vvp
+LAYOUT     := build/layout/buffer.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim sim signoff test pytest pending clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -30,10 +32,18 @@ $(COSIM): rtl/slot_seq.sv rtl/slot_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ rtl/slot_seq_cosim.sv rtl/slot_seq.sv
 
+layout: $(LAYOUT)  ## the buffer's drawn core: Magic runs layout/buffer.tcl -> build/layout/buffer.gds (.mag beside it)
+
+$(LAYOUT): layout/buffer.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl </dev/null >magic.log 2>&1 \
+	 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; the end of build/layout/magic.log:"; tail -20 build/layout/magic.log; exit 1; }
+
 sim: netlists cosim  ## one bench at one corner: make sim BENCH=line CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists cosim  ## signoff run on every configuration in signoff/
+signoff: netlists cosim layout  ## signoff run on every configuration in signoff/
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
@@ -42,7 +52,7 @@ pytest:  ## the project's own tests (measurements, trim search, sequencer)
 pending:  ## print what is not met or not built yet
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-test: netlists cosim  ## what CI runs: signoff run on each configuration, own tests, then the pending list
+test: netlists cosim layout  ## what CI runs: signoff run on each configuration, own tests, then the pending list
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	 $(PYTHON) -m pytest -q tests || rc=1; \
 	 echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc

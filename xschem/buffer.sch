@@ -356,7 +356,7 @@ C {lab_pin.sym} 2180 5620 0 1 {name=l_SONA_g lab=BSTH}
 C {lab_pin.sym} 2220 5650 0 0 {name=l_SONA_b lab=xb}
 C {lab_pin.sym} 2220 5620 0 0 {name=l_SONA_k lab=VSS}
 T {SONA: its switch} 2260 5610 0 0 0.2 0.2 {}
-T {Miller compensation (kit MIM) and wire estimates} -1200 5820 0 0 0.35 0.35 {}
+T {Miller compensation (kit MIM); the drawn core (layout/buffer.tcl) brings its own wiring} -1200 5820 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6060 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 6030 0 0 {name=l_CCP_t lab=a2}
 C {lab_pin.sym} 0 6090 0 0 {name=l_CCP_b lab=OUT}
@@ -365,15 +365,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 6060 0 0 {name=CCN model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1100 6030 0 0 {name=l_CCN_t lab=b2}
 C {lab_pin.sym} 1100 6090 0 0 {name=l_CCN_b lab=OUT}
 T {CCN: matched to CCP} 1160 6050 0 0 0.2 0.2 {}
-C {capa.sym} 2200 6060 0 0 {name=CWO m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2200 6030 0 0 {name=l_CWO_t lab=OUT}
-C {lab_pin.sym} 2200 6090 0 0 {name=l_CWO_b lab=VSS}
-T {CWO: wire estimate: OUT to the buffer's pin, about 200 um of metal 2} 2260 6050 0 0 0.2 0.2 {}
-C {capa.sym} 0 6280 0 0 {name=CWGP m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 6250 0 0 {name=l_CWGP_t lab=gp}
-C {lab_pin.sym} 0 6310 0 0 {name=l_CWGP_b lab=VSS}
-T {CWGP: wire estimate: gp to MOP and MOPA, about 100 um} 60 6270 0 0 0.2 0.2 {}
-C {capa.sym} 1100 6280 0 0 {name=CWGN m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 6250 0 0 {name=l_CWGN_t lab=gn}
-C {lab_pin.sym} 1100 6310 0 0 {name=l_CWGN_b lab=VSS}
-T {CWGN: wire estimate: gn to MON and MONA, about 100 um} 1160 6270 0 0 0.2 0.2 {}
