@@ -28,6 +28,15 @@ A rail-to-rail class-AB buffer with slew enhancement keyed to the second latch d
 | demux12, channel | spice/demux12.spice, spice/channel.spice | the levels above the cells: `channel` and `channel_open` (feedback cut, for the loop bench) |
 | slot_seq | rtl/slot_seq.sv, rtl/slot_seq_cosim.sv | slot sequencer and its d_cosim wrapper (Icarus) for the benches |
 
+## Drawn core
+
+The buffer's core is drawn in Magic Tcl, layout/buffer.tcl (`make layout` writes build/layout/buffer.gds), about
+125 x 107 um with the two Miller caps on its right; signoff/buffer.toml holds it to DRC, LVS and its phase margin, and
+signoff/channel.toml simulates it extracted in every channel bench.
+![the buffer's drawn core](docs/buffer_layout.png)
+The pictures (docs/buffer_layout.png, on black docs/buffer_layout_black.png) are generated from build/layout/buffer.gds
+by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build/layout/buffer.gds docs/buffer_layout.png white`.
+
 ## Results
 
 Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 3553620, 2026-12-22, on the schematic (no layout is drawn yet). The table is signoff's spec/table.md of that run, unchanged; "met on the schematic" marks a schematic figure, and the rows not met stand in signoff/pending.
