@@ -242,26 +242,29 @@ proc pin {name layer x y} {
 #==== end of procedures ===========================================================================
 
 #==== floorplan ===================================================================================
-# (y up; the core's left edge at x = 0, the Miller caps to its right)
+# (y up; the core's left edge at x = 0, the Miller caps to its right; about 125 x 107 um)
 #
-#   +------------------------------------------------------------------+  +---------+
-#   | PMOS in one n-well on VDDA (n-tap strip under every row):        |  |  CCP    |
-#   |  P1  tail units MTPB MTP MTPB, MSP1B MSP1 | STPB STP SSP1B SSP1   |  |  a2|OUT |
-#   |  P2  MF1B/MF2B 4/4 units interleaved      | SF1B SF2B            |  |         |
-#   |  P3  MF2B/MF1B interleaved (mirror of P2) | SF                   |  +---------+
-#   |  P4  MF1/MF2 8/8 units A B A                                    |  +---------+
-#   |  P5  MF2/MF1 8/8 units B A B                                    |  |  CCN    |
-#   |  P6  MPC1 MPC2, PK5 PK3 PK2 MDP2, MOPA MOP SOPA                  |  |  b2|OUT |
-#   |  P7  input pair MP1/MP2 ABBAABBA with dummies                    |  |         |
-#   +------------------------------------------------------------------+  +---------+
-#     MFP MABP MDP1, each in its own n-well     | deep n-well: MFN MABN MDN1, each in
-#     on its source                             | its own p-well on its source
 #   +------------------------------------------------------------------+
-#   | NMOS on the substrate, VSS (p-tap strip under every row):        |
-#   |  N1  input pair MN1/MN2 ABBA with dummies | mirror MB1/MB2 ABAB   |
-#   |  N2  MON MONA SONA, MNC1 MNC2, SB, PK1 PK4 PK6, MDN2             |
-#   |  N3  tail units MTNB MTN MTNB, MSN1B MSN1 | STNB STN SSN1B SSN1   |
+#   | PMOS in one n-well on VDDA (an n-tap strip under every row):     |
+#   |  P1  tail units MTPB MTP MTPB on vb_p, MSP1B MSP1 | STPB STP SSP1B SSP1
+#   |  P2  MF1B/MF2B 4/4 units interleaved A B A B A B | SF1B SF2B     |
+#   |  P3  MF2B/MF1B interleaved B A B A B A | SF                       |
+#   |  P4  MF1/MF2 8/8 units A B A                                     |   +---------+
+#   |  P5  MF2/MF1 8/8 units B A B                                     |   |  CCP    |
+#   |  P6  MDP2 ..... PK2 PK5 MPC1 MPC2 PK3 MOPA MOP SOPA              |   |  a2|OUT |
+#   |  P7  input pair MP1/MP2 A B B A A B B A with dummies             |   +---------+
+#   +------------------------------------------------------------------+        | OUT
+#     MDP1 MFP MABP, each in its own n-well    | deep n-well: MABN MFN MDN1,    |
+#     on its source                            | each in a p-well on its source |
+#   +------------------------------------------------------------------+   +---------+
+#   | NMOS on the substrate, VSS (a p-tap strip under every row):      |   |  CCN    |
+#   |  N1  input pair MN1/MN2 A B B A with dummies | mirror MB1/MB2 C E C E  |  b2|OUT |
+#   |  N2  ..... SB MNC1 MNC2 PK6 PK4 PK1 MDN2 MONA MON SONA            |   +---------+
+#   |  N3  tail units MTNB MTN MTNB on vb_n, MSN1B MSN1 | STNB STN SSN1B SSN1
 #   +------------------------------------------------------------------+
+# The class-AB loop (cascodes, control, output devices) sits on the right, by the caps. The input pairs
+# face each other across the middle band: b1/b2 (MP to MB, MNC) cross only it; a1/a2 (MN to MPC and the
+# folding rows) run up two metal-3 lines at x 46.5 and 47.5.
 # Wiring: metal 1 for source/drain stripes, gate bars and the rails' ladders; metal 2 for tracks
 # along the rows (over a row for its sources and drains, in the channel above it for its gates);
 # metal 3 for the runs between rows; metal 4 for the caps' top plates.
