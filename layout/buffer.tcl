@@ -2,7 +2,7 @@
 # generators (sky130::sky130_fd_pr__nfet_g5v0d10v5_draw, ..._pfet_..., sky130_fd_pr__cap_mim_m3_1), wires
 # painted here (no router). Run from build/layout by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/buffer.tcl
-# Writes buffer.mag (with one .mag a generated device) and buffer.gds in the current folder.
+# Writes buffer.mag (and a .mag for each generated device) and buffer.gds in the current folder.
 # Coordinates in um, on the 5 nm grid; x to the right, y up; a device is placed by its gate centre.
 
 #==== shapes ======================================================================================
@@ -251,7 +251,7 @@ proc pin {name layer x y} {
 #   |  P3  MF2B/MF1B interleaved B A B A B A | SF                       |
 #   |  P4  MF1/MF2 8/8 units A B A                                     |   +---------+
 #   |  P5  MF2/MF1 8/8 units B A B                                     |   |  CCP    |
-#   |  P6  MDP2 ..... PK2 PK5 MPC1 MPC2 PK3 MOPA MOP SOPA              |   |  a2|OUT |
+#   |  P6  MDP2 ... PK2 PK5 MPC1 MPC2 PK3 MOPA MOP SOPA                  |   |  a2|OUT |
 #   |  P7  input pair MP1/MP2 A B B A A B B A with dummies             |   +---------+
 #   +------------------------------------------------------------------+        | OUT
 #     MDP1 MFP MABP, each in its own n-well    | deep n-well: MABN MFN MDN1,    |
@@ -314,7 +314,7 @@ puts "NMOS rows end at x: N1 $xN1 N2 $xN2 N3 $xN3; top strip at $sNtop"
 
 
 # ---- middle band: class-AB control and its replicas, each body on its own source (note 04) ----
-# own n-wells: ring centres 18.55 um apart in x (2.95 um between rings: HV n-wells 2.0 um apart)
+# own n-wells: rings 18.55 um wide on their tap centres, 2.95 um apart (HV n-wells 2.0 um apart)
 set sM [expr {$sNtop + 1.2}]
 set yM [row_over $sM 6]
 set sMtop [strip_above p $yM 6 1]
@@ -325,7 +325,8 @@ foreach {name} {MDP1 MFP MABP} {
     set RING($name) [list $xw $sM [expr {$xw + 18.55}] $sMtop]
     set xw [expr {$xw + 18.55 + 2.95}]
 }
-# deep n-well: its n-well ring (VDDA) on the edge, three p-wells parted by n-well strips
+# deep n-well, 4.6 um clear of the own n-wells (nwell.7: 4.5 um): its n-well ring (VDDA) on the edge,
+# three p-wells parted by n-well strips
 set dX1 [expr {$xw - 2.95 + 0.475 + 4.6}]
 set dY1 [expr {$sM - 0.1}]
 set dX2 [expr {$dX1 + 17.2}]
@@ -382,7 +383,7 @@ set xP6 [row p 45.0 $yP6 {
     {PK2 1 0.5 1} {PK5 1 0.5 1} {MPC1 4 1 3} {MPC2 4 1 3} {PK3 2 0.5 1} {gap 0.2}
     {MOPA 4 0.5 12} {MOP 4 0.5 12} {SOPA 4 0.5 12}
 }]
-# P5, P4: folding sources MF1 (A) / MF2 (B), 8/8 units in nf 2 cells, B A B over A B A
+# P5, P4: folding sources MF1 (A) / MF2 (B), 8/8 units in nf 2 cells: A B A (P4) over B A B (P5)
 set xP5 [row p $X0 $yP5 {{DP5a 8 8 1} {MF2_1 8 8 2} {MF1_1 8 8 2} {MF2_2 8 8 2} {DP5b 8 8 1}}]
 set xP4 [row p $X0 $yP4 {{DP4a 8 8 1} {MF1_2 8 8 2} {MF2_3 8 8 2} {MF1_3 8 8 2} {DP4b 8 8 1}}]
 # P3, P2: boost folding units MF1B (A) / MF2B (B), 4/4 units in nf 2 cells, interleaved; their switches
@@ -422,6 +423,7 @@ rect nwell [expr {$xL - 0.475}] [expr {$sP7 - 0.475}] [expr {$xR + 0.475}] [expr
 proc at {y d} { return [expr {$y + $d}] }
 
 # ---- N3: tail units (vb_n), class-AB bias units, their switches ----
+# tracks over the row: tn, vb_abp (+1.4) | stnb (+0.6) | stn (-0.2) | ssn1b (-1.0) | ssn1 (-1.8); gates vb_n, BSTH, PDBH
 dummy {DN3a DN3b} $sN3 $sN2
 tie {STN SSN1} d $sN3
 gbar {MTNB_1 MTNB_2 MTN_1 MTN_2 MTNB_3 MTNB_4 MSN1B MSN1}
@@ -436,6 +438,7 @@ gtrack 5.92 {STNB SSN1B} {78.8}
 gtrack 6.52 {STN SSN1} {45}
 
 # ---- N2: SB, cascodes MNC1/MNC2, power-down pulls, MDN2, output sinks ----
+# tracks: sb, b1, OUT (+1.3) | b2, xb (+0.6) | gnl (-0.2) | gn (-1.0) | vb_abn, dn1 (-1.8); gates vb_nc, gn, PDBH, PDH, BSTH
 tie {SB MONA MON PK6 PK4 PK1 MDN2} d $sN2
 diode MDN2 s
 gbar {MNC1 MNC2}
@@ -457,6 +460,7 @@ gtrack 12.89 {PK6} {67}
 gtrack 12.89 {SONA} {78.8}
 
 # ---- N1: input pair MN1/MN2 and summing mirror MB1/MB2 ----
+# tracks: a1 (+4) | a2 (+2) | b1 (+1) | b2 (0) | sb (-1) | tn (-2); gates INN, INP above the pair, gnl above the mirror
 dummy {DN1a DN1b DN1c DN1d} $sN1 $sNtop
 track [at $yN1 4.0] {MN1_1 d MN1_2 d} {46.5}
 track [at $yN1 2.0] {MN2_1 d MN2_2 d} {47.5}
@@ -471,6 +475,8 @@ gbar {MB1_1 MB2_1 MB1_2 MB2_2}
 gtrack 25.0 {MB1_1} {42 74.8} l
 
 # ---- middle band: own n-wells (MDP1 MFP MABP), deep n-well islands (MABN MFN MDN1) ----
+# tracks: vb_abp (MDP1), gnl (MFP), gn (MABP, on to MABN's ring) at +2 over the own wells; gp (MABN) and gpl
+# (MFN) leave the islands at 34.955 and 34.255; gates vb_abp, vb_abn
 tie MDP1 s $sM
 tie MFP s $sM
 tie MABP s $sM
@@ -498,6 +504,7 @@ via1 81.0 $sD
 vw m1 84.2 [expr {$dY2 - 0.3}] $sP7 0.5
 
 # ---- P7: input pair MP1/MP2 ----
+# tracks: b1 (+4) | b2 (+2) | tp (0); gates INN, INP
 dummy {DP7a DP7b} $sP7 $sP6
 track [at $yP7 4.0] {MP1_1 d MP1_2 d MP1_3 d MP1_4 d} {55.285}
 track [at $yP7 2.0] {MP2_1 d MP2_2 d MP2_3 d MP2_4 d} {58.555}
@@ -509,6 +516,7 @@ gtrack 57.22 {MP1_1 MP1_2 MP1_4} {3.4}
 gtrack 57.82 {MP2_1 MP2_3} {4.4}
 
 # ---- P6: MDP2; PK2 PK5, cascodes MPC1/MPC2, PK3; output sources ----
+# tracks: a1, OUT (+1.4) | a2, xa (+0.6) | gpl (-0.2) | gp (-1.0) | dp1, vb_abp (-1.8); gates vb_pc, gp, PDBH, BSTBH
 tie {MDP2 PK2 PK5 PK3 MOPA MOP} d $sP6
 diode MDP2 s
 track [at $yP6 -1.8] {MDP2 s} {1.935}
@@ -528,6 +536,7 @@ gtrack 64.835 {PK2 PK3} {45}
 gtrack 64.835 {SOPA} {72.5}
 
 # ---- P5, P4: folding sources MF1/MF2 ----
+# tracks: a1 (+2) | a2 (+0.8) | sf (-0.4); gates vb_p
 dummy {DP5a DP5b} $sP5 $sP4
 dummy {DP4a DP4b} $sP4 $sP3
 track [at $yP5 2.0] {MF1_1 d} {46.5}
@@ -542,6 +551,7 @@ gbar {MF1_2 MF2_3 MF1_3}
 gtrack 85.065 {MF1_2} {5.4} l
 
 # ---- P3, P2: boost folding units MF1B/MF2B and their switches ----
+# tracks: a1 (+1.4) | a2 (+0.6) | sf1b (-0.2) | sf2b (-1.0) | sf (-1.8); gates vb_p, PDH (SF), BSTBH (SF1B, SF2B)
 dummy {DP3a DP3b} $sP3 $sP2
 dummy {DP2a DP2b} $sP2 $sP1
 tie SF d $sP3
@@ -564,6 +574,7 @@ gtrack 97.895 {MF1B_4} {5.4} l
 gtrack 98.495 {SF1B} {72.5}
 
 # ---- P1: tail units (vb_p), class-AB bias units, their switches ----
+# tracks: tp, vb_abn (+1.4) | stpb (+0.6) | stp (-0.2) | ssp1b (-1.0) | ssp1 (-1.8); gates vb_p, PDH, BSTBH
 dummy {DP1a DP1b} $sP1 $sPtop
 tie {STP SSP1} d $sP1
 gbar {MTPB_1 MTPB_2 MTP_1 MTP_2 MTPB_3 MTPB_4 MSP1B MSP1}
