@@ -38,8 +38,21 @@ between tracks; generated devices drawn with the gate contact on top only are no
    every via it places; MDP1's drains got their track. After: "56 devices and 13 ports match"; both DRC
    decks pass.
 
+5. Output stage rest current moved (a figure, still met; no change kept). Symptom: the whole channel run on the
+   extracted core (`signoff run signoff/channel.toml -j 2`) gave idd_fast 84.4 uA at tt against 80.5 uA on the
+   schematic (limit 90); a scratch .op of the buffer bench (tt, fast, boost off, mid-supply) read MON and MOP at
+   19.2 uA against 16.3 uA on the schematic, their replicas MDN2 and MDP2 unchanged at 2.0 uA.
+   Cause: the loop MON-MDN2-MDN1-MABN sets Vgs(MON) = Vgs(MDN2) + Vgs(MDN1) - Vgs(MABN); drawn in fingers (MON
+   4 x 4 um, MOP 12 x 4 um, MABP and MDP1 4 x 6 um, where the schematic simulates single devices), the class-AB
+   control's split moved (MABN 2.81 against 3.05 uA) and gn rose by 8 mV.
+   Attempt, not taken: MON and MONA in 2 um fingers (MDN2's width), MOP and MOPA in 3 um fingers (MDP2's):
+   20.5 uA, further from the schematic. The 4 um fingers stay.
+
 Figures after (`signoff run signoff/buffer.toml -j 2`, extracted core): buffer_pm worst 58.7 deg at ff_hot,
-mid-supply, boost off, no column, fast (tt 65.1, ss_cold 66.7); the schematic with its wire estimates had 60.1 deg
-worst, at ff_hot mid-supply (the README's run at 3553620). Wiring capacitance of the inner nodes from the extraction: a1 78 fF, a2 163 fF and
-b2 122 fF (each with 79 fF to OUT: the top plate's metal 4 over the bottom plate's metal 3, which Magic
-extracts beside the MIM device), b1 41, gp 62, gn 29, gpl 49, gnl 38 fF; OUT 223 fF.
+mid-supply, boost off, no column, fast (tt 65.1, ss_cold 66.7); the schematic with its wire estimates had
+60.1 deg worst, at ff_hot mid-supply (the README's run at 3553620). The channel on the extracted core
+(`signoff sim signoff/channel.toml settle -j 2 --corner ...`, then `loop --corner ff_hot`): settle_fast 0.661,
+0.830, 0.585 us and settle_eco 1.238, 1.340, 1.281 us at tt, ss_cold, ff_hot; phase_margin 58.7 deg worst at
+ff_hot. Wiring capacitance of the inner nodes from the extraction: a1 78 fF, a2 163 fF and b2 122 fF (each
+with 79 fF to OUT: the top plate's metal 4 over the bottom plate's metal 3, which Magic extracts beside the MIM
+device), b1 41, gp 62, gn 29, gpl 49, gnl 38 fF; OUT 223 fF.
