@@ -33,9 +33,9 @@ A rail-to-rail class-AB buffer with slew enhancement keyed to the second latch d
 The buffer's core is drawn in Magic Tcl, layout/buffer.tcl (`make layout` writes build/layout/buffer.gds), about
 125 x 107 um with the two Miller caps on its right; signoff/buffer.toml holds it to DRC, LVS and its phase margin, and
 signoff/channel.toml simulates it extracted in every channel bench.
-![the buffer's drawn core](docs/buffer_layout.png)
-The pictures (docs/buffer_layout.png, on black docs/buffer_layout_black.png) are generated from build/layout/buffer.gds
-by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build/layout/buffer.gds docs/buffer_layout.png white`.
+![the buffer's drawn core](doc/buffer_layout.png)
+The pictures (doc/buffer_layout.png, on black doc/buffer_layout_black.png) are generated from build/layout/buffer.gds
+by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build/layout/buffer.gds doc/buffer_layout.png white`.
 
 ## Results
 
