@@ -9,20 +9,25 @@ A rail-to-rail class-AB buffer with slew enhancement keyed to the second latch d
 ```
  VDDD (1.8 V) logic pins                      VDDA (4.5-5.5 V) analog
  SEL1..12 BOOST PD ECO TRIM0..3
-   |                                 +------+ IREF 1 uA  +--------+ VB*  +---------------+ BUFOUT  +---------+ COL1
-   +--> ls x19 (1.8 -> 5 V) ---------> iref |------------> bias   |----->| buffer        |-------->| demux12 |--> ...
-        (sel/selb, bst/bstb,   TRIM  +--+---+            | +pd    |      | class-AB, R2R |         | tgate   |--> COL12
-         pd/pdb, eco/ecob)              |  PD,BST,ECO --->| +eco   |      | +aux push-pull|         | x12     |
-                                      IMON (1:1 copy)    +--------+      +-------^-------+         +---------+
- VIN (DAC tap, through 20 kOhm) ------------------------------------------ INP    INN = BUFOUT (unity gain)
+   |                                 +------+ IREF 1 uA  +--------+ VB*  +===================+ BUFOUT +---------+ COL1
+   +--> ls x19 (1.8 -> 5 V) ---------> iref |------------> bias   |----->| buffer            |------->| demux12 |--> ...
+        (sel/selb, bst/bstb,   TRIM  +--+---+            | +pd    |      | DRAWN CORE        |        | tgate   |--> COL12
+         pd/pdb, eco/ecob)              |        PD,ECO ->| +eco   |      | layout/buffer.tcl |       | x12     |
+                                      IMON (1:1 copy)    +--------+      | class-AB, R2R     |        +---------+
+                                                          PD, BOOST ---->| +aux push-pull    |
+ VIN (DAC tap, through 20 kOhm) -------------------------------------------> INP   INN = BUFOUT (unity gain)
+                                                                         +===================+
  rtl/slot_seq.sv (25 MHz): clk rst_n line_start eco -> sel[11:0] boost pd eco_q s_latch overrun
 ```
+
+The double frame marks the drawn block: the buffer is simulated from its extracted layout in every channel bench;
+the other blocks are schematics.
 
 | block | source | job |
 |---|---|---|
 | iref | xschem/iref.sch | MOS-only difference of two NTC currents, self-biased start-up, 4-bit trim; IOUT to the bias generator, IMON a 1:1 copy at the pin |
 | bias | xschem/bias.sch | four bias nets from IOUT; ECO halves every branch; PD opens series and pass switches so the nets keep their voltages |
-| buffer | xschem/buffer.sch | complementary folded-cascode pairs, floating class-AB control, push-pull output, MIM Miller caps; boost adds parallel tail, folding and class-AB units (x3) and an auxiliary output pair |
+| buffer | xschem/buffer.sch, layout/buffer.tcl (drawn) | complementary folded-cascode pairs, floating class-AB control, push-pull output, MIM Miller caps; boost adds parallel tail, folding and class-AB units (x3) and an auxiliary output pair |
 | ls, ls_hi | xschem/ls.sch, xschem/ls_hi.sch | cross-coupled 1.8 to 5 V shifters; ls_hi (for PD) powers up high |
 | tgate | xschem/tgate.sch | one transmission gate of the demultiplexer |
 | demux12, channel | spice/demux12.spice, spice/channel.spice | the levels above the cells: `channel` and `channel_open` (feedback cut, for the loop bench) |
