@@ -12,7 +12,7 @@ A rail-to-rail class-AB buffer with slew enhancement keyed to the second latch d
    |                                 +------+ IREF 1 uA  +--------+ VB*  +===================+ BUFOUT +---------+ COL1
    +--> ls x19 (1.8 -> 5 V) ---------> iref |------------> bias   |----->| buffer            |------->| demux12 |--> ...
         (sel/selb, bst/bstb,   TRIM  +--+---+            | +pd    |      | DRAWN CORE        |        | tgate   |--> COL12
-         pd/pdb, eco/ecob)              |        PD,ECO ->| +eco   |      | layout/buffer.tcl |       | x12     |
+         pd/pdb, eco/ecob)              |        PD,ECO ->| +eco   |      | layout/buffer.tcl |        | x12     |
                                       IMON (1:1 copy)    +--------+      | class-AB, R2R     |        +---------+
                                                           PD, BOOST ---->| +aux push-pull    |
  VIN (DAC tap, through 20 kOhm) -------------------------------------------> INP   INN = BUFOUT (unity gain)
