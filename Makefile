@@ -12,7 +12,7 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/cosim/slot_seq_cosim.vvp
 
-.PHONY: help netlists cosim sim signoff test pytest pending clean
+.PHONY: help netlists cosim sim signoff test pytest pending crossings clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -35,6 +35,9 @@ sim: netlists cosim  ## one bench at one corner: make sim BENCH=line CORNER=tt
 
 signoff: netlists cosim  ## signoff run on every configuration in signoff/
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+crossings: netlists cosim  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
+	$(PYTHON) crossings/run.py
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests
