@@ -83,25 +83,25 @@ EXPECTED = {
 # ("row", NAME): the limits of that row of signoff/channel.limits.toml or signoff/channel.toml;
 # ("budget", min, max, words): the plan's budget or a criterion stated here.
 FAST, ECO = {"eco": "0"}, {"eco": "1"}
-RAIL_HIGH = ("budget", 90, None, "at its rail: 90 % of VDDA or more")
-RAIL_LOW = ("budget", None, 10, "at its rail: 10 % of VDDA or less")
+RAIL_HIGH = ("budget", 90, None, "at its rail (% of VDDA)")
+RAIL_LOW = ("budget", None, 10, "at its rail (% of VDDA)")
 JUDGES = [
     ("ls", "delay_ns", {}, [("row", "ls_delay")]),
     ("ls", "pw_err_ns", {}, [("row", "ls_pulse")]),
     ("line_short", "err_mv", {}, [("row", "line_corners")]),
-    ("line_short", "mean_err_mv", {}, [("budget", None, 10, "D2 stretch: ladder mean within 10 mV")]),
-    ("settle", "t_us", FAST, [("row", "settle_fast"), ("budget", None, 1.0, "plan: 1.0 us at every corner and crossing")]),
-    ("settle", "t_us", ECO, [("row", "settle_eco"), ("budget", None, 2.0, "plan: 2.0 us")]),
-    ("settle", "mean_err_mv", {}, [("budget", None, 10, "D2 stretch: ladder mean within 10 mV")]),
-    ("wake", "t_us", FAST, [("row", "wake"), ("budget", None, 2.0, "plan: fast 2.0 us (ss_cold)")]),
-    ("wake", "t_us", ECO, [("row", "wake"), ("budget", None, 2.5, "plan: economy 2.5 us (ss_cold)")]),
+    ("line_short", "mean_err_mv", {}, [("budget", None, 10, "D2 stretch (ladder mean)")]),
+    ("settle", "t_us", FAST, [("row", "settle_fast"), ("budget", None, 1.0, "plan, fast settling")]),
+    ("settle", "t_us", ECO, [("row", "settle_eco"), ("budget", None, 2.0, "plan, economy settling")]),
+    ("settle", "mean_err_mv", {}, [("budget", None, 10, "D2 stretch (ladder mean)")]),
+    ("wake", "t_us", FAST, [("row", "wake"), ("budget", None, 2.0, "plan, fast wake")]),
+    ("wake", "t_us", ECO, [("row", "wake"), ("budget", None, 2.5, "plan, economy wake")]),
     ("wake", "pd_ua", {}, [("row", "pd_current")]),
-    ("loop", "pm_deg", {}, [("row", "phase_margin"), ("budget", 60, None, "plan: 60 deg in all 24 states")]),
+    ("loop", "pm_deg", {}, [("row", "phase_margin"), ("budget", 60, None, "plan, every state")]),
     ("loop", "ugf_mhz", {}, []),
     ("trim", "code", {}, [("row", "trim_code")]),
     ("trim", "iref_ua", {}, [("row", "iref_trimmed")]),
-    ("trim", "untrimmed_ua", {}, [("budget", 0.85, 1.15, "plan: untrimmed within +-15 %")]),
-    ("trim", "drift_pct", {}, [("budget", None, 3.0, "plan: drift span 3 % per corner")]),
+    ("trim", "untrimmed_ua", {}, [("budget", 0.85, 1.15, "plan, untrimmed spread")]),
+    ("trim", "drift_pct", {}, [("budget", None, 3.0, "plan, drift span")]),
     ("startup", "t_us", {}, [("row", "ref_startup")]),
     ("startup", "iref_ua", {}, [("row", "ref_startup_level")]),
     ("powerup_vddd", "absent_pd_h_pct", {}, [RAIL_HIGH]),
@@ -112,7 +112,7 @@ JUDGES = [
     ("powerup_vddd", "absent_idda_ua", {}, [("row", "pd_current")]),
     ("powerup_vddd", "late_pd_h_pct", {}, [RAIL_HIGH]),
     ("powerup_vddd", "late_sel_pct", {}, [RAIL_LOW]),
-    ("powerup_vddd", "late_code", {}, [("budget", 8, 8, "the reset code 8")]),
+    ("powerup_vddd", "late_code", {}, [("budget", 8, 8, "the reset code")]),
     ("powerup_vddd", "late_imon_ua", {}, [("row", "ref_startup_level")]),
     ("powerup_vddd", "late_t_us", {}, [("row", "ref_startup")]),
     ("powerup_vddd", "late_idda_ua", {}, [("row", "pd_current")]),
@@ -121,14 +121,14 @@ JUDGES = [
     ("powerup_dip", "imon_before_ua", {}, []),
     ("powerup_dip", "dip_imon_min_ua", {}, []),
     ("powerup_dip", "imon_after_ua", {}, []),
-    ("powerup_dip", "imon_change_pct", {}, [("budget", -5, 5, "start-up: within 5 % of its value")]),
+    ("powerup_dip", "imon_change_pct", {}, [("budget", -5, 5, "as a start-up (5 %)")]),
     ("powerup_dip", "recovered", {}, [("budget", 1, None, "IMON back within 5 %")]),
     ("powerup_dip", "t_us", {}, [("row", "ref_startup")]),
-    ("powerup_dip", "col_err_mv", {}, [("budget", None, 10, "the column within 10 mV of the tap")]),
+    ("powerup_dip", "col_err_mv", {}, [("budget", None, 10, "settling band")]),
     ("powerup_dip", "after_s1_pct", {}, [RAIL_HIGH]),
     ("powerup_dip", "after_pd_h_pct", {}, [RAIL_LOW]),
     ("powerup_pd", "cut_mv", {}, []),
-    ("powerup_pd", "droop_mv", {}, [("budget", -10, 10, "the column holds within 10 mV for 9.8 us")]),
+    ("powerup_pd", "droop_mv", {}, [("budget", -10, 10, "settling band, held")]),
     ("powerup_pd", "err_at_pd_mv", {}, []),
     ("powerup_trim", "code", {}, []),
     ("powerup_trim", "t_us", {}, [("row", "ref_startup")]),
@@ -432,6 +432,8 @@ def crossing_lines(recs, row_limits):
         if not js:
             judged.append(("recorded", "", "" if values else "no figure", None, ""))
         label = f"{b}.{f}" + (f" ({params_text(flt)})" if flt else "")
+        if len(ran) < 2:
+            where = ["-"] * len(where)
         nfail = sum(1 for r in group if r["status"] != "ran")
         for k, (name, bound, verd, w, wh) in enumerate(judged):
             worst_text = "" if w is None else f"{fmt(w)}" + (f" at {wh}" if wh != "-" else "")
@@ -449,6 +451,17 @@ def rst_table(header, rows_):
         for cell in row[1:]:
             out.append("     - " + (str(cell) if str(cell) else " "))
     return out
+
+
+def trim_law(i_code, i_8, code):
+    """(measured ratio I(code)/I(8), the trim law's ratio, the difference in % of Inom), where the law
+    is I = Inom (0.8 + 0.4 code / 15)."""
+    if i_8 <= 0 or i_code <= 0:
+        raise RunError("trim law: a current is not positive")
+    at8 = 0.8 + 0.4 * 8 / 15
+    ratio = i_code / i_8
+    law = (0.8 + 0.4 * code / 15) / at8
+    return ratio, law, 100 * (ratio - law) * at8
 
 
 def powerup_table(bench, recs, row_limits, code8):
@@ -486,9 +499,7 @@ def powerup_table(bench, recs, row_limits, code8):
             if r["status"] != "ran" or i8 is None:
                 cells.append("no figure")
                 continue
-            ratio = r["figures"]["iref_ua"][0] / i8
-            law = (0.8 + 0.4 * code / 15) / (0.8 + 0.4 * 8 / 15)
-            dev = 100 * (ratio - law) * (0.8 + 0.4 * 8 / 15)
+            ratio, law, dev = trim_law(r["figures"]["iref_ua"][0], i8, code)
             bad = abs(dev) > HALF_STEP_PCT
             cells.append(f"{ratio:.4f} (law {law:.4f}, {dev:+.2f} % of Inom)" + (" MISSED" if bad else ""))
         lines.append(["iref_ua / code 8", f"trim law within half a step ({HALF_STEP_PCT:.2f} % of Inom)"] + cells)
@@ -504,11 +515,20 @@ def write_record(jobs, row_limits):
             "status": "not run", "reason": "no result under " + RUNS, "commit": "", "date": "",
             "command": ""}
     allrecs = list(recs.values())
-    commits = sorted({(r["commit"], r["date"]) for r in allrecs if r["commit"]})
+    commits = {}
+    for r in allrecs:
+        if r["commit"]:
+            commits[(r["commit"], r["date"])] = commits.get((r["commit"], r["date"]), 0) + 1
     missing = [r for r in allrecs if r["status"] != "ran"]
     out = [BEGIN, "", "The tables from here to the end of this section are written by ``make crossings``",
            "(crossings/run.py) from the runs under build/crossings/runs/; do not edit them by hand.", ""]
-    out.append("Runs: " + "; ".join(f"commit {c}, {d}" for c, d in commits) + ", on the schematic.")
+    cross = load(CONFIG)
+    drawn = [c["name"] for c in cross.get("cell", []) if "layout" in c]
+    netlist = ("on the schematic" if not drawn and "layout" not in cross.get("library", {})
+               else "with the layouts that crossings.toml names (" + (", ".join(drawn) or "library")
+               + "), the other cells on the schematic")
+    out.append("Runs: " + "; ".join(f"commit {c}, {d} ({n} runs)" for (c, d), n in sorted(commits.items()))
+               + f", {netlist}.")
     out.append(f"{len(allrecs) - len(missing)} of {len(allrecs)} planned runs gave their figures.")
     out.append("Each run: ``signoff sim crossings/crossings.toml BENCH --corner C --at NAME=VALUE ... -j 1``.")
     out.append("")
@@ -519,7 +539,7 @@ def write_record(jobs, row_limits):
         out.append("")
     for name in CROSSINGS:
         group = [r for (g, _, _, _), r in recs.items() if g == name]
-        c = next(c for c in load(CONFIG)["corner"] if c["name"] == name)
+        c = next(c for c in cross["corner"] if c["name"] == name)
         title = (f"Crossing {name}: {c['process']}, VDDA {c['vdd']} V, {c['temp']} C, res/cap "
                  f"{c.get('res', 'typical')}, VDDD {c['params']['vddd']} V")
         out += [title, "~" * len(title), ""]
