@@ -129,7 +129,7 @@ Results
 The tables from here to the end of this section are written by ``make crossings``
 (crossings/run.py) from the runs under build/crossings/runs/; do not edit them by hand.
 
-Runs: commit 21b38fa, 2026-12-22; commit 2f1882d+changes, 2026-12-22, on the schematic.
+Runs: commit 21b38fa, 2026-12-22 (213 runs); commit e7bedb0, 2026-12-22 (3 runs), on the schematic.
 216 of 216 planned runs gave their figures.
 Each run: ``signoff sim crossings/crossings.toml BENCH --corner C --at NAME=VALUE ... -j 1``.
 
@@ -167,7 +167,7 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      - 1
      - 17.22 .. 18.96
      - 18.96
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
@@ -179,7 +179,7 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 0.8084 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -191,13 +191,13 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.306 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.257 .. 17.68
      - 17.68 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
@@ -209,7 +209,7 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.128 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -221,7 +221,7 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.862 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -239,7 +239,7 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 68.4 at eco=0 boost=1 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -263,13 +263,13 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      - 1
      - 0.9457 .. 0.9457
      - 0.9457
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 0.5014 .. 0.5014
      - 0.5014
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
@@ -318,7 +318,7 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      - 1
      - 6.081 .. 7.186
      - 7.186
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - settle.t_us (eco=0)
      - 1
@@ -330,7 +330,7 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 0.5552 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -342,13 +342,13 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 1.282 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.07859 .. 6.967
      - 6.967 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - wake.t_us (eco=0)
      - 1
@@ -360,7 +360,7 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 0.8823 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -372,7 +372,7 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 1.439 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -390,7 +390,7 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 60.29 at eco=0 boost=0 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -414,13 +414,13 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      - 1
      - 1.068 .. 1.068
      - 1.068
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 4.004 .. 4.004
      - 4.004
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - MISSED
    * - startup.t_us
      - 1
@@ -469,7 +469,7 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      - 1
      - 39.12 .. 46.26
      - 46.26
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
@@ -481,7 +481,7 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 0.9268 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -493,13 +493,13 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.511 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.1833 .. 43.93
      - 43.93 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
@@ -511,7 +511,7 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.087 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -523,7 +523,7 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 1.864 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -541,7 +541,7 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      -  
      -  
      - 65.97 at eco=0 boost=1 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -565,13 +565,13 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      - 1
      - 0.9457 .. 0.9457
      - 0.9457
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 3.995 .. 3.995
      - 3.995
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - MISSED
    * - startup.t_us
      - 1
@@ -620,7 +620,7 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      - 1
      - 6.434 .. 7.245
      - 7.245
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - settle.t_us (eco=0)
      - 1
@@ -632,7 +632,7 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 0.5504 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -644,13 +644,13 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 1.124 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.01553 .. 7.253
      - 7.253 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - wake.t_us (eco=0)
      - 1
@@ -662,7 +662,7 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 0.8189 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -674,7 +674,7 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 1.26 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -692,7 +692,7 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      -  
      -  
      - 63.43 at eco=0 boost=1 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -716,13 +716,13 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      - 1
      - 1.068 .. 1.068
      - 1.068
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 4.004 .. 4.004
      - 4.004
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - MISSED
    * - startup.t_us
      - 1
@@ -771,7 +771,7 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      - 1
      - 18.68 .. 23.7
      - 23.7
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
@@ -783,7 +783,7 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      -  
      -  
      - 0.7782 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -795,13 +795,13 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      -  
      -  
      - 1.28 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.03397 .. 22.61
      - 22.61 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
@@ -813,7 +813,7 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      -  
      -  
      - 1.037 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -825,7 +825,7 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      -  
      -  
      - 1.746 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -843,7 +843,7 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      -  
      -  
      - 63.37 at eco=0 boost=0 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -867,13 +867,13 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      - 1
      - 1.068 .. 1.068
      - 1.068
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 1.179 .. 1.179
      - 1.179
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
@@ -922,7 +922,7 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      - 1
      - 8.482 .. 9.619
      - 9.619
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - settle.t_us (eco=0)
      - 1
@@ -934,7 +934,7 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      -  
      -  
      - 0.6962 at eco=0
-     - plan: 1.0 us at every corner and crossing <= 1
+     - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
@@ -946,13 +946,13 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      -  
      -  
      - 1.129 at eco=1
-     - plan: 2.0 us <= 2
+     - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
      - 0.03096 .. 9.63
      - 9.63 at eco=0
-     - D2 stretch: ladder mean within 10 mV <= 10
+     - D2 stretch (ladder mean) <= 10
      - met
    * - wake.t_us (eco=0)
      - 1
@@ -964,7 +964,7 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      -  
      -  
      - 0.9257 at eco=0
-     - plan: fast 2.0 us (ss_cold) <= 2
+     - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
@@ -976,7 +976,7 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      -  
      -  
      - 1.446 at eco=1
-     - plan: economy 2.5 us (ss_cold) <= 2.5
+     - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
@@ -994,7 +994,7 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      -  
      -  
      - 63.92 at eco=0 boost=1 column=1 cmpos=0.5
-     - plan: 60 deg in all 24 states >= 60
+     - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
@@ -1018,13 +1018,13 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      - 1
      - 0.9457 .. 0.9457
      - 0.9457
-     - plan: untrimmed within +-15 % 0.85 .. 1.15
+     - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
      - 0.5014 .. 0.5014
      - 0.5014
-     - plan: drift span 3 % per corner <= 3
+     - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
@@ -1054,7 +1054,7 @@ Power-up: powerup_vddd
      - ss_cold tramp=1e-3
      - ff_hot tramp=1e-3
    * - absent_pd_h_pct
-     - at its rail: 90 % of VDDA or more >= 90
+     - at its rail (% of VDDA) >= 90
      - 99.9
      - 99.9
      - 99.9
@@ -1062,7 +1062,7 @@ Power-up: powerup_vddd
      - 99.9
      - 99.9
    * - absent_sel_pct
-     - at its rail: 10 % of VDDA or less <= 10
+     - at its rail (% of VDDA) <= 10
      - 0.0005705
      - 0.0004629
      - 0.0006461
@@ -1102,7 +1102,7 @@ Power-up: powerup_vddd
      - 3.092
      - 3.071
    * - late_pd_h_pct
-     - at its rail: 90 % of VDDA or more >= 90
+     - at its rail (% of VDDA) >= 90
      - 100
      - 100
      - 100
@@ -1110,7 +1110,7 @@ Power-up: powerup_vddd
      - 100
      - 100
    * - late_sel_pct
-     - at its rail: 10 % of VDDA or less <= 10
+     - at its rail (% of VDDA) <= 10
      - 1.007e-05
      - 9.231e-06
      - 1.126e-05
@@ -1118,7 +1118,7 @@ Power-up: powerup_vddd
      - 7.039e-06
      - 1.109e-05
    * - late_code
-     - the reset code 8 = 8
+     - the reset code = 8
      - 8
      - 8
      - 8
@@ -1190,7 +1190,7 @@ Power-up: powerup_dip
      - 0.9458
      - 1.095
    * - imon_change_pct
-     - start-up: within 5 % of its value -5 .. 5
+     - as a start-up (5 %) -5 .. 5
      - -0.01517
      - -0.04266
      - -0.003812
@@ -1205,17 +1205,17 @@ Power-up: powerup_dip
      - 6.971
      - 6.704
    * - col_err_mv
-     - the column within 10 mV of the tap <= 10
+     - settling band <= 10
      - 0.02255
      - 0.007192
      - 0.1961
    * - after_s1_pct
-     - at its rail: 90 % of VDDA or more >= 90
+     - at its rail (% of VDDA) >= 90
      - 100
      - 100
      - 100
    * - after_pd_h_pct
-     - at its rail: 10 % of VDDA or less <= 10
+     - at its rail (% of VDDA) <= 10
      - 1.57e-07
      - 5.247e-08
      - 9.032e-07
@@ -1243,7 +1243,7 @@ Power-up: powerup_pd
      - 138.4
      - -107.1
    * - droop_mv
-     - the column holds within 10 mV for 9.8 us -10 .. 10
+     - settling band, held -10 .. 10
      - 0.8833
      - -0.1461
      - 1.294
@@ -1313,8 +1313,9 @@ Code 8 at the same corners (the startup bench, tramp 1 us): tt t_us 23.51, iref_
 Findings
 --------
 
-From the runs recorded above (commit 21b38fa, 2026-12-22, schematic). Figures here are copied from the
-tables; after the next ``make crossings`` the tables are the record and this section is read against them.
+From the runs recorded above (commits 21b38fa and e7bedb0, which differ in no cell, deck or
+configuration; 2026-12-22; schematic). Figures here are copied from the tables; after the next
+``make crossings`` the tables are the record and this section is read against them.
 
 - Level shifters (R8): at every crossing and power-up order the shifters of SEL1, BOOST and PD switch within
   2.0 ns (worst 1.96 ns at ss_hot_4v5; 1.66 ns at ss_cold_5v5, the crossing R8 names) and keep a 40 ns
