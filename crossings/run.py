@@ -81,7 +81,8 @@ EXPECTED = {
 
 # What each figure is judged by: (bench, figure, parameter filter) -> judges. A judge is
 # ("row", NAME): the limits of that row of signoff/channel.limits.toml or signoff/channel.toml;
-# ("budget", min, max, words): the plan's budget or a criterion stated here.
+# ("budget", min, max, words): the plan's budget or a criterion stated here;
+# ("param", NAME, words): equal to the run's bench parameter NAME.
 FAST, ECO = {"eco": "0"}, {"eco": "1"}
 RAIL_HIGH = ("budget", 90, None, "at its rail (% of VDDA)")
 RAIL_LOW = ("budget", None, 10, "at its rail (% of VDDA)")
@@ -130,7 +131,7 @@ JUDGES = [
     ("powerup_pd", "cut_mv", {}, []),
     ("powerup_pd", "droop_mv", {}, [("budget", -10, 10, "settling band, held")]),
     ("powerup_pd", "err_at_pd_mv", {}, []),
-    ("powerup_trim", "code", {}, []),
+    ("powerup_trim", "code", {}, [("param", "code", "the code asked")]),
     ("powerup_trim", "t_us", {}, [("row", "ref_startup")]),
     ("powerup_trim", "iref_ua", {}, []),
 ]
@@ -354,7 +355,12 @@ def judges_of(bench, figure, params):
     raise RunError(f"no judge entry for {bench}.{figure} at {params}")
 
 
-def limits_of(judge, row_limits):
+def limits_of(judge, row_limits, params=None):
+    if judge[0] == "param":
+        if params is None or judge[1] not in params:
+            raise RunError(f"judge by parameter {judge[1]}: the run has no such parameter")
+        v = float(params[judge[1]])
+        return v, v, judge[2]
     if judge[0] == "row":
         if judge[1] not in row_limits:
             raise RunError(f"row {judge[1]} is in neither {LIMITS} nor {CHANNEL}")
@@ -423,6 +429,8 @@ def crossing_lines(recs, row_limits):
                 where.append(params_text(r["params"]))
         judged = []
         for j in js:
+            if j[0] == "param":
+                raise RunError(f"{b}.{f}: a judge by parameter in a crossing's table")
             lo, hi, name = limits_of(j, row_limits)
             if values:
                 w, i = worst(values, lo, hi)
@@ -474,9 +482,13 @@ def powerup_table(bench, recs, row_limits, code8):
     for f in names:
         js = judges_of(bench, f, {})
         bounds = []
+        words = []
         for j in js:
-            lo, hi, name = limits_of(j, row_limits)
-            bounds.append((lo, hi, f"{name} {bound_text(lo, hi)}"))
+            if j[0] == "param":
+                words.append(j[2])
+            else:
+                lo, hi, name = limits_of(j, row_limits)
+                words.append(f"{name} {bound_text(lo, hi)}")
         cells = []
         for r in runs:
             if r["status"] != "ran":
@@ -487,9 +499,10 @@ def powerup_table(bench, recs, row_limits, code8):
                 cells.append("none" if f != "t_us" else "none (not back)")
                 continue
             v = vals[0]
+            bounds = [limits_of(j, row_limits, r["params"]) for j in js]
             bad = [b for b in bounds if margin(v, b[0], b[1]) < 0]
             cells.append(fmt(v) + (" MISSED" if bad else ""))
-        lines.append([f, "; ".join(b[2] for b in bounds) or "recorded"] + cells)
+        lines.append([f, "; ".join(words) or "recorded"] + cells)
     if bench == "powerup_trim":
         # the current reached at the trim's ends against the trim law, relative to code 8 at that corner
         cells = []

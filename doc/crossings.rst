@@ -1274,7 +1274,7 @@ Power-up: powerup_trim
      - ff_hot code=0
      - ff_hot code=15
    * - code
-     - recorded
+     - the code asked
      - 0
      - 15
      - 0

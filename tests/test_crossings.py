@@ -58,7 +58,7 @@ def test_every_planned_figure_has_a_judge_and_its_rows_exist(configs):
     for _, _, bench, params in cx.plan():
         for fig in cx.EXPECTED[bench]:
             for j in cx.judges_of(bench, fig, params):
-                cx.limits_of(j, row_limits)
+                cx.limits_of(j, row_limits, params)
 
 
 def test_plan_ids_are_unique():
@@ -144,3 +144,11 @@ def test_trim_law_known():
     assert dev == pytest.approx(-40.0, abs=1e-6)
     with pytest.raises(cx.RunError):
         cx.trim_law(1.0, 0.0, 15)
+
+
+def test_judge_by_parameter():
+    j = ("param", "code", "the code asked")
+    assert cx.limits_of(j, {}, {"code": "15"})[:2] == (15.0, 15.0)
+    assert cx.verdict([0.0], *cx.limits_of(j, {}, {"code": "15"})[:2]) == "MISSED"
+    with pytest.raises(cx.RunError):
+        cx.limits_of(j, {}, {"tramp": "1e-6"})
