@@ -189,7 +189,7 @@ def test_pd_known_figures_both_directions(up):
     # 0.1 us more slewing at 4 V/us, then 0.1 us of leak
     assert f["cut_mv"] == pytest.approx(s * (400 - 0.1), abs=1)
     assert f["droop_mv"] == pytest.approx(-s * 9.8, abs=0.05)
-    # at PD: 0.6 us of slewing, 2.4 V moved of 4.4 V, plus the column's 50 mV lead
+    # at PD: 0.6 us of slewing, 2.4 V moved of 4.4 V, plus the 50 mV the column is ahead
     assert f["err_at_pd_mv"] == pytest.approx(-s * (2000 - 50), abs=1)
 
 
