@@ -1,7 +1,7 @@
 powerup_pd: whole channel, PD raised in the middle of a slot with the select still on; the column holds
 * Stimulus: from the operating point (PD low, fast mode, boost off, SEL1 on, column at the tap's level), the tap
-* steps by a full scale at 1 us (up if {up} = 1, else down; 20 ns edges) and PD rises 0.6 us later, mid-slot, as
-* a reset in the middle of a line does; SEL1 stays on, so the column hangs on the powered-down output for 10 us.
+* steps by a full scale at 1 us (up if {up} = 1, else down; 20 ns edges) and PD rises 0.6 us later, mid-slot;
+* SEL1 stays on, so the column hangs on the powered-down output for 10 us (a reset would open it with PD).
 * Load: column 1 (5 x 3 kOhm, 4 pF); trim code 8 from kit tie cells; IMON held at VDDA/2 through an ammeter.
 * Corner use: tt, ss_cold, ff_hot. Figures by benches/post_powerup.py pd.
 .include spice/demux12.spice

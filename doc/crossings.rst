@@ -109,7 +109,8 @@ Power-up runs (R9), each a plain deck instantiating ``channel``, figures from ``
   1 us, stays 10 us and returns in 1 us. Figures: IMON before, during, after and its recovery time; the
   column against the tap at the end; the select and PD nets at the end. Run at tt, ss_cold, ff_hot.
 - ``benches/powerup_pd.sp``: a full-scale step (up and down), PD raised 0.6 us into the slot with SEL1 still
-  on, as a reset in the middle of a line would. Figures: the column ladder's mean moved while the output
+  on, so that the column hangs on the powered-down output (a reset in the middle of a line opens the
+  select with PD; this order is the harder one). Figures: the column ladder's mean moved while the output
   turns off (cut_mv) and over the next 9.8 us with it off (droop_mv, the column holding); the column's
   distance to the tap when PD rose. Run at tt, ss_cold, ff_hot.
 - ``benches/powerup_trim.sp``: the startup bench's stimulus with the trim at codes 0 and 15 from kit buffers.
@@ -129,7 +130,7 @@ Results
 The tables from here to the end of this section are written by ``make crossings``
 (crossings/run.py) from the runs under build/crossings/runs/; do not edit them by hand.
 
-Runs: commit 21b38fa, 2026-12-22 (213 runs); commit e7bedb0, 2026-12-22 (3 runs), on the schematic.
+Runs: commit 4982734, 2026-12-22 (146 runs); commit a783517, 2026-12-22 (70 runs), on the schematic.
 216 of 216 planned runs gave their figures.
 Each run: ``signoff sim crossings/crossings.toml BENCH --corner C --at NAME=VALUE ... -j 1``.
 
