@@ -1314,9 +1314,13 @@ Code 8 at the same corners (the startup bench, tramp 1 us): tt t_us 23.51, iref_
 Findings
 --------
 
-From the runs recorded above (commits 21b38fa and e7bedb0, which differ in no cell, deck or
-configuration; 2026-12-22; schematic). Figures here are copied from the tables; after the next
-``make crossings`` the tables are the record and this section is read against them.
+From the runs recorded above: one ``make crossings`` (commits a783517 and 4982734, which differ in a
+test's comment only; 2026-12-22; schematic); an earlier run of the same plan at 21b38fa gave the same
+figures. Figures here are copied from the tables; after the next ``make crossings`` the tables are the
+record and this section is read against them. After these runs, ``xschem/ls.sch`` and
+``xschem/ls_hi.sch`` were redrawn with wires (83fa6f6): their netlists hold the same devices on the same
+nets, and ``ls`` at ss_cold_5v5, ``line_short`` and ``settle`` (fast) at tt, run again on 83fa6f6, gave the
+same figures (1.658 ns, 0.138 mV, 0.588 us).
 
 - Level shifters (R8): at every crossing and power-up order the shifters of SEL1, BOOST and PD switch within
   2.0 ns (worst 1.96 ns at ss_hot_4v5; 1.66 ns at ss_cold_5v5, the crossing R8 names) and keep a 40 ns
