@@ -1324,7 +1324,7 @@ same figures (1.658 ns, 0.138 mV, 0.588 us).
 
 - Level shifters (R8): at every crossing and power-up order the shifters of SEL1, BOOST and PD switch within
   2.0 ns (worst 1.96 ns at ss_hot_4v5; 1.66 ns at ss_cold_5v5, the crossing R8 names) and keep a 40 ns
-  pulse within 1.5 ns; no change to ``xschem/ls.sch`` or ``xschem/ls_hi.sch`` was needed. With VDDD absent,
+  pulse within 1.5 ns; no size in ``xschem/ls.sch`` or ``xschem/ls_hi.sch`` had to change. With VDDD absent,
   the PD net comes up at VDDA and every select, boost and economy net at VSS, with the 1 us ramp at tt,
   ss_cold, ff_hot and ss_cold_5v5 and the 1 ms ramp at ss_cold and ff_hot; they hold through VDDD's arrival without a glitch (highest select net 0.0006 % of
   VDDA, lowest PD net 99.9 %).
