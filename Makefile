@@ -14,7 +14,7 @@ COSIM      := build/cosim/slot_seq_cosim.vvp
 LAYOUT     := build/layout/buffer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -45,6 +45,9 @@ sim: netlists cosim  ## one bench at one corner: make sim BENCH=line CORNER=tt
 
 signoff: netlists cosim layout  ## signoff run on every configuration in signoff/
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+crossings: netlists cosim layout  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
+	$(PYTHON) crossings/run.py
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests
