@@ -348,3 +348,61 @@ def test_parse_imon_missing_and_garbled_fail():
         trim.parse_imon("imon_at 27 = 1.0\n", [-40, 27])
     with pytest.raises(m.MeasureError):
         trim.parse_imon("imon_at 27 = 1.0x\n", [27])
+
+
+# a deck's log as the trim bench writes it: both currents at each temperature, with ngspice's own lines between
+TRIM_LOG = """Circuit: trim: IMON of the whole channel at trim code 15
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+imon_at -40 = 1.1813
+idd_at -40 = 4.5317
+imon_at 27 = 1.1790
+idd_at 27 = 3.6102
+imon_at 85 = 1.1562
+idd_at 85 = 3.1190
+Note: Simulation executed from .control section
+"""
+
+
+def test_parse_idd_known_and_kept_apart_from_imon():
+    assert trim.parse_idd(TRIM_LOG, [-40, 27, 85]) == {-40: 4.5317, 27: 3.6102, 85: 3.119}
+    assert trim.parse_imon(TRIM_LOG, [-40, 27, 85]) == {-40: 1.1813, 27: 1.179, 85: 1.1562}
+
+
+def test_parse_idd_missing_garbled_and_no_current_fail():
+    with pytest.raises(m.MeasureError):
+        trim.parse_idd(TRIM_LOG, [-40, 27, 50, 85])          # 50 C missing
+    with pytest.raises(m.MeasureError):
+        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = 3.6.1"), [27])
+    with pytest.raises(m.MeasureError):
+        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = nan"), [27])
+    with pytest.raises(m.MeasureError):
+        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = -3.6102"), [27])   # sign
+    with pytest.raises(m.MeasureError):
+        trim.parse_idd("", [27])
+
+
+def test_deck_prints_both_currents_at_each_temperature():
+    text = trim.deck("h.spice", "n.spice", 15, 5.5, 1.98, [-40, 85], "idd")
+    assert "Vdda VDDA 0 5.5" in text
+    for t in (-40, 85):
+        assert f"option temp={t}" in text
+        assert f'echo "imon_at {t} = $&imon"' in text
+        assert f'echo "idd_at {t} = $&idd"' in text
+    # the supply current is read into the channel (a positive figure), in uA
+    assert "let idd = -1e6*i(Vdda)" in text
+    assert "Xtie3 VSS VSS VDDD VDDD TRIM3 tie_nc3" in text   # code 15: all four pins high
+    assert "Vpd a_pd 0 1.98" in text                       # reset state: PD high
+
+
+def test_run_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    # a failed operating point that ngspice turned into a transient one is no DC figure
+    class Done:
+        returncode = 0
+        stdout = "Note: Transient op started\nNote: Transient op finished successfully\nimon_at 27 = 1.0\n"
+        stderr = ""
+    monkeypatch.setattr(trim, "WORK", str(tmp_path))
+    monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(m.MeasureError):
+        trim.run("deck", "code8")
+    Done.stdout = "imon_at 27 = 1.0\nidd_at 27 = 3.0\n"
+    assert trim.parse_imon(trim.run("deck", "code8"), [27]) == {27: 1.0}
