@@ -97,3 +97,4 @@ IB about 5 times: with mismatch the untrimmed sigma is 13 % on the cell (16 % be
 from a copy brings about 1 % of drift span, so the lever has to be the copies of IA and k IB (MPA1
 against MPIA now the largest term, then MNREF) or a lower subtraction gain (core B's TC further from core
 A's); each step re-chooses MRB's length.
+The cell was reworked after this note (gain 3, strong-inversion copies, sensed start-up): notes/07-iref-rework.md.

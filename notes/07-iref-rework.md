@@ -1,0 +1,92 @@
+# 07: reference rework (design review D1, D11, S3)
+
+Runs: scratch decks on the cell alone, as in notes/02 (IOUT into an nfet_g5v0d10v5 W 4 / L 4 diode, IMON
+held at VDDA/2 through an ammeter, trim pins from ideal levels), with the corner headers of tt, ss_cold and
+ff_hot and `option temp` for the temperature sweep; the trim flow as benches/trim.py does it; mismatch
+with the kit's switch on and seeds 1..24; start-up with VDDA 0 -> vdd in 1 us and 1 ms from all nodes at
+0 V (uic), 60 us after the ramp; an operating-point robustness sweep: every operating point of the six
+temperatures at the three corners for nine values of MRB's length 0.07 % apart (162 points), counting
+those where ngspice fell back to a transient operating point. Channel-level figures are at the end.
+
+1. Gain of the subtraction and the corner tilt. Symptom: the first cell reached its zero TC with
+   IA/I about 5 (notes/02). With both Vgs devices the same unit at the same current density (R12), the
+   TC difference has to come from elsewhere; a sweep of core variants (Vgs device 4/20, 2/20 or 1/20 at
+   150 nA; followers from 0.5/40 to 80/1; triode length tuned to the current) gave IA's TC 0.83-0.93 %/K
+   with strong-inversion followers and 1.2-1.5 %/K with weak-inversion ones. The pair with the lowest
+   gain and curvature, a 0.5/40 follower against an 80/1 one, gave gain 2.8 and drift spans 2.3 / 3.0 /
+   2.7 % (tt / ss / ff), but in the cell the untrimmed current moved -18 % at ss and +18 % at ff (27 C,
+   5.0 V): ss_cold untrimmed 0.77 uA, under the 0.8 uA of ref_startup_level, and code 15 at ss. Cause:
+   the kit scales a device's corner Vth shift with 1/L, and the short (L 1) weak follower shifts
+   differently from the long strong one; the subtraction multiplies the difference. Fix: core A's
+   follower MNA2 1/20, core B's MNB2 160/4 (L 4). After: gain IA/I 2.98 (157 and 105 nA against 53 nA
+   at tt, 27 C), untrimmed -9.4 % (ss) and +9.0 % (ff) at 27 C and 5.0 V, code-8 spans 2.1 / 4.4 / 3.5 %.
+
+2. Mismatch of the copies. Symptom: a linear sensitivity run (one kit sigma of gate offset on each
+   device in turn, -40 / 27 / 85 C) on the first sizing of the new cores (pfet copies 2/120, nfet copies
+   1/120, gain stage 0.42/80 units) gave sigma(I) 3.7 % at 27 C and 2.4 % for the drift span's change
+   (tilt); the largest tilt terms were the copies that enter the subtraction (MPA1 against MPIA,
+   MPB1 against MPKB, MNKB against MNSB: 0.6-0.8 % each) and the Vgs devices (0.6 % each). Each series
+   stack's drain-end part carries most of its sensitivity (the saturated part), so a stack averages less
+   than its total area suggests. Cause and fix: every copy that enters the subtraction is a long
+   strong-inversion device at Vov 0.6-0.9 V (pfet 1/80 units, nfet 1/120), the Vgs devices 2/20 units,
+   and the gain IA/I is 3, not 5. After: 24 seeds on the cell gave untrimmed sigma 3.9 % (13 % before)
+   and every sample's trimmed current inside 0.945..1.015 uA; the tilt sigma is 3.0 % by the sensitivity
+   run, most of it the DAC diode (MPG, 1.0 %) and IMON mirror (0.7 %), which follow the subtraction.
+
+3. Operating points that are not DC. Symptom: start-up variants that sense the cores on their Vgs
+   nodes (a_vgs, b_vgs), or push current into b_drv, lost 9 to 25 of the 162 operating points to
+   ngspice's transient fallback, with wrong results (IMON 0.035 uA, 12 uA from VDDA); one that sensed core
+   A alone had a second DC state with core B dead (ff, 50 and 85 C: IMON 2.12 and 1.52 uA). Cause: a
+   sense device gated by a node near its own threshold, and a push into a high-impedance core node, make
+   Newton's continuation fail; a release that needs only one core lets the other stay off. Fix: the
+   release senses both cores' drive nodes in series (MDA on a_drv, MDB on b_drv, as the first cell did),
+   the kicks only pull the pfet gates, and the pull-up switch follows a current comparison (a copy of IA
+   in MPRN against a copy of the clamp current in MNRD). After: 0 of 162 points fall back; trim.py now
+   fails a run in which any operating point does.
+
+4. Start-up, attempt 1: one kick, a latch that cuts the pull-up. Symptom: 26.4 us at tt (cell, 1 us
+   ramp): the kick (2x the pull-up current) drove core A to 2.7x and core B to 4x their currents, then the
+   cores relaxed with about 5 us, and the DAC gate (about 3 pF) slewed at 108 nA. Cause: the kick was as
+   large as the pull-up at every corner while the cores' currents span 7x over temperature, and the DAC
+   gate had no kick. Fix tried: a proportional kick (the shortfall of IA against a copy of IB), with a DAC
+   gate kick: 21.5 us at tt, but 12 of 162 operating points failed (item 3); with DC-safe sensing through
+   a copy of a_pg the kick hid the core's own current and core A fell to 15-30 % after the kick (40-50 us).
+
+5. Start-up, attempt 2: why a kicked core A collapses. Runs: ideal current kicks on the cell without
+   its start-up. Pulling a_pg alone (200 nA, 3 us, then a 6 us ramp down) left core A at 0.2x after the
+   kick; pulling a_pg and pushing a_drv (100 nA) held it and settled IMON in 17.9 us. Cause: a pull on
+   a_pg raises MNA1's share through the mirror, so a_vgs rises and a_drv stays low; the triode MRA, gated
+   by a_drv, then cannot carry the branch current, and once the kick ends MNA1 empties a_drv. The push
+   into a_drv is DC-safe, but the matching push into b_drv broke the operating point (item 3), and a
+   temperature-independent kick cannot suit core B, whose current is 250 nA at ss_cold and 35 nA at
+   ff_hot. Taken: the kick pulls the pfet gates only, 1:1 copies of the clamp current (MSA, MSB, MSR),
+   released by MDA-MDB; MNSD empties su_kick once su_run is high (without it the kick's subthreshold
+   tail held IMON 2 % off for tens of us).
+
+6. Start-up, attempt 3: a false IMON tail. Symptom: with a 1/20 IMON mirror (for its mismatch), IMON was
+   0.973 of its final value at 40 us while IA, IB, I and the DAC diode were settled (tt). Cause: the
+   trapezoidal integration error of notes/02 item 7 on a large IMON mirror. Fix: MNMD and MNMO back to
+   1/5. After: 21.4 us (tt), 22.9 us (ss_cold), 26.4 us (ff_hot) on the cell with the 1 us ramp; the 1 ms
+   ramp is settled when it ends; every final value equals the operating point (within 0.3 %).
+
+7. Start-up, attempt 4: core B kicked by a copy of IA. Runs: cell alone, 1 us ramp. A switched copy of
+   IA (IA/2 through an nfet mirror, on while su_kick is) in place of MSB gave 27.1 / 28.8 / 24.0 us
+   (tt / ss_cold / ff_hot); with twice the mirror 20.6 / 22.4 / 29.1 us; with a half-size MSB added
+   23.7 / 24.9 / 26.4 us. Cause: IA's TC (0.9 %/K) is still far from IB's (1.3 %/K), so the kick is still
+   too large at ff_hot or too small at ss_cold. Not taken.
+
+Open: ref_startup is still missed (four attempts above; best worst-case 26.3 us at ff_hot, 21.5 us at
+tt, against 20 us). What sets it: core B. At ff_hot its current is about 35 nA and its slowest time
+constant about 6 us; the kick, 0.6-0.8 uA at 5.5 V, drives it to about 10x and it takes some 20 us to
+come back; at ss_cold it is slow to hold b_drv before the release. A kick that follows core B's own TC,
+or a core B with more current at 85 C (the 5 uA budget at ff, -40 C, code 15 has about 0.45 uA left),
+are what remains to try.
+
+Channel figures (`signoff sim signoff/channel.toml BENCH --corner C -j 2`, schematic, at this commit):
+- trim, tt, 8 samples: trimmed 0.971-1.045 uA, 48 of 48 inside (trim_reach met; before 0.81-1.18,
+  6 out); untrimmed 0.922-1.118 uA (sigma 6.4 % on these 8 seeds), codes 4-12.
+- trim: code 9 / 12 / 6 (tt / ss_cold / ff_hot); iref_ua 1.004-1.026 / 0.976-1.004 / 1.007-1.030;
+  untrimmed 0.999 / 0.916 / 1.076 uA; ref_idd_ua at most 4.15 / 3.75 / 4.54 uA (limit 5), each at -40 C.
+- startup, 1 us ramp: 21.5 / 23.3 / 26.3 us (limit 20, missed; before 23.5 / 20.4 / 19.4); 1 ms ramp
+  settled at its end; iref_ua 0.995 / 0.881 / 1.059 uA (ref_startup_level met).
+- wake: 0.96-1.64 / 1.02-1.78 / 0.91-1.53 us; pd_ua 3.01 / 3.42 / 2.84 uA.
