@@ -47,7 +47,7 @@ signoff: netlists cosim layout  ## signoff run on every configuration in signoff
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 crossings: netlists cosim layout  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py --workers $(or $(WORKERS),2)
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests

@@ -593,6 +593,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", nargs="+", default=None, help="crossings or power-up benches to run")
     ap.add_argument("--report-only", action="store_true", help="write the record from the last results")
+    ap.add_argument("--workers", type=int, default=2, help="runs at a time (each on one core; default 2)")
     args = ap.parse_args()
     os.chdir(ROOT)
     try:
@@ -608,8 +609,10 @@ def main():
                 raise RunError(f"unknown names {unknown}; known: {groups}")
         todo = [j for j in jobs if args.only is None or j[0] in args.only]
         if not args.report_only:
-            print(f"crossings: {len(todo)} runs, two at a time", flush=True)
-            run_all(todo)
+            if args.workers < 1:
+                raise RunError(f"--workers {args.workers}: at least one run at a time")
+            print(f"crossings: {len(todo)} runs, {args.workers} at a time", flush=True)
+            run_all(todo, workers=args.workers)
         missing = write_record(jobs, rows(channel, limits))
     except RunError as e:
         print(f"crossings: {e}", file=sys.stderr)

@@ -16,7 +16,7 @@ What is run
 
 ``make crossings`` runs ``crossings/run.py``. It checks that ``crossings/crossings.toml`` is in step with the
 channel's configuration, then runs every bench below with ``signoff sim crossings/crossings.toml BENCH --corner C
---at NAME=VALUE ... -j 1``, two at a time, each in its own folder under ``build/crossings/runs/``, and writes the
+--at NAME=VALUE ... -j 1``, two at a time (``make crossings WORKERS=N`` for N), each in its own folder under ``build/crossings/runs/``, and writes the
 tables of the next section. A run whose bench did not print all its figures (a crash, a measure that failed,
 a missing log) is listed as such and makes ``make crossings`` exit non-zero; it is never counted as met.
 
