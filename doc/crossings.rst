@@ -130,7 +130,7 @@ Results
 The tables from here to the end of this section are written by ``make crossings``
 (crossings/run.py) from the runs under build/crossings/runs/; do not edit them by hand.
 
-Runs: commit 4982734, 2026-12-22 (146 runs); commit a783517, 2026-12-22 (70 runs), on the schematic.
+Runs: commit f5fbca4, 2026-12-23 (216 runs), with the layouts that crossings.toml names (buffer), the other cells on the schematic.
 216 of 216 planned runs gave their figures.
 Each run: ``signoff sim crossings/crossings.toml BENCH --corner C --at NAME=VALUE ... -j 1``.
 
@@ -148,140 +148,140 @@ Crossing ss_hot_4v5: ss, VDDA 4.5 V, 85 C, res/cap high, VDDD 1.62 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.4112 .. 1.964
-     - 1.964
+     - 0.4112 .. 1.985
+     - 1.985
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.5583 .. 1.492
-     - 1.492
+     - -0.5583 .. 1.488
+     - 1.488
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.3023 .. 1.543
-     - 1.543
+     - 0.6724 .. 0.8473
+     - 0.8473
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 17.22 .. 18.96
-     - 18.96
+     - 26.06 .. 30.38
+     - 30.38
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
-     - 0.7493 .. 0.8084
-     - 0.8084 at eco=0
+     - 0.8613 .. 0.9098
+     - 0.9098 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.8084 at eco=0
+     - 0.9098 at eco=0
      - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
-     - 1.081 .. 1.306
-     - 1.306 at eco=1
+     - 1.301 .. 1.523
+     - 1.523 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.306 at eco=1
+     - 1.523 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.257 .. 17.68
-     - 17.68 at eco=0
+     - 0.3278 .. 27.69
+     - 27.69 at eco=0
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
-     - 1.095 .. 1.128
-     - 1.128 at eco=0
+     - 1.223 .. 1.262
+     - 1.262 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.128 at eco=0
+     - 1.262 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.803 .. 1.862
-     - 1.862 at eco=1
+     - 2.037 .. 2.108
+     - 2.108 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.862 at eco=1
+     - 2.108 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 2.722 .. 2.722
-     - 2.722 at eco=1
+     - 2.353 .. 2.353
+     - 2.353 at eco=1
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 68.4 .. 85.32
-     - 68.4 at eco=0 boost=1 column=1 cmpos=0.5
+     - 67.24 .. 85.5
+     - 67.24 at eco=0 boost=1 column=1 cmpos=0.5
      - row phase_margin >= 55
      - met
    * -  
      -  
      -  
-     - 68.4 at eco=0 boost=1 column=1 cmpos=0.5
+     - 67.24 at eco=0 boost=1 column=1 cmpos=0.5
      - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
-     - 1.149 .. 7.242
+     - 1.062 .. 6.835
      -  
      - recorded
      -  
    * - trim.code
      - 1
-     - 10 .. 10
-     - 10
+     - 12 .. 12
+     - 12
      - row trim_code 1 .. 14
      - met
    * - trim.iref_ua
      - 1
-     - 0.9899 .. 0.9949
-     - 0.9899
+     - 0.9757 .. 1.004
+     - 0.9757
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 0.9457 .. 0.9457
-     - 0.9457
+     - 0.9158 .. 0.9158
+     - 0.9158
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 0.5014 .. 0.5014
-     - 0.5014
+     - 2.791 .. 2.791
+     - 2.791
      - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
-     - 33.6 .. 33.6
-     - 33.6 at tramp=1e-6
+     - 21.93 .. 21.93
+     - 21.93 at tramp=1e-6
      - row ref_startup <= 20
      - MISSED
    * - startup.iref_ua
      - 1
-     - 0.9475 .. 0.9475
-     - 0.9475 at tramp=1e-6
+     - 0.8926 .. 0.8926
+     - 0.8926 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -299,103 +299,103 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.2968 .. 1.335
-     - 1.335
+     - 0.2968 .. 1.355
+     - 1.355
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.6183 .. 0.9816
-     - 0.9816
+     - -0.6183 .. 0.9775
+     - 0.9775
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.05723 .. 1.318
-     - 1.318
+     - 0.01134 .. 0.6137
+     - 0.6137
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 6.081 .. 7.186
-     - 7.186
+     - 7.51 .. 7.755
+     - 7.755
      - D2 stretch (ladder mean) <= 10
      - met
    * - settle.t_us (eco=0)
      - 1
-     - 0.5539 .. 0.5552
-     - 0.5552 at eco=0
+     - 0.5609 .. 0.5652
+     - 0.5652 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.5552 at eco=0
+     - 0.5652 at eco=0
      - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
-     - 1.166 .. 1.282
-     - 1.282 at eco=1
+     - 1.168 .. 1.313
+     - 1.313 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.282 at eco=1
+     - 1.313 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.07859 .. 6.967
-     - 6.967 at eco=0
+     - 0.04332 .. 7.631
+     - 7.631 at eco=0
      - D2 stretch (ladder mean) <= 10
      - met
    * - wake.t_us (eco=0)
      - 1
-     - 0.8638 .. 0.8823
-     - 0.8823 at eco=0
+     - 0.9458 .. 0.9663
+     - 0.9663 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 0.8823 at eco=0
+     - 0.9663 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.407 .. 1.439
-     - 1.439 at eco=1
+     - 1.548 .. 1.585
+     - 1.585 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.439 at eco=1
+     - 1.585 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 3.148 .. 3.148
-     - 3.148 at eco=1
+     - 2.792 .. 2.792
+     - 2.792 at eco=1
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 60.29 .. 83.58
-     - 60.29 at eco=0 boost=0 column=1 cmpos=0.5
+     - 58.76 .. 86.5
+     - 58.76 at eco=0 boost=0 column=0 cmpos=0.5
      - row phase_margin >= 55
      - met
    * -  
      -  
      -  
-     - 60.29 at eco=0 boost=0 column=1 cmpos=0.5
+     - 58.76 at eco=0 boost=0 column=0 cmpos=0.5
      - plan, every state >= 60
-     - met
+     - MISSED
    * - loop.ugf_mhz
      - 24
-     - 1.558 .. 10.24
+     - 1.549 .. 9.802
      -  
      - recorded
      -  
@@ -407,32 +407,32 @@ Crossing ff_hot_4v5: ff, VDDA 4.5 V, 85 C, res/cap low, VDDD 1.98 V
      - met
    * - trim.iref_ua
      - 1
-     - 1.005 .. 1.045
-     - 1.045
+     - 0.9956 .. 1.017
+     - 1.017
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 1.068 .. 1.068
-     - 1.068
+     - 1.076 .. 1.076
+     - 1.076
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 4.004 .. 4.004
-     - 4.004
+     - 2.15 .. 2.15
+     - 2.15
      - plan, drift span <= 3
-     - MISSED
+     - met
    * - startup.t_us
      - 1
-     - 28.3 .. 28.3
-     - 28.3 at tramp=1e-6
+     - 19.93 .. 19.93
+     - 19.93 at tramp=1e-6
      - row ref_startup <= 20
-     - MISSED
+     - met
    * - startup.iref_ua
      - 1
-     - 1.063 .. 1.063
-     - 1.063 at tramp=1e-6
+     - 1.051 .. 1.051
+     - 1.051 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -450,91 +450,91 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.3727 .. 1.658
-     - 1.658
+     - 0.3727 .. 1.673
+     - 1.673
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.05416 .. 1.242
-     - 1.242
+     - -0.05418 .. 1.239
+     - 1.239
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.7426 .. 0.9642
-     - 0.9642
+     - 1.429 .. 2.223
+     - 2.223
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 39.12 .. 46.26
-     - 46.26
+     - 64.74 .. 79.95
+     - 79.95
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
-     - 0.9026 .. 0.9268
-     - 0.9268 at eco=0
+     - 1.009 .. 1.032
+     - 1.032 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.9268 at eco=0
+     - 1.032 at eco=0
      - plan, fast settling <= 1
-     - met
+     - MISSED
    * - settle.t_us (eco=1)
      - 1
-     - 1.436 .. 1.511
-     - 1.511 at eco=1
+     - 1.659 .. 1.708
+     - 1.708 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.511 at eco=1
+     - 1.708 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.1833 .. 43.93
-     - 43.93 at eco=0
+     - 0.7954 .. 74.67
+     - 74.67 at eco=0
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
-     - 1.054 .. 1.087
-     - 1.087 at eco=0
+     - 1.178 .. 1.211
+     - 1.211 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.087 at eco=0
+     - 1.211 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.815 .. 1.864
-     - 1.864 at eco=1
+     - 2.033 .. 2.086
+     - 2.086 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.864 at eco=1
+     - 2.086 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 3.859 .. 3.859
-     - 3.859 at eco=0
+     - 3.465 .. 3.465
+     - 3.465 at eco=0
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 65.97 .. 85.98
+     - 65.97 .. 86.75
      - 65.97 at eco=0 boost=1 column=1 cmpos=0.5
      - row phase_margin >= 55
      - met
@@ -546,44 +546,44 @@ Crossing ss_cold_5v5: ss, VDDA 5.5 V, -40 C, res/cap high, VDDD 1.62 V
      - met
    * - loop.ugf_mhz
      - 24
-     - 1.57 .. 9.856
+     - 1.476 .. 9.378
      -  
      - recorded
      -  
    * - trim.code
      - 1
-     - 10 .. 10
-     - 10
+     - 12 .. 12
+     - 12
      - row trim_code 1 .. 14
      - met
    * - trim.iref_ua
      - 1
-     - 0.9886 .. 1.029
-     - 1.029
+     - 0.9927 .. 1.021
+     - 1.021
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 0.9457 .. 0.9457
-     - 0.9457
+     - 0.9158 .. 0.9158
+     - 0.9158
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 3.995 .. 3.995
-     - 3.995
+     - 2.806 .. 2.806
+     - 2.806
      - plan, drift span <= 3
-     - MISSED
+     - met
    * - startup.t_us
      - 1
-     - 17.53 .. 17.53
-     - 17.53 at tramp=1e-6
+     - 18 .. 18
+     - 18 at tramp=1e-6
      - row ref_startup <= 20
      - met
    * - startup.iref_ua
      - 1
-     - 0.9423 .. 0.9423
-     - 0.9423 at tramp=1e-6
+     - 0.894 .. 0.894
+     - 0.894 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -601,103 +601,103 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.2501 .. 1.098
-     - 1.098
+     - 0.2501 .. 1.115
+     - 1.115
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.4309 .. 0.8032
-     - 0.8032
+     - -0.4308 .. 0.8007
+     - 0.8007
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.01794 .. 0.1338
-     - 0.1338
+     - 0.1258 .. 0.1448
+     - 0.1448
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 6.434 .. 7.245
-     - 7.245
+     - 7.241 .. 8.411
+     - 8.411
      - D2 stretch (ladder mean) <= 10
      - met
    * - settle.t_us (eco=0)
      - 1
-     - 0.5306 .. 0.5504
-     - 0.5504 at eco=0
+     - 0.5394 .. 0.6828
+     - 0.6828 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.5504 at eco=0
+     - 0.6828 at eco=0
      - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
-     - 1.082 .. 1.124
-     - 1.124 at eco=1
+     - 1.095 .. 1.136
+     - 1.136 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.124 at eco=1
+     - 1.136 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.01553 .. 7.253
-     - 7.253 at eco=0
+     - 0.006393 .. 8.422
+     - 8.422 at eco=0
      - D2 stretch (ladder mean) <= 10
      - met
    * - wake.t_us (eco=0)
      - 1
-     - 0.7943 .. 0.8189
-     - 0.8189 at eco=0
+     - 0.8422 .. 0.8652
+     - 0.8652 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 0.8189 at eco=0
+     - 0.8652 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.229 .. 1.26
-     - 1.26 at eco=1
+     - 1.414 .. 1.45
+     - 1.45 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.26 at eco=1
+     - 1.45 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 4.158 .. 4.158
-     - 4.158 at eco=0
+     - 4.106 .. 4.106
+     - 4.106 at eco=0
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 63.43 .. 83.99
-     - 63.43 at eco=0 boost=1 column=1 cmpos=0.5
+     - 63.4 .. 85.45
+     - 63.4 at eco=0 boost=1 column=1 cmpos=0.5
      - row phase_margin >= 55
      - met
    * -  
      -  
      -  
-     - 63.43 at eco=0 boost=1 column=1 cmpos=0.5
+     - 63.4 at eco=0 boost=1 column=1 cmpos=0.5
      - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
-     - 2.152 .. 13.22
+     - 2.032 .. 12.51
      -  
      - recorded
      -  
@@ -709,32 +709,32 @@ Crossing ff_cold_4v5: ff, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.98 V
      - met
    * - trim.iref_ua
      - 1
-     - 1.005 .. 1.045
-     - 1.045
+     - 0.9956 .. 1.017
+     - 1.017
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 1.068 .. 1.068
-     - 1.068
+     - 1.076 .. 1.076
+     - 1.076
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 4.004 .. 4.004
-     - 4.004
+     - 2.15 .. 2.15
+     - 2.15
      - plan, drift span <= 3
-     - MISSED
+     - met
    * - startup.t_us
      - 1
-     - 16.57 .. 16.57
-     - 16.57 at tramp=1e-6
+     - 19.1 .. 19.1
+     - 19.1 at tramp=1e-6
      - row ref_startup <= 20
      - met
    * - startup.iref_ua
      - 1
-     - 1.107 .. 1.107
-     - 1.107 at tramp=1e-6
+     - 1.06 .. 1.06
+     - 1.06 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -752,103 +752,103 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.2844 .. 1.215
-     - 1.215
+     - 0.2844 .. 1.232
+     - 1.232
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.4784 .. 0.8787
-     - 0.8787
+     - -0.4784 .. 0.8739
+     - 0.8739
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.4192 .. 1.886
-     - 1.886
+     - 0.4016 .. 0.9772
+     - 0.9772
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 18.68 .. 23.7
-     - 23.7
+     - 26.4 .. 31.89
+     - 31.89
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - settle.t_us (eco=0)
      - 1
-     - 0.7508 .. 0.7782
-     - 0.7782 at eco=0
+     - 0.8202 .. 0.861
+     - 0.861 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.7782 at eco=0
+     - 0.861 at eco=0
      - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
-     - 1.06 .. 1.28
-     - 1.28 at eco=1
+     - 1.186 .. 1.203
+     - 1.203 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.28 at eco=1
+     - 1.203 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.03397 .. 22.61
-     - 22.61 at eco=0
+     - 0.09914 .. 30.02
+     - 30.02 at eco=0
      - D2 stretch (ladder mean) <= 10
      - MISSED
    * - wake.t_us (eco=0)
      - 1
-     - 1.02 .. 1.037
-     - 1.037 at eco=0
+     - 1.113 .. 1.133
+     - 1.133 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.037 at eco=0
+     - 1.133 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.714 .. 1.746
-     - 1.746 at eco=1
+     - 1.886 .. 1.924
+     - 1.924 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.746 at eco=1
+     - 1.924 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 3.529 .. 3.53
-     - 3.53 at eco=1
+     - 2.845 .. 2.846
+     - 2.846 at eco=1
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 63.37 .. 85.94
-     - 63.37 at eco=0 boost=0 column=1 cmpos=0.5
+     - 62.64 .. 89.01
+     - 62.64 at eco=0 boost=0 column=1 cmpos=0.5
      - row phase_margin >= 55
      - met
    * -  
      -  
      -  
-     - 63.37 at eco=0 boost=0 column=1 cmpos=0.5
+     - 62.64 at eco=0 boost=0 column=1 cmpos=0.5
      - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
-     - 1.362 .. 8.408
+     - 1.368 .. 8.018
      -  
      - recorded
      -  
@@ -860,32 +860,32 @@ Crossing ff_hot_rc_high: ff, VDDA 5.5 V, 85 C, res/cap high, VDDD 1.98 V
      - met
    * - trim.iref_ua
      - 1
-     - 1.026 .. 1.038
-     - 1.038
+     - 1.007 .. 1.03
+     - 1.03
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 1.068 .. 1.068
-     - 1.068
+     - 1.076 .. 1.076
+     - 1.076
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 1.179 .. 1.179
-     - 1.179
+     - 2.316 .. 2.316
+     - 2.316
      - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
-     - 19.39 .. 19.39
-     - 19.39 at tramp=1e-6
+     - 26.28 .. 26.28
+     - 26.28 at tramp=1e-6
      - row ref_startup <= 20
-     - met
+     - MISSED
    * - startup.iref_ua
      - 1
-     - 1.098 .. 1.098
-     - 1.098 at tramp=1e-6
+     - 1.059 .. 1.059
+     - 1.059 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -903,140 +903,140 @@ Crossing ss_cold_rc_low: ss, VDDA 4.5 V, -40 C, res/cap low, VDDD 1.62 V
      - Status
    * - ls.delay_ns
      - 1
-     - 0.3753 .. 1.736
-     - 1.736
+     - 0.3753 .. 1.755
+     - 1.755
      - row ls_delay <= 10
      - met
    * - ls.pw_err_ns
      - 1
-     - -0.1913 .. 1.314
-     - 1.314
+     - -0.1913 .. 1.312
+     - 1.312
      - row ls_pulse -5 .. 5
      - met
    * - line_short.err_mv
      - 1
-     - 0.1048 .. 0.158
-     - 0.158
+     - 0.1477 .. 0.2311
+     - 0.2311
      - row line_corners <= 10
      - met
    * - line_short.mean_err_mv
      - 1
-     - 8.482 .. 9.619
-     - 9.619
+     - 10.35 .. 11.95
+     - 11.95
      - D2 stretch (ladder mean) <= 10
-     - met
+     - MISSED
    * - settle.t_us (eco=0)
      - 1
-     - 0.5415 .. 0.6962
-     - 0.6962 at eco=0
+     - 0.5631 .. 0.7442
+     - 0.7442 at eco=0
      - row settle_fast <= 1.2
      - met
    * -  
      -  
      -  
-     - 0.6962 at eco=0
+     - 0.7442 at eco=0
      - plan, fast settling <= 1
      - met
    * - settle.t_us (eco=1)
      - 1
-     - 1.09 .. 1.129
-     - 1.129 at eco=1
+     - 1.044 .. 1.1
+     - 1.1 at eco=1
      - row settle_eco <= 2.4
      - met
    * -  
      -  
      -  
-     - 1.129 at eco=1
+     - 1.1 at eco=1
      - plan, economy settling <= 2
      - met
    * - settle.mean_err_mv
      - 2
-     - 0.03096 .. 9.63
-     - 9.63 at eco=0
+     - 0.05884 .. 11.96
+     - 11.96 at eco=0
      - D2 stretch (ladder mean) <= 10
-     - met
+     - MISSED
    * - wake.t_us (eco=0)
      - 1
-     - 0.8901 .. 0.9257
-     - 0.9257 at eco=0
+     - 0.9744 .. 1.009
+     - 1.009 at eco=0
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 0.9257 at eco=0
+     - 1.009 at eco=0
      - plan, fast wake <= 2
      - met
    * - wake.t_us (eco=1)
      - 1
-     - 1.395 .. 1.446
-     - 1.446 at eco=1
+     - 1.622 .. 1.678
+     - 1.678 at eco=1
      - row wake <= 3
      - met
    * -  
      -  
      -  
-     - 1.446 at eco=1
+     - 1.678 at eco=1
      - plan, economy wake <= 2.5
      - met
    * - wake.pd_ua
      - 2
-     - 3.495 .. 3.495
-     - 3.495 at eco=0
+     - 3.422 .. 3.422
+     - 3.422 at eco=0
      - row pd_current <= 5.1
      - met
    * - loop.pm_deg
      - 24
-     - 63.92 .. 84.65
-     - 63.92 at eco=0 boost=1 column=1 cmpos=0.5
+     - 63.39 .. 85.63
+     - 63.39 at eco=0 boost=1 column=1 cmpos=0.5
      - row phase_margin >= 55
      - met
    * -  
      -  
      -  
-     - 63.92 at eco=0 boost=1 column=1 cmpos=0.5
+     - 63.39 at eco=0 boost=1 column=1 cmpos=0.5
      - plan, every state >= 60
      - met
    * - loop.ugf_mhz
      - 24
-     - 1.883 .. 12.33
+     - 1.725 .. 11.53
      -  
      - recorded
      -  
    * - trim.code
      - 1
-     - 10 .. 10
-     - 10
+     - 12 .. 12
+     - 12
      - row trim_code 1 .. 14
      - met
    * - trim.iref_ua
      - 1
-     - 0.9899 .. 0.9949
-     - 0.9899
+     - 0.9757 .. 1.004
+     - 0.9757
      - row iref_trimmed 0.94 .. 1.06
      - met
    * - trim.untrimmed_ua
      - 1
-     - 0.9457 .. 0.9457
-     - 0.9457
+     - 0.9158 .. 0.9158
+     - 0.9158
      - plan, untrimmed spread 0.85 .. 1.15
      - met
    * - trim.drift_pct
      - 1
-     - 0.5014 .. 0.5014
-     - 0.5014
+     - 2.791 .. 2.791
+     - 2.791
      - plan, drift span <= 3
      - met
    * - startup.t_us
      - 1
-     - 20.39 .. 20.39
-     - 20.39 at tramp=1e-6
+     - 23.3 .. 23.3
+     - 23.3 at tramp=1e-6
      - row ref_startup <= 20
      - MISSED
    * - startup.iref_ua
      - 1
-     - 0.9461 .. 0.9461
-     - 0.9461 at tramp=1e-6
+     - 0.8813 .. 0.8813
+     - 0.8813 at tramp=1e-6
      - row ref_startup_level 0.8 .. 1.3
      - met
 
@@ -1064,11 +1064,11 @@ Power-up: powerup_vddd
      - 99.9
    * - absent_sel_pct
      - at its rail (% of VDDA) <= 10
-     - 0.0005705
-     - 0.0004629
-     - 0.0006461
-     - 0.0004476
-     - 5.133e-07
+     - 0.0006586
+     - 0.000502
+     - 0.0007464
+     - 0.0005187
+     - 5.216e-07
      - 1.44e-06
    * - absent_code
      - recorded
@@ -1080,28 +1080,28 @@ Power-up: powerup_vddd
      - 0
    * - absent_imon_ua
      - recorded
-     - 0.8044
-     - 0.7532
-     - 0.8702
-     - 0.7484
-     - 0.7491
-     - 0.867
+     - 0.7908
+     - 0.7013
+     - 0.8387
+     - 0.7134
+     - 0.7013
+     - 0.8405
    * - absent_t_us
      - row ref_startup <= 20
-     - 23.61 MISSED
-     - 19.96
-     - 19.58
-     - 17.43
+     - 20.82 MISSED
+     - 22.97 MISSED
+     - 26.43 MISSED
+     - 17.47
      - 0
      - 0
    * - absent_idda_ua
      - row pd_current <= 5.1
-     - 2.968
-     - 3.132
-     - 3.084
-     - 3.5
-     - 3.092
-     - 3.071
+     - 2.558
+     - 3.027
+     - 2.379
+     - 3.06
+     - 3.047
+     - 2.389
    * - late_pd_h_pct
      - at its rail (% of VDDA) >= 90
      - 100
@@ -1112,12 +1112,12 @@ Power-up: powerup_vddd
      - 100
    * - late_sel_pct
      - at its rail (% of VDDA) <= 10
-     - 1.007e-05
-     - 9.231e-06
-     - 1.126e-05
-     - 1.008e-05
-     - 7.039e-06
-     - 1.109e-05
+     - 8.326e-06
+     - 7.345e-06
+     - 1.636e-05
+     - 7.618e-06
+     - 1.292e-05
+     - 1.64e-05
    * - late_code
      - the reset code = 8
      - 8
@@ -1128,36 +1128,36 @@ Power-up: powerup_vddd
      - 8
    * - late_imon_ua
      - row ref_startup_level 0.8 .. 1.3
-     - 1.013
-     - 0.9479
-     - 1.096
-     - 0.9419
-     - 0.9465
-     - 1.095
+     - 0.9987
+     - 0.8848
+     - 1.062
+     - 0.9002
+     - 0.8848
+     - 1.062
    * - late_t_us
      - row ref_startup <= 20
-     - 0.8495
-     - 0.6751
-     - 0.9278
-     - 0.6989
-     - 0.6066
-     - 0.8787
+     - 0.8159
+     - 0.6567
+     - 0.8515
+     - 0.6742
+     - 0.6572
+     - 0.8917
    * - late_idda_ua
      - row pd_current <= 5.1
-     - 3.39
-     - 3.528
-     - 3.545
-     - 3.893
-     - 3.495
-     - 3.54
+     - 2.995
+     - 3.4
+     - 2.844
+     - 3.438
+     - 3.422
+     - 2.844
    * - late_idda_ramp_ua
      - recorded
-     - 23.62
-     - 14.44
-     - 33.52
-     - 30.51
-     - 14.45
-     - 33.58
+     - 23.22
+     - 14.32
+     - 32.85
+     - 30.06
+     - 14.39
+     - 32.9
 
 Power-up: powerup_dip
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1177,24 +1177,24 @@ Power-up: powerup_dip
      - 3
    * - imon_before_ua
      - recorded
-     - 1.011
-     - 0.9462
-     - 1.095
+     - 0.9987
+     - 0.8848
+     - 1.062
    * - dip_imon_min_ua
      - recorded
-     - 0.1608
-     - 0.06594
-     - 0.2652
+     - 0.903
+     - 0.7812
+     - 0.9383
    * - imon_after_ua
      - recorded
-     - 1.011
-     - 0.9458
-     - 1.095
+     - 0.9987
+     - 0.8848
+     - 1.06
    * - imon_change_pct
      - as a start-up (5 %) -5 .. 5
-     - -0.01517
-     - -0.04266
-     - -0.003812
+     - -0.0001783
+     - 7.497e-06
+     - -0.1657
    * - recovered
      - IMON back within 5 % >= 1
      - 1
@@ -1202,14 +1202,14 @@ Power-up: powerup_dip
      - 1
    * - t_us
      - row ref_startup <= 20
-     - 8.764
-     - 6.971
-     - 6.704
+     - 13.52
+     - 10.88
+     - 19.34
    * - col_err_mv
      - settling band <= 10
-     - 0.02255
-     - 0.007192
-     - 0.1961
+     - 0.03318
+     - 0.01028
+     - 0.2048
    * - after_s1_pct
      - at its rail (% of VDDA) >= 90
      - 100
@@ -1217,9 +1217,9 @@ Power-up: powerup_dip
      - 100
    * - after_pd_h_pct
      - at its rail (% of VDDA) <= 10
-     - 1.57e-07
-     - 5.247e-08
-     - 9.032e-07
+     - 1.544e-07
+     - 5.433e-08
+     - 8.981e-07
 
 Power-up: powerup_pd
 ~~~~~~~~~~~~~~~~~~~~
@@ -1237,28 +1237,28 @@ Power-up: powerup_pd
      - ff_hot up=0
    * - cut_mv
      - recorded
-     - 121.7
-     - -87.75
-     - 106.4
-     - -81.74
-     - 138.4
-     - -107.1
+     - 122.6
+     - -83.02
+     - 102.8
+     - -73.37
+     - 135.1
+     - -102.1
    * - droop_mv
      - settling band, held -10 .. 10
-     - 0.8833
-     - -0.1461
-     - 1.294
-     - -0.3974
-     - 0.3506
-     - -0.08159
+     - 1.056
+     - -0.1772
+     - 1.344
+     - -0.4528
+     - 0.219
+     - -0.3092
    * - err_at_pd_mv
      - recorded
-     - -1735
-     - 1727
-     - -1734
-     - 1762
-     - -1651
-     - 1539
+     - -1878
+     - 1858
+     - -1933
+     - 1960
+     - -1903
+     - 1775
 
 Power-up: powerup_trim
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1284,64 +1284,62 @@ Power-up: powerup_trim
      - 15
    * - t_us
      - row ref_startup <= 20
-     - 23.78 MISSED
-     - 23.48 MISSED
-     - 20.04 MISSED
-     - 19.89
-     - 19.47
-     - 19.21
+     - 20.75 MISSED
+     - 21.52 MISSED
+     - 22.86 MISSED
+     - 22.91 MISSED
+     - 26.38 MISSED
+     - 26.19 MISSED
    * - iref_ua
      - recorded
-     - 0.8026
-     - 1.197
-     - 0.7522
-     - 1.121
-     - 0.8685
-     - 1.296
+     - 0.7916
+     - 1.175
+     - 0.7009
+     - 1.049
+     - 0.8384
+     - 1.252
    * - iref_ua / code 8
      - trim law within half a step (1.33 % of Inom)
-     - 0.7912 (law 0.7895, +0.18 % of Inom)
-     - 1.1802 (law 1.1842, -0.40 % of Inom)
-     - 0.7950 (law 0.7895, +0.56 % of Inom)
-     - 1.1845 (law 1.1842, +0.03 % of Inom)
-     - 0.7913 (law 0.7895, +0.19 % of Inom)
-     - 1.1808 (law 1.1842, -0.35 % of Inom)
+     - 0.7954 (law 0.7895, +0.60 % of Inom)
+     - 1.1803 (law 1.1842, -0.39 % of Inom)
+     - 0.7953 (law 0.7895, +0.60 % of Inom)
+     - 1.1900 (law 1.1842, +0.58 % of Inom)
+     - 0.7915 (law 0.7895, +0.20 % of Inom)
+     - 1.1814 (law 1.1842, -0.29 % of Inom)
 
-Code 8 at the same corners (the startup bench, tramp 1 us): tt t_us 23.51, iref_ua 1.014; ss_cold t_us 20.39, iref_ua 0.9461; ff_hot t_us 19.37, iref_ua 1.098.
+Code 8 at the same corners (the startup bench, tramp 1 us): tt t_us 21.47, iref_ua 0.9953; ss_cold t_us 23.3, iref_ua 0.8813; ff_hot t_us 26.28, iref_ua 1.059.
 
 .. END GENERATED BY crossings/run.py
 
 Findings
 --------
 
-From the runs recorded above: one ``make crossings`` (commits a783517 and 4982734, which differ in a
-test's comment only; 2026-12-22; schematic); an earlier run of the same plan at 21b38fa gave the same
-figures. Figures here are copied from the tables; after the next ``make crossings`` the tables are the
-record and this section is read against them. After these runs, ``xschem/ls.sch`` and
-``xschem/ls_hi.sch`` were redrawn with wires (83fa6f6): their netlists hold the same devices on the same
-nets, and ``ls`` at ss_cold_5v5, ``line_short`` and ``settle`` (fast) at tt, run again on 83fa6f6, gave the
-same figures (1.658 ns, 0.138 mV, 0.588 us).
+Read from the tables above (one ``make crossings WORKERS=4`` at commit f5fbca4, 2026-12-23: the drawn
+buffer extracted, the reworked reference of notes/07 and the other cells on the schematic). An earlier
+record of the same plan, on the first reference and the buffer's schematic (commits a783517 and 4982734,
+2026-12-22), is summed up in notes/10; these tables replace it.
 
-- Level shifters (R8): at every crossing and power-up order the shifters of SEL1, BOOST and PD switch within
-  2.0 ns (worst 1.96 ns at ss_hot_4v5; 1.66 ns at ss_cold_5v5, the crossing R8 names) and keep a 40 ns
-  pulse within 1.5 ns; no size in ``xschem/ls.sch`` or ``xschem/ls_hi.sch`` had to change. With VDDD absent,
-  the PD net comes up at VDDA and every select, boost and economy net at VSS, with the 1 us ramp at tt,
-  ss_cold, ff_hot and ss_cold_5v5 and the 1 ms ramp at ss_cold and ff_hot; they hold through VDDD's arrival without a glitch (highest select net 0.0006 % of
-  VDDA, lowest PD net 99.9 %).
+- Level shifters (R8): at every crossing and power-up order the shifters of SEL1, BOOST and PD switch
+  within 2.0 ns (worst at ss_hot_4v5; 1.67 ns at ss_cold_5v5, the crossing R8 names) and keep a 40 ns pulse
+  within 1.5 ns; no size had to change. With VDDD absent the PD net comes up at VDDA and every select,
+  boost and economy net at VSS, and they hold through VDDD's late arrival without a glitch.
 - Buffer, bias, demultiplexer, wake: every locked row is met at every crossing (settle_fast, settle_eco,
-  phase_margin in all 24 states, wake both modes, pd_current, line_corners), and so are the plan's
-  tighter budgets (fast settling 1.0 us: worst 0.93 us at ss_cold_5v5; phase margin 60 deg: worst 60.3 deg
-  at ff_hot_4v5, fast, boost off, column on, mid-supply).
-- Reference: start-up misses ``ref_startup`` (20 us) at ss_hot_4v5 (33.6 us), ff_hot_4v5 (28.3 us) and
-  ss_cold_rc_low (20.4 us), as it does at tt (23.5 us); at the trim's ends and with VDDD absent it misses
-  the same way (23.5-23.8 us at tt). Its trimmed current stays inside ``iref_trimmed`` everywhere, but the
-  drift span is 4.0 % at ss with 5.5 V and at ff with 4.5 V against the plan's 3 %. Not changed here;
-  see notes/10-crossings-reference.md.
-- The ladder mean at release (the D2 stretch, not yet a row) is 39-46 mV short at ss_cold_5v5, 17-19 mV at
-  ss_hot_4v5 and 19-24 mV at ff_hot_rc_high: full-scale steps of 4.9 V with slow devices slew longest.
-- Power-up: a dip of VDDA to 3 V for 10 us takes IMON down to 0.07-0.27 uA; it returns within 5 % in
-  6.7-8.8 us and the driven column comes back within 0.2 mV of the tap. PD raised mid-slot with the
-  select on: the output turning off moves the column by 80-140 mV in the first 0.2 us (the slewing it was
-  doing), then the column holds within 1.3 mV over 9.8 us. The trim's ends follow the trim law within
-  0.6 % of Inom. While VDDD ramps, the VDDA current averages 14-34 uA for that microsecond (the TRIM3
-  shifter's input rising slowly through its threshold), and settles at 3.4-3.9 uA.
+  phase_margin in all 24 states, wake both modes, pd_current, line_corners). Two of the plan's tighter
+  budgets are missed, no row: fast settling 1.032 us at ss_cold_5v5 against the plan's 1.0 us (row
+  1.2 us; a 4.9 V step with slow, cold devices and the reference untrimmed at code 8, which at ss gives
+  about 0.9 uA), and phase margin 58.8 deg at ff_hot_4v5 (fast, boost off, no column, mid-supply) against
+  the plan's 60 deg (row 55 deg), as at ff_hot on the drawn core (notes/13, notes/16).
+- Reference: start-up misses ``ref_startup`` (20 us) at ss_hot_4v5, ff_hot_rc_high and ss_cold_rc_low,
+  with VDDD absent at tt, ss_cold and ff_hot, and at the trim's ends at every locked corner, as it does
+  at the locked corners themselves (the row is in signoff/pending; notes/07). It meets it at ff_hot_4v5,
+  ss_cold_5v5 and ff_cold_4v5. The trimmed current stays inside ``iref_trimmed`` everywhere, the drift
+  span within the plan's 3 % at every crossing (it was 4.0 % at ss, 5.5 V and ff, 4.5 V with the first
+  reference, notes/10), and the trim's ends follow the trim law within 0.6 % of Inom.
+- The ladder mean at release (the stretch row line_mean_err) misses at most crossings: 75-80 mV at
+  ss_cold_5v5, 27-32 mV at ss_hot_4v5 and ff_hot_rc_high, 7.6-12 mV elsewhere (notes/16).
+- Power-up: a dip of VDDA to 3 V for 10 us takes IMON down by about 10 %; it is back within 5 % in
+  10.9-19.3 us and the driven column comes back within 0.2 mV of the tap. PD raised mid-slot with the
+  select on: the output turning off moves the column by 73-135 mV in the first 0.2 us (the slewing it was
+  doing), then the column holds within 1.4 mV. While VDDD ramps, the VDDA current averages 14-33 uA for
+  that microsecond (the TRIM3 shifter's input rising slowly through its threshold), and settles at
+  2.8-3.4 uA.

@@ -63,20 +63,20 @@ figures are in README.md's results table (the whole run named there); the status
      - major
      - the level shifter's worst crossing was in no corner
      - ls budget at ss -40 C, VDDA 5.5 V, VDDD 1.62 V, kept as a row on a short bench
-     - ls rows; ``make crossings`` (doc/crossings.rst)
-     - see README
+     - project rows ls_delay, ls_pulse; ``make crossings`` (doc/crossings.rst)
+     - met (rows ls_delay, ls_pulse; every crossing met)
    * - R9
      - major
      - start-up judged against its own final value; shifters powered up to the wrong state
      - ref_startup_level row; PD shifter powers up high; late VDDD, absent VDDD, a VDDA dip run
      - rows ref_startup, ref_startup_level; power-up runs (doc/crossings.rst)
-     - see README
+     - level met; ref_startup missed (pending); power-up runs recorded
    * - R10
      - major
      - large summing mirrors put a pole-zero pair near the unity-gain frequency
      - non-dominant poles >= 8x; Cc 1.8 pF; output rest current raised
-     - row phase_margin, buffer_pm (drawn core)
-     - met
+     - rows phase_margin, buffer_pm (drawn core)
+     - met on the extracted core; the plan's 60 deg budget missed at ff_hot mid-supply
    * - R11
      - binding
      - 3-sigma offset budget left 0.5 mV on a 50-sample draw
@@ -106,13 +106,13 @@ figures are in README.md's results table (the whole run named there); the status
      - trim reach with device mismatch not simulated
      - see D1
      - project row trim_reach
-     - see D1
+     - met (trim_reach)
    * - D1
      - binding
      - reference: mismatch spread 13 % and start-up 23.5 us, from weak copies and a subtraction gain of 5
      - copies in strong inversion, core currents raised, gain IA/I <= 3, start-up released by sensed current
      - rows ref_startup, trim_reach (8 samples)
-     - see README
+     - trim_reach met; ref_startup missed after seven recorded attempts (pending)
    * - D2
      - major
      - column mean 12.7-14.1 mV short at release at tt
@@ -160,7 +160,7 @@ figures are in README.md's results table (the whole run named there); the status
      - the buffer alone has no economy pin; an ideal bias would stand in for the reference
      - the buffer's bench builds a level of the project's reference, bias and shifters around the drawn core
      - row buffer_pm (signoff/buffer.toml)
-     - see README
+     - met on the extracted core; signoff holds it as schematic (tool row in pending)
    * - D10
      - major
      - seq_bench with no corner would run the model on typed-in numbers
@@ -171,5 +171,5 @@ figures are in README.md's results table (the whole run named there); the status
      - major
      - the reference's 5 uA leaves no room for higher core currents
      - the sensed start-up release switches its pull-ups off; a row on the reference's supply current
-     - project row on the reference's supply at code 15
-     - see README
+     - project row ref_idd
+     - met (ref_idd)

@@ -29,3 +29,8 @@ changed here (it is being reworked under D1); these are the cases the rework has
 Not a failure of a row, and recorded only: with VDDD absent the trim shifters power up low, so the
 reference runs at code 0 (IMON 0.75-0.87 uA) until VDDD arrives; then it moves to code 8 in under 1 us
 (`powerup_vddd`, late_t_us 0.61-0.93 us).
+
+After the reference's rework (notes/07), `make crossings WORKERS=4` at f5fbca4 (the buffer extracted):
+item 2 is gone (drift span 2.2-2.8 % at every crossing); item 1 remains at ss_hot_4v5 (21.9 us),
+ff_hot_rc_high (26.3 us) and ss_cold_rc_low (23.3 us), and is met at the other three crossings; the
+ref_startup row stays in signoff/pending (doc/crossings.rst has the tables).
