@@ -44,24 +44,30 @@ by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 3553620, 2026-12-22, on the schematic (no layout is drawn yet). The table is signoff's spec/table.md of that run, unchanged; "met on the schematic" marks a schematic figure, and the rows not met stand in signoff/pending.
+Figures from `signoff run signoff/channel.toml -j 4` and `signoff run signoff/buffer.toml -j 4` (signoff 1.6c) at
+commit f5fbca4, 2026-12-23. The table is signoff's spec/table.md of those two runs, unchanged, the buffer's row
+last. In these runs the buffer is simulated from its extracted layout (build/layout/buffer.gds, Magic's
+extraction) in every bench; the reference, bias generator, level shifters and gates are schematics. signoff
+marks a figure "on the schematic" whenever any cell of its bench is a schematic, so every row below reads
+"schematic" although its buffer is the drawn, extracted core. The rows not met stand in signoff/pending; the
+stretch rows gate nothing. The crossings and power-up runs are recorded in doc/crossings.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.80209 | us | ss_cold eco=0 | 0.55683 | 0.80209 | met on the schematic |
-| Fast-mode settling, stretch goal | at most 0.8 | 0.80209 | us | ss_cold eco=0 | 0.55683 | 0.80209 | missed on the schematic (stretch) |
-| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.256 | us | ss_cold eco=1 | 1.0938 | 1.256 | met on the schematic |
-| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -8.7068 | mV | tt cmpos=0, 3sigma of 50 samples | -8.7068 | 6.3811 | met on the schematic |
-| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 60.125 | deg | ff_hot boost=0 cmpos=0.5 column=1 eco=0 | 60.125 | 85.762 | met on the schematic |
-| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0378 | uA | ff_hot | 0.98991 | 1.0378 | met on the schematic |
-| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.6856 | us | ss_cold eco=1 | 0.88918 | 1.6856 | met on the schematic |
-| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 80.492 | uA | tt | 80.492 | 80.492 | met on the schematic |
-| Average VDDA current in fast mode, stretch goal | at most 60 | 80.492 | uA | tt | 80.492 | 80.492 | missed on the schematic (stretch) |
+| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.88156 | us | ss_cold eco=0 | 0.57561 | 0.88156 | met on the schematic |
+| Fast-mode settling, stretch goal | at most 0.8 | 0.88156 | us | ss_cold eco=0 | 0.57561 | 0.88156 | missed on the schematic (stretch) |
+| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.4543 | us | ss_cold eco=1 | 1.1275 | 1.4543 | met on the schematic |
+| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -7.9843 | mV | tt cmpos=0, 3sigma of 50 samples | -7.9843 | 7.9682 | met on the schematic |
+| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 59.075 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 59.075 | 88.083 | met on the schematic |
+| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0304 | uA | ff_hot | 0.97575 | 1.0304 | met on the schematic |
+| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.9361 | us | ss_cold eco=1 | 0.98097 | 1.9361 | met on the schematic |
+| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 83.239 | uA | tt | 83.239 | 83.239 | met on the schematic |
+| Average VDDA current in fast mode, stretch goal | at most 60 | 83.239 | uA | tt | 83.239 | 83.239 | missed on the schematic (stretch) |
 | Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 |  | % |  |  |  | not measured |
-| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.13782 | mV | tt | 0.014783 | 0.13782 | met on the schematic |
-| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 1.179 | mV | ff_hot | 0.041476 | 1.179 | met on the schematic |
-| Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 23.509 | us | tt tramp=1e-06 | 0 | 23.509 | missed on the schematic |
-| Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.94572 | uA | ss_cold tramp=0.001 | 0.94572 | 1.0975 | met on the schematic |
+| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.32944 | mV | tt | 0.029293 | 0.32944 | met on the schematic |
+| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 0.54325 | mV | ss_cold | 0.050276 | 0.54325 | met on the schematic |
+| Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 26.283 | us | ff_hot tramp=1e-06 | 0 | 26.283 | missed on the schematic |
+| Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.88126 | uA | ss_cold tramp=1e-06 | 0.88126 | 1.0617 | met on the schematic |
 | Self-checking bench of the slot sequencer around the channel model, both speeds | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer after routing: setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
@@ -69,17 +75,24 @@ Figures from `signoff run signoff/channel.toml` (signoff 1.6c) at commit 3553620
 | Sequencer after routing: setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer after routing: hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer after routing: detailed-route and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Project row (R7): the code chosen at 27 C and VDDA 5.0 V lies inside 1..14, leaving a step of reach each way | at least 1, at most 14 | 10 |  | ss_cold | 6 | 10 | met on the schematic |
-| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.5298 | uA | ff_hot eco=1 | 3.3672 | 3.5298 | met on the schematic |
-| Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 0.81012 | uA | tt sample 6 | 0.81012 | 1.1795 | missed on the schematic |
+| Project row (R7): the code chosen at 27 C and VDDA 5.0 V lies inside 1..14, leaving a step of reach each way | at least 1, at most 14 | 12 |  | ss_cold | 6 | 12 | met on the schematic |
+| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.4223 | uA | ss_cold eco=0 | 2.8454 | 3.4223 | met on the schematic |
+| Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 1.0454 | uA | tt sample 6 | 0.97105 | 1.0454 | met on the schematic |
+| Project stretch row (D2): the column ladder's mean within 10 mV of its target as its select falls, whole fast line, every corner (printed, gates nothing) | at most 10 | 28.754 | mV | ss_cold | 1.0914 | 28.754 | missed on the schematic (stretch) |
+| Project row (R8): level shifters of SEL1, BOOST and PD, pin to 5 V nets, both edges, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at most 10 | 1.7562 | ns | ss_cold vdd=4.5 vddd=1.62 | 0.26926 | 1.7562 | met on the schematic |
+| Project row (R8): width of a 40 ns pin pulse on the 5 V nets, less the pin's, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at least -5, at most 5 | 1.3125 | ns | ss_cold vdd=4.5 vddd=1.62 | -0.61828 | 1.3125 | met on the schematic |
+| Project row (D11, reference budget): VDDA current of the whole channel in reset (PD high) at trim code 15, over -40..85 C at the corner's supply; the rest of the channel draws under 0.1 uA in power-down (pd_current), so this bounds the reference's own current from above | at most 5 | 4.5451 | uA | ff_hot | 2.6843 | 4.5451 | met on the schematic |
+| Phase margin of the drawn buffer in unity gain, biased by the channel's own reference, bias generator and level shifters without the demultiplexer, both modes, boost on and off, output at 0.3 V, mid-supply and VDDA-0.3 V, with one column behind a demultiplexer gate and with every gate open (extracted core) | at least 55 | 59.075 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 59.075 | 88.083 | met on the schematic |
 
 ## Set up and run
 
-The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, python3, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`. `.ci/run` installs the rest (make, patch, pytest in a virtual environment).
+The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, python3, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the rest (make, patch, pytest in a virtual environment).
 
     make sim BENCH=line          # one bench at one corner (CORNER=tt by default)
+    make layout                  # the buffer's drawn core, layout/buffer.tcl -> build/layout/buffer.gds
     make test                    # what CI runs: signoff run on each configuration, the own tests, the pending list
+    make crossings               # outside CI: the crossings and power-up runs, recorded in doc/crossings.rst
 
 `make help` lists the other targets. Each leaf cell's xschem schematic (xschem/CELL.sch) is its only source, with the reason
 for each size as text beside the device; `make netlists` turns them into build/netlist/CELL.spice. Benches are in benches/, their post scripts and the project's measurements
@@ -88,7 +101,8 @@ in benches/*.py, with tests in tests/.
 ## Sign-off
 
 `signoff` is a tool this project needs: it judges the built channel against the locked limits
-(signoff/channel.limits.toml, included by signoff/channel.toml) at every corner. Its last line decides: only
+(signoff/channel.limits.toml, included by signoff/channel.toml; the drawn buffer alone by signoff/buffer.toml
+with signoff/buffer.limits.toml: DRC, LVS and its phase margin) at every corner. Its last line decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means all that failed is on the pending list, signoff/pending, which
 CI prints: rows not met yet, with their best figures and attempts, and the parts not built yet.
 
