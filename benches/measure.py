@@ -7,6 +7,7 @@ garbled file, a signal that never crosses, a column still out of its band when t
 """
 
 import math
+import os
 import sys
 
 
@@ -123,6 +124,15 @@ def code_level(code, vdda):
 
 def say(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def supplies():
+    """(VDDA, VDDD) of the run from signoff's environment; a missing or garbled value ends the post
+    script with a measure error."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as e:
+        main_error(f"supply not given: {e}")
 
 
 def main_error(msg):

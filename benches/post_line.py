@@ -46,11 +46,7 @@ def main():
         m.main_error(f"usage: post_line.py {'|'.join(SLOTS)}")
     slots = SLOTS[bench]
     where = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as e:
-        m.main_error(f"supply not given: {e}")
+    vdda, vddd = m.supplies()
     names = ["lvl"] + [f"sel{k}" for k in range(1, slots + 1)] \
         + [f"col{k}" for k in range(1, slots + 1)] + [f"mean{k}" for k in range(1, slots + 1)]
     try:

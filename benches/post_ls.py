@@ -51,11 +51,7 @@ def shifter_figures(waves, pin, true_net, comp_net, vdda, vddd, after=0.0):
 
 def main():
     where = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as e:
-        m.main_error(f"supply not given: {e}")
+    vdda, vddd = m.supplies()
     try:
         waves = m.read_wrdata(os.path.join(where, "ls.dat"), NAMES)
         rows = [(trio, shifter_figures(waves, *trio, vdda, vddd)) for trio in SHIFTERS]

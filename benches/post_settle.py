@@ -44,11 +44,7 @@ def settle_figures(waves, vdda, vddd):
 
 def main():
     where = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as e:
-        m.main_error(f"supply not given: {e}")
+    vdda, vddd = m.supplies()
     names = ["lvl", "slat", "sel2", "sel3", "col2", "col3", "mean2", "mean3"]
     try:
         rows = settle_figures(m.read_wrdata(os.path.join(where, "settle.dat"), names), vdda, vddd)

@@ -38,11 +38,7 @@ def pd_current(waves, vddd):
 
 def main():
     where = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as e:
-        m.main_error(f"supply not given: {e}")
+    vdda, vddd = m.supplies()
     try:
         blank = m.read_wrdata(os.path.join(where, "wake_blank.dat"), ["pd", "col", "lvl"])
         dc = m.read_wrdata(os.path.join(where, "wake_dc.dat"), ["pd", "col", "lvl", "idda"])

@@ -406,3 +406,21 @@ def test_run_refuses_a_transient_operating_point(tmp_path, monkeypatch):
         trim.run("deck", "code8")
     Done.stdout = "imon_at 27 = 1.0\nidd_at 27 = 3.0\n"
     assert trim.parse_imon(trim.run("deck", "code8"), [27]) == {27: 1.0}
+
+
+def test_supplies_read_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "4.5")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.62")
+    assert m.supplies() == (4.5, 1.62)
+
+
+@pytest.mark.parametrize("vdd, vddd", [(None, "1.8"), ("5.0", None), ("five", "1.8"), ("5.0", "")])
+def test_supplies_missing_or_garbled_fail(monkeypatch, vdd, vddd):
+    for name, value in (("SIGNOFF_VDD", vdd), ("SIGNOFF_VDDD", vddd)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit) as e:
+        m.supplies()
+    assert e.value.code == 1
