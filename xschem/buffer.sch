@@ -10,7 +10,7 @@ T {push-pull output MOP/MON; MIM Miller caps from OUT to the cascodes' sources. 
 T {BOOST (BSTH): parallel tail, folding and class-AB bias units join in one ratio, x3 (R3), and the auxiliary pair MOPA/MONA} -1200 -1240 0 0 0.3 0.3 {}
 T {joins the output through its switches. Units: every PMOS source a W/L 4/4 unit on vb_p (2 uA), every NMOS one on vb_n (2 uA).} -1200 -1200 0 0 0.3 0.3 {}
 T {PD (PDH): series switches cut every branch, the class-AB nets and the output gates go to their off rails: OUT is high impedance.} -1200 -1160 0 0 0.3 0.3 {}
-T {Fast, at rest: tails 8 uA each, folding sources 12 uA each, class-AB stacks 2 uA each, output near 16 uA (replicas at 1/8); economy halves all.} -1200 -1120 0 0 0.3 0.3 {}
+T {Fast, at rest: tails 8 uA each, folding sources 12 uA each, class-AB stacks 2 uA each, output near 16 uA on this schematic and near 19 uA on the drawn core (replicas at 1/8, notes/13 item 5); economy halves all.} -1200 -1120 0 0 0.3 0.3 {}
 C {iopin.sym} -1160 -1040 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -1160 -1000 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1160 -960 0 0 {name=p3 lab=INP}
