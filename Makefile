@@ -12,9 +12,13 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/cosim/slot_seq_cosim.vvp
 LAYOUT     := build/layout/buffer.gds
+RUN_DIR    ?= build/signoff/channel
+BUFFER_DIR ?= build/signoff/buffer
+PLOTS_OUT  ?= doc/img
+PLOTS      ?= settle loop trim offset model
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings plots clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -48,6 +52,10 @@ signoff: netlists cosim layout  ## signoff run on every configuration in signoff
 
 crossings: netlists cosim layout  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
 	$(PYTHON) crossings/run.py --workers $(or $(WORKERS),2)
+
+plots:  ## datasheet plots from one whole run: RUN=commit [RUN_DIR= BUFFER_DIR= PLOTS_OUT=doc/img PLOTS= MODEL_DIR=]
+	$(PYTHON) doc/plots.py --run $(RUN_DIR) --buffer $(BUFFER_DIR) --out $(PLOTS_OUT) --only $(PLOTS) \
+	 $(if $(RUN),--commit $(RUN)) $(if $(MODEL_DIR),--model $(MODEL_DIR))
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests

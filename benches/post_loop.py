@@ -11,9 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 
-def loop_figures(run_v, run_i):
+def loop_gain(run_v, run_i):
     """run_v: {'re','im'} of v(L) with Vinj; run_i: {'re','im'} of i(Vinj) with Iinj (ngspice's sign,
-    current from R through Vinj to L). Returns (pm_deg, ugf_hz)."""
+    current from R through Vinj to L). Returns (frequencies, loop gains T)."""
     f_v, re_v = run_v["re"]
     _, im_v = run_v["im"]
     f_i, re_i = run_i["re"]
@@ -22,7 +22,12 @@ def loop_figures(run_v, run_i):
         raise m.MeasureError("the two injection runs have different frequencies")
     loop = [m.tian_loop_gain(complex(a, b), -complex(c, d))
             for a, b, c, d in zip(re_v, im_v, re_i, im_i)]
-    return m.phase_margin(f_v, loop)
+    return f_v, loop
+
+
+def loop_figures(run_v, run_i):
+    """(pm_deg, ugf_hz) of the loop gain that the two injection runs give (see loop_gain)."""
+    return m.phase_margin(*loop_gain(run_v, run_i))
 
 
 def main():

@@ -16,25 +16,32 @@ import measure as m  # noqa: E402
 SLOTS = {2: (255, "rising"), 3: (0, "falling")}
 
 
+def slot_window(waves, k, vdda, vddd):
+    """(start, end, target) of slot k: from its s_latch to the fall of SELk, against the slot's
+    ideal level; the deck must have applied that level."""
+    code = SLOTS[k][0]
+    target = m.code_level(code, vdda)
+    st, sv = waves["slat"]
+    lt, lv = waves["lvl"]
+    sel_t, sel_v = waves[f"sel{k}"]
+    rise = m.first_edge(sel_t, sel_v, vddd / 2, True, name=f"SEL{k}")
+    fall = m.first_edge(sel_t, sel_v, vddd / 2, False, after=rise, name=f"SEL{k}")
+    # s_latch of slot k: the last one that rose before SELk did (both on clock 0 of the slot)
+    latches = [t for t in m.edges(st, sv, 0.5, True) if t <= rise + 20e-9]
+    if not latches:
+        raise m.MeasureError(f"no s_latch before SEL{k}")
+    applied = m.value_at(lt, lv, fall)
+    if abs(applied - target) > 1e-3:
+        raise m.MeasureError(
+            f"slot {k}: the deck applied {applied:.4f} V, the slot asks {target:.4f} V")
+    return latches[-1], fall, target
+
+
 def settle_figures(waves, vdda, vddd):
     """Return [(slot, t_us, mean_err_mv)] for slots 2 and 3."""
     out = []
-    st, sv = waves["slat"]
-    lt, lv = waves["lvl"]
-    for k, (code, _) in SLOTS.items():
-        target = m.code_level(code, vdda)
-        sel_t, sel_v = waves[f"sel{k}"]
-        rise = m.first_edge(sel_t, sel_v, vddd / 2, True, name=f"SEL{k}")
-        fall = m.first_edge(sel_t, sel_v, vddd / 2, False, after=rise, name=f"SEL{k}")
-        # s_latch of slot k: the last one that rose before SELk did (both on clock 0 of the slot)
-        latches = [t for t in m.edges(st, sv, 0.5, True) if t <= rise + 20e-9]
-        if not latches:
-            raise m.MeasureError(f"no s_latch before SEL{k}")
-        start = latches[-1]
-        applied = m.value_at(lt, lv, fall)
-        if abs(applied - target) > 1e-3:
-            raise m.MeasureError(
-                f"slot {k}: the deck applied {applied:.4f} V, the slot asks {target:.4f} V")
+    for k in SLOTS:
+        start, fall, target = slot_window(waves, k, vdda, vddd)
         ct, cv = waves[f"col{k}"]
         t = m.settle_time(ct, cv, target, start, fall)
         mt, mv = waves[f"mean{k}"]
