@@ -122,9 +122,9 @@ figures are in README.md's results table (the whole run named there); the status
    * - D3
      - minor
      - leaf schematics written by a program on a label grid
-     - the .sch files are the only sources; generator and lists removed; iref drawn with wires
-     - xschem/\*.sch
-     - generator removed; bias and buffer wiring with the datasheet
+     - the .sch files are the only sources; generator and lists removed; every leaf cell drawn with wires
+     - xschem/\*.sch; bias and buffer redrawn with their netlists compared (netgen: match uniquely, same net names)
+     - done: iref, ls, ls_hi, tgate, bias and buffer drawn with wires; buffer LVS against the drawn core passes
    * - D4
      - minor
      - two review files, figures copied into four documents
