@@ -433,13 +433,18 @@ def plot_offset(ctx):
 
 
 def model_folder(ctx):
+    """The model bench's run folder: --model, else the one folder under spec/model/ that holds
+    xtor_settle.dat (the tt one when there are several)."""
     if ctx.model:
         return ctx.model
-    found = sorted(glob.glob(os.path.join(ctx.run, "spec", "model", "tt*")))
-    found = [f for f in found if os.path.isdir(f)]
+    base = os.path.join(ctx.run, "spec", "model")
+    found = sorted(os.path.dirname(p)
+                   for p in glob.glob(os.path.join(base, "*", "xtor_settle.dat")))
+    if len(found) > 1:
+        found = [f for f in found if os.path.basename(f).startswith("tt")]
     if len(found) != 1:
-        raise PlotError(f"{ctx.run}/spec/model: {len(found)} tt run folders of the model bench, "
-                        "expected one (give --model DIR, or leave the plot out)")
+        raise PlotError(f"{base}: {len(found)} run folders of the model bench with xtor_settle.dat, "
+                        "expected one (give --model DIR, or leave the plot out with PLOTS=...)")
     return found[0]
 
 

@@ -263,3 +263,12 @@ def test_offset_sample_count_must_match_the_row(tmp_path, capsys):
                      "--commit", "HEAD", "--only", "offset"])
     assert rc == 1
     assert "49 samples at cmpos 1" in capsys.readouterr().err
+
+
+def test_model_folder_found_in_the_run(tmp_path):
+    run, buf, model = fake_run(tmp_path)
+    for corner in ("ss_cold", "tt"):
+        shutil.copytree(model, run / "spec" / "model" / corner)
+    rc = plots.main(["--run", str(run), "--buffer", str(buf), "--out", str(tmp_path / "img"),
+                     "--commit", "HEAD", "--only", "model"])
+    assert rc == 0 and (tmp_path / "img" / "model.png").exists()
