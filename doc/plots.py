@@ -122,11 +122,15 @@ def read_values(run_dir):
     return rows
 
 
-def netlist_of(values, row):
-    kinds = sorted({r["netlist"] for r in values if r["row"] == row})
-    if not kinds:
-        raise PlotError(f"spec/values.csv has no row {row}")
-    return "+".join(kinds)
+def netlist_words(report):
+    """Which netlists the run simulated, from its inputs: a cell whose layout (build/layout/CELL.gds)
+    is an input is simulated extracted, every other cell from its schematic. (values.csv says
+    "schematic" for a row whenever any cell of its bench is one, so it cannot tell.)"""
+    drawn = sorted(os.path.basename(n)[:-4] for n in report["inputs"]
+                   if n.startswith("build/layout/") and n.endswith(".gds"))
+    if not drawn:
+        return "all schematic"
+    return f"{', '.join(drawn)} extracted, other cells schematic"
 
 
 def read_limits(path):
@@ -324,7 +328,7 @@ def plot_settle(ctx):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(plt, fig, ctx.out, "settle",
                 provenance(ctx, "spec/settle/*_eco_0/settle.dat",
-                           netlist_of(ctx.values, "settle_fast")))
+                           ctx.netlist))
 
 
 def plot_loop(ctx):
@@ -357,9 +361,9 @@ def plot_loop(ctx):
                  "(loop and buffer_loop benches)", fontsize=10)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(plt, fig, ctx.out, "loop",
-                provenance(ctx, "spec/loop/tt_*, buffer: spec/buffer_loop/tt_*",
-                           netlist_of(ctx.values, "phase_margin")
-                           + ", buffer alone " + netlist_of(ctx.buffer_values, "buffer_pm")))
+                provenance(ctx, "spec/loop/tt_*, buffer run spec/buffer_loop/tt_*",
+                           ctx.netlist if ctx.buffer_netlist == ctx.netlist
+                           else f"{ctx.netlist}; buffer run: {ctx.buffer_netlist}"))
 
 
 def plot_trim(ctx):
@@ -390,7 +394,7 @@ def plot_trim(ctx):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(plt, fig, ctx.out, "trim",
                 provenance(ctx, "spec/trim/*/command.log",
-                           netlist_of(ctx.values, "iref_trimmed")))
+                           ctx.netlist))
 
 
 def plot_offset(ctx):
@@ -429,7 +433,7 @@ def plot_offset(ctx):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(plt, fig, ctx.out, "offset",
                 provenance(ctx, "spec/offset/tt_cmpos_*_sample_*/run.log",
-                           netlist_of(ctx.values, "offset")))
+                           ctx.netlist))
 
 
 def model_folder(ctx):
@@ -480,7 +484,7 @@ def plot_model(ctx):
     rel = os.path.relpath(where, ctx.run) if where.startswith(ctx.run) else where
     return save(plt, fig, ctx.out, "model",
                 provenance(ctx, f"{rel}/xtor_settle.dat, model_settle.dat",
-                           ctx.model_netlist))
+                           ctx.netlist))
 
 
 DRAW = {"settle": plot_settle, "loop": plot_loop, "trim": plot_trim, "offset": plot_offset,
@@ -499,9 +503,9 @@ class Context:
         self.values = read_values(self.run)
         self.limits_path = os.path.join(ROOT, "signoff", "channel.limits.toml")
         self.limits = read_limits(self.limits_path)
-        self.buffer_values = read_values(self.buffer) if "loop" in args.only else []
-        kinds = sorted({r["netlist"] for r in self.values if r["row"].startswith("model")})
-        self.model_netlist = "+".join(kinds) if kinds else "as the model bench ran it"
+        self.netlist = netlist_words(report)
+        self.buffer_netlist = (netlist_words(read_report(self.buffer)) if "loop" in args.only
+                               else "")
 
 
 def main(argv=None):

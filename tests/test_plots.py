@@ -145,7 +145,14 @@ def test_read_vos_known_answer_and_faults(tmp_path):
             plots.read_vos(str(log))
 
 
-# ---- the run's commit
+# ---- the run's commit and netlists
+
+def test_netlist_words_from_the_inputs():
+    drawn = {"inputs": {"build/layout/buffer.gds": "0", "build/netlist/bias.spice": "0"}}
+    assert plots.netlist_words(drawn).startswith("buffer extracted")
+    assert plots.netlist_words({"inputs": {"build/netlist/buffer.spice": "0"}}) == (
+        "all schematic")
+
 
 def head_blob_hash(name):
     blob = subprocess.run(["git", "-C", ROOT, "show", f"HEAD:{name}"], capture_output=True,
@@ -188,8 +195,7 @@ def fake_run(tmp_path):
         rows += [f'offset,"tt cmpos={cm}, 3sigma of 50 samples",-4.5,mV,schematic',
                  f'offset,"tt cmpos={cm}, 3sigma of 50 samples",4.5,mV,schematic']
     (run / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
-    (buf / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\nbuffer_pm,tt,60,deg,extracted\n")
+    (buf / "report.json").write_text(json.dumps(report))
     for c in plots.CORNERS:
         copy_case(run / "spec" / "settle" / f"{c}_eco_0", "settle.dat", "run.sp")
         trim = run / "spec" / "trim" / c
