@@ -1,0 +1,169 @@
+=====================================================================
+metslew: 5 V output channel of a mobile LCD source driver (SKY130)
+=====================================================================
+
+Reference manual of the IP. Every figure in it names the run that made it; the parameter table and the
+plots are generated from one whole run (`Parameters`_).
+
+What it is
+==========
+
+One output channel of a mobile LCD source-driver chip on SKY130's 5 V devices (g5v0d10v5): a rail-to-rail
+class-AB buffer shared by a 1:12 transmission-gate demultiplexer drives twelve panel columns in turn, each
+within a 1.2 us slot (fast mode) or a 2.4 us slot at half the bias (economy mode). For the first 0.4 of each
+slot, keyed to the source driver's second latch (s_latch), the buffer's input tails, folding sources and
+class-AB control run at three times their current and an auxiliary push-pull pair joins the output stage
+(slew enhancement). A MOS-only current reference (the difference of two negative-temperature-coefficient
+currents, 4-bit trim over about +/-20 %), a bias generator, 19 level shifters from 1.8 V to 5 V and a
+synthesisable slot sequencer complete it. The buffer's core is drawn and extracted; a real-number
+SystemVerilog model of the channel serves whole-line records.
+
+Deliverables:
+
+=========================  =============================================================================
+xschem/iref.sch            current reference, 1 uA, trim TRIM3..0, IMON copy
+xschem/bias.sch            bias generator: four bias nets; ECO halves them; PD opens them
+xschem/buffer.sch          class-AB buffer with boost units and auxiliary output pair
+layout/buffer.tcl          the buffer's drawn core (Magic Tcl, 125 x 107 um)
+xschem/ls.sch, ls_hi.sch   1.8 to 5 V level shifters (ls_hi powers up high, for PD)
+xschem/tgate.sch           one demultiplexer gate
+spice/demux12.spice        1:12 demultiplexer
+spice/channel.spice        the channel: ``channel`` (and ``channel_open`` with the feedback cut, for the loop bench)
+rtl/slot_seq.sv            slot sequencer (25 MHz)
+model/channel_model.sv     real-number model of the channel (`Real-number model`_)
+=========================  =============================================================================
+
+Block diagram
+=============
+
+::
+
+   VDDD (1.8 V) logic pins                      VDDA (4.5-5.5 V) analog
+   SEL1..12 BOOST PD ECO TRIM0..3
+     |                                 +------+ IREF 1 uA  +--------+ VB*  +===================+ BUFOUT +---------+ COL1
+     +--> ls x19 (1.8 -> 5 V) ---------> iref |------------> bias   |----->| buffer            |------->| demux12 |--> ...
+          (sel/selb, bst/bstb,   TRIM  +--+---+            | +pd    |      | drawn core        |        | tgate   |--> COL12
+           pd/pdb, eco/ecob)              |        PD,ECO ->| +eco   |      | class-AB, R2R     |        | x12     |
+                                        IMON (1:1 copy)    +--------+      | +aux push-pull    |        +---------+
+                                                            PD, BOOST ---->|                   |
+   VIN (DAC tap, through 20 kOhm) -------------------------------------------> INP   INN = BUFOUT (unity gain)
+                                                                           +===================+
+   rtl/slot_seq.sv (25 MHz): clk rst_n line_start eco -> sel[11:0] boost pd eco_q s_latch overrun
+
+Pins
+====
+
+The channel (``channel`` in spice/channel.spice), in port order:
+
+===========  =========  ======  ==================================  =====================================================
+Pin          Direction  Domain  Range                               Function
+===========  =========  ======  ==================================  =====================================================
+VDDA         supply     5 V     4.5 to 5.5 V                        analog supply: reference, bias, buffer, shifters' 5 V side, gates
+VDDD         supply     1.8 V   1.62 to 1.98 V                      logic supply: the shifters' 1.8 V side
+VSS          supply     ground  0 V                                 ground of both domains
+VIN          input      5 V     0.3 to VDDA - 0.3 V                 the DAC tap's level, about 20 kOhm source impedance; code c is 0.3 + c (VDDA - 0.6)/255 V
+COL1..COL12  output     5 V     0.3 to VDDA - 0.3 V                 one panel column each: a five-section ladder, 15 kOhm and 20 pF in total
+SEL1..SEL12  input      1.8 V   0 / VDDD                            1 closes gate k (column k driven); at most one at a time (break before make)
+BOOST        input      1.8 V   0 / VDDD                            1: slew enhancement (first 0.4 of each slot)
+PD           input      1.8 V   0 / VDDD                            1: buffer and bias generator off, BUFOUT high impedance; the reference stays on. Powers up high
+ECO          input      1.8 V   0 / VDDD                            1: economy mode, half bias, 2.4 us slots
+TRIM0..3     input      1.8 V   0 / VDDD                            reference trim code 0..15 (TRIM3 the MSB), about 0.8 + 0.4 code/15 of the untrimmed current
+IMON         output     5 V     held at VDDA/2 in every bench       1:1 copy of the reference's current, sunk from the pin (production trim)
+===========  =========  ======  ==================================  =====================================================
+
+The logic pins are driven from kit cells (sky130_fd_sc_hd__buf_2 on VDDD) in every bench, with 1 ns edges.
+IMON's compliance away from VDDA/2 has not been characterised.
+
+The sequencer (rtl/slot_seq.sv), on VDDD, clock 25 MHz:
+
+==========  =========  ==================================================================================
+Pin         Direction  Function
+==========  =========  ==================================================================================
+clk         input      25 MHz clock; every output is a flop on its rising edge
+rst_n       input      asynchronous reset, active low: pd = 1, every other output 0
+line_start  input      rising edge starts a line; during a line it is ignored and sets overrun
+eco         input      sampled at line_start: 1 runs the line in economy mode
+sel[11:0]   output     to SEL1..SEL12
+boost       output     to BOOST
+pd          output     to PD
+eco_q       output     to ECO: the mode of the current line
+s_latch     output     the second latch's load strobe (clock 0 of each slot); the DAC tap steps after it
+overrun     output     sticky: a line_start came during a line; cleared by rst_n only
+==========  =========  ==================================================================================
+
+Operating conditions
+====================
+
+==============================  ====================  =============================================
+Condition                       Range                 Note
+==============================  ====================  =============================================
+VDDA                            4.5 to 5.5 V          corners: tt 5.0 V 27 C, ss 4.5 V -40 C, ff 5.5 V 85 C
+VDDD                            1.62 to 1.98 V        shifter rows at both ends
+Temperature                     -40 to 85 C
+Column load                     5 x (3 kOhm, 4 pF)    panel glass, ideal in the benches
+Tap impedance at VIN            20 kOhm               sky130_fd_pr__res_high_po in the benches
+Clock                           25 MHz                40 ns; the slot counts below assume it
+Trim                            code from a tester    at 27 C, VDDA 5.0 V: the code whose IMON is nearest 1.02 uA
+==============================  ====================  =============================================
+
+Sequencer timing
+================
+
+One line, counted in clocks of 40 ns from the clock edge that samples line_start high (edge 0):
+
+============================  =====================  =====================  ==================================
+Event                         Fast (N = 30)          Economy (N = 60)       Note
+============================  =====================  =====================  ==================================
+pd falls                      edge 1                 edge 1                 eco_q loaded at edge 0
+wake (every select open)      80 clocks, 3.2 us      80 clocks, 3.2 us      bias and buffer restart
+slot k starts                 edge 81 + (k-1) N      edge 81 + (k-1) N      N clocks a slot: 1.2 / 2.4 us
+s_latch                       clock 0 of the slot    clock 0 of the slot    one clock high
+boost                         clocks 0..11 (0.48 us) clocks 0..23 (0.96 us) 0.4 of the slot
+sel[k]                        clocks 0..28           clocks 0..58           opens one clock before the next slot
+every select open             clock 29               clock 59               break before make: 40 ns
+pd rises                      edge 441               edge 801               blanking until the next line_start
+line length                   441 clocks, 17.64 us   801 clocks, 32.04 us   edge 0 to pd high
+============================  =====================  =====================  ==================================
+
+::
+
+   clk        _|~|_|~|_|~|_ ... _|~|_|~|_|~|_|~| ... |~|_|~|_|~|_ ... _|~|_|~|_
+   line_start _|~~~~~|_______________________________________________________
+   pd         ~~~~~~~~~~|__________________________ ... _____________________|~~~~
+   s_latch    __________________ ... _|~|_________________ ... _|~|_________
+   boost      __________________ ... _|~~~~~~~~|__________ ... _|~~~~~~~~|__   (0.4 N clocks)
+   sel[0]     __________________ ... _|~~~~~~~~~~~~~~~~~~~|_____________
+   sel[1]     ________________________________________________|~~~~~~~~~~ ...
+                                       <-- slot 1, N clocks --><-- slot 2
+
+Parameters
+==========
+
+.. include:: parameters.rst
+
+Comparison with the source paper
+================================
+
+The source paper ("A 1280-RGB x 800-Dot Driver based on 1:12 MUX for 16M-Color LTPS TFT-LCD Displays", in
+translation, section III.4 and its Table 1) simulated its class-AB buffer into the same column (15 kOhm,
+20 pF) with and without its slew enhancement. Its figures are typed in below beside this channel's, from the
+runs named in the table.
+
+COMPARISON-TABLE
+
+Curves
+======
+
+PLOTS
+
+Real-number model
+=================
+
+.. include:: model.rst
+
+MODEL-LINE
+
+Sign-off status
+===============
+
+SIGNOFF-STATUS

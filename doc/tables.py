@@ -1,0 +1,166 @@
+"""The datasheet's parameter table, from one whole signoff run (writes doc/parameters.rst).
+
+Reads each run's spec/values.csv (signoff writes one line per figure: row, where, value, unit, netlist)
+and the rows of the configuration that made it (signoff/NAME.toml and the files it includes), and writes
+one table: for every row, the least and the greatest figure over all corners and conditions, the worst at
+the typical corner (the figure nearest the limit there), the limit, and what the figure was simulated on.
+
+    python3 doc/tables.py --run "signoff run at COMMIT, DATE" --out doc/parameters.rst \
+        signoff/channel.toml=build/signoff/channel signoff/buffer.toml=build/signoff/buffer
+
+What a figure is simulated on follows the benches, not signoff's netlist column (which says "schematic"
+whenever any cell of a bench is a schematic): rows of the model bench are "model" or "model vs extracted",
+rows of the sequencer's benches are "RTL" (logic simulation) or "routed" (after the flow), and every other
+row's bench holds the drawn buffer's extracted netlist among schematic cells ("extracted buffer").
+"""
+
+import argparse
+import csv
+import math
+import os
+import sys
+import tomllib
+
+
+class TableError(Exception):
+    """The table cannot be made from what was given."""
+
+
+def read_rows(config):
+    """The [[spec]] rows of `config` and of the files it includes, in file order: [dict]."""
+    try:
+        with open(config, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise TableError(f"cannot read {config}: {e}") from e
+    rows = []
+    inc = data.get("include", [])
+    for path in [inc] if isinstance(inc, str) else inc:
+        rows += read_rows(path)
+    for r in data.get("spec", []):
+        if "name" not in r or "figure" not in r:
+            raise TableError(f"{config}: a [[spec]] row without name or figure")
+        rows.append(r)
+    return rows
+
+
+def read_values(path):
+    """signoff's spec/values.csv: {row: [(where, value, unit)]}."""
+    try:
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+    except OSError as e:
+        raise TableError(f"cannot read {path}: {e}") from e
+    if not lines or lines[0][:4] != ["row", "where", "value", "unit"]:
+        raise TableError(f"{path}: no header row,where,value,unit")
+    out = {}
+    for n, ln in enumerate(lines[1:], 2):
+        if len(ln) < 4:
+            raise TableError(f"{path}:{n}: {len(ln)} fields, expected at least 4")
+        try:
+            v = float(ln[2])
+        except ValueError as e:
+            raise TableError(f"{path}:{n}: not a number: {ln[2]!r}") from e
+        if math.isnan(v) or math.isinf(v):
+            raise TableError(f"{path}:{n}: {ln[2]}")
+        out.setdefault(ln[0], []).append((ln[1], v, ln[3]))
+    return out
+
+
+def typical_worst(row, values):
+    """The figure at the typical corner nearest the row's limit: the greatest for a max, the least for a
+    min, the largest in size for a row with both. None if nothing was measured at tt."""
+    tt = [v for where, v, _ in values if where.split()[0] == "tt"]
+    if not tt:
+        return None
+    if "max" in row and "min" in row:
+        return max(tt, key=abs)
+    if "min" in row:
+        return min(tt)
+    return max(tt)
+
+
+def simulated_on(row):
+    """What the row's figure is simulated on (see the module's text)."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model vs extracted" if row["figure"] == "model.settle_err_pct" else "model"
+    if bench in ("seq_bench", "seq_reset"):
+        return "RTL"
+    if bench == "seq_flow":
+        return "routed"
+    return "extracted buffer"
+
+
+def fmt(v):
+    return "" if v is None else f"{v:.4g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    if row.get("samples"):
+        text += f" ({row.get('statistic', 'every sample')}, {row['samples']} samples)"
+    return text
+
+
+def table(runs):
+    """runs: [(config, run folder)] -> list of table lines (rows, each a list of cells)."""
+    out = []
+    for config, folder in runs:
+        values = read_values(os.path.join(folder, "spec", "values.csv"))
+        for row in read_rows(config):
+            got = values.get(row["name"], [])
+            figs = [v for _, v, _ in got]
+            unit = row.get("unit", got[0][2] if got else "")
+            out.append([row["name"], row.get("about", ""), fmt(min(figs) if figs else None),
+                        fmt(typical_worst(row, got)), fmt(max(figs) if figs else None), unit,
+                        limit_text(row), simulated_on(row) if figs else "not measured"])
+    return out
+
+
+def rst(lines, run):
+    head = ["Row", "Parameter", "Min", "Typ (tt, worst)", "Max", "Unit", "Limit", "Simulated on"]
+    text = [".. Generated by doc/tables.py from the spec/values.csv of each run below; do not edit by hand.",
+            "",
+            f"Figures of {run}. Min and Max are over every corner, condition and sample that the row",
+            "names; Typ is the figure at the typical corner nearest the limit.",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            ""]
+    for cells in [head] + lines:
+        text.append("   * - " + (cells[0] or " "))
+        text += ["     - " + (c if c else " ") for c in cells[1:]]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", required=True, help="which run, e.g. 'signoff run at 1234abc, 2026-12-23'")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("pairs", nargs="+", help="CONFIG=RUN_FOLDER")
+    a = ap.parse_args(argv)
+    runs = []
+    for p in a.pairs:
+        if "=" not in p:
+            ap.error(f"{p!r} is not CONFIG=RUN_FOLDER")
+        runs.append(tuple(p.split("=", 1)))
+    try:
+        text = rst(table(runs), a.run)
+    except TableError as e:
+        print(f"tables.py: {e}", file=sys.stderr)
+        return 1
+    with open(a.out, "w") as f:
+        f.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
