@@ -14,7 +14,7 @@ COSIM      := build/cosim/slot_seq_cosim.vvp
 LAYOUT     := build/layout/buffer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings flow seq clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -48,6 +48,13 @@ signoff: netlists cosim layout  ## signoff run on every configuration in signoff
 
 crossings: netlists cosim layout  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
 	$(PYTHON) crossings/run.py --workers $(or $(WORKERS),2)
+
+flow:  ## the sequencer through ORFS sky130hd at 25 MHz (flow/run.py) -> build/flow: slacks slow/fast, route violations
+	$(PYTHON) flow/run.py --out build/flow
+
+seq:  ## the sequencer's reset test and self-checking bench around the model, at tt (signoff sim, build/signoff/seq)
+	signoff sim $(CONFIG) seq_reset --corner tt --out build/signoff/seq_reset
+	signoff sim $(CONFIG) seq_bench --corner tt --out build/signoff/seq_bench
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests
