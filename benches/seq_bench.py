@@ -5,7 +5,8 @@ signoff gives (its row names tt).
      (the same script, run again: benches share no results, D10); they write $SIGNOFF_DIR/channel_params.txt;
   2. tb/seq_bench_tb.sv around rtl/slot_seq.sv and model/channel_model.sv under Icarus, with
      +channel_params=that file and +vdda=$SIGNOFF_VDD.
-Prints the bench's failure lines and `failures = N`. Exits non-zero when the block runs, the compile or the
+Prints the bench's failure lines, worst_err_mv (the driven columns' worst error through the model) and
+`failures = N`. Exits non-zero when the block runs, the compile or the
 logic run fail, or the verdict cannot be read (a bench that checked no column is such a case).
 """
 
@@ -59,9 +60,12 @@ def main():
     except logic.LogicError as e:
         print(f"seq_bench error: {e}")
         return 1
+    worst = [ln for ln in out.splitlines() if ln.startswith("worst_err_mv = ")]
     for ln in out.splitlines():
         if ln.startswith("FAIL"):
             print(ln)
+    if len(worst) == 1:
+        print(worst[0])   # the driven columns' worst error through the model, for the record
     print(f"failures = {n}")
     return 0
 

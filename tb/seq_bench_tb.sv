@@ -203,15 +203,23 @@ module seq_bench_tb;
   endtask
 
   // ---- the tap and the columns through the model ----
-  int   pattern = 0;                   // 0: full-scale steps (0, 255, mid-scale in slots 5 and 9), 1: random codes
+  // codes of a line: the model's columns start discharged, so the first line takes every column to code 0
+  // (0.3 V, the bottom of the code range); after it, full-scale lines of opposite phase swing each column
+  // 0.3 V <-> VDDA - 0.3 V, the specification's step (mid-scale in slots 5 and 9, as in the line benches)
+  localparam int CODES_ZERO = 0, FULL_A = 1, FULL_B = 2, RANDOM = 3;
+  int   pattern = CODES_ZERO;
   int   seed = SEED;
   int   slot_code [N_SLOTS];
   int   columns_checked = 0;
   real  worst_err = 0.0;
 
   function automatic int code_for(input int k);
-    if (pattern == 0) return (k == 4 || k == 8) ? 128 : ((k % 2 == 0) ? 255 : 0);
-    return $unsigned($random(seed)) % 256;
+    case (pattern)
+      CODES_ZERO: return 0;
+      FULL_A:     return (k == 4 || k == 8) ? 128 : ((k % 2 == 0) ? 255 : 0);
+      FULL_B:     return (k == 4 || k == 8) ? 128 : ((k % 2 == 0) ? 0 : 255);
+      default:    return $unsigned($random(seed)) % 256;
+    endcase
   endfunction
 
   always @(posedge s_latch) begin
@@ -273,42 +281,42 @@ module seq_bench_tb;
     #1 rst_n = 1'b0;                                 // a clean falling edge for the sequencer and the checks
     #99 rst_n = 1'b1;                                // released at 100 ns, between clock edges
     blank(5);
-    // 1. fast line, full-scale steps
-    start_line(1'b0, 2, 0);
+    // 1. fast line, every column to code 0
+    start_line(1'b0, 2, CODES_ZERO);
     end_of_line();
-    // 2. eco set between lines: an economy line; eco cleared in slot 6 must not act on it
+    // 2. eco set between lines: an economy line, full scale; eco cleared in slot 6 must not act on it
     blank(10);
     eco = 1'b1;
     blank(20);
-    start_line(1'b1, 2, 1);
+    start_line(1'b1, 2, FULL_A);
     @(posedge sel[5]) blank(7);
     eco = 1'b0;
     end_of_line();
     // 3. eco cleared during line 2: this line is fast; a line_start with eco high in slot 4 sets overrun and
-    //    changes nothing; line_start held for 50 clocks is one start
+    //    changes nothing; line_start held for 50 clocks is one start; full scale, opposite phase
     blank(30);
-    start_line(1'b0, 50, 0);
+    start_line(1'b0, 50, FULL_B);
     @(posedge sel[3]) blank(11);
-    start_line(1'b1, 2, 0);
+    start_line(1'b1, 2, FULL_B);
     end_of_line();
     if (overrun !== 1'b1) fail("overrun: not set by a line_start during line 3");
-    // 4. economy line right after an overrun, full-scale steps
+    // 4. economy line right after an overrun, random codes
     blank(3);
-    start_line(1'b1, 2, 0);
+    start_line(1'b1, 2, RANDOM);
     end_of_line();
-    // 5. fast line, reset in slot 7, a quarter clock after an edge: everything back at once (checked at rst_n's fall)
+    // 5. fast line, reset in slot 7 a quarter clock after a falling edge: everything back at once (checked as rst_n falls)
     blank(50);
-    start_line(1'b0, 2, 1);
+    start_line(1'b0, 2, RANDOM);
     @(posedge sel[SLOTS_BEFORE_RESET]) blank(12);
     #(T_CLK / 4) rst_n = 1'b0;
     #(3 * T_CLK) rst_n = 1'b1;
     // 6. after the reset: a fast line with line_start held high past its end (one edge, one line: no second
-    //    line, no overrun), then an economy line two clocks after line_start falls
+    //    line, no overrun), then an economy line two clocks after line_start falls; full scale, both phases
     blank(40);
-    start_line(1'b0, LINE_FAST_CLKS + 30, 1);
+    start_line(1'b0, LINE_FAST_CLKS + 30, FULL_A);
     if (pd !== 1'b1) fail("line_start held high: a second line started without a rising edge");
     blank(2);
-    start_line(1'b1, 2, 1);
+    start_line(1'b1, 2, FULL_B);
     end_of_line();
     blank(20);
     if (overrun !== 1'b0) fail("overrun: set with no line_start during a line since the reset");
