@@ -14,7 +14,7 @@ COSIM      := build/cosim/slot_seq_cosim.vvp
 LAYOUT     := build/layout/buffer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings model-line clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -48,6 +48,9 @@ signoff: netlists cosim layout  ## signoff run on every configuration in signoff
 
 crossings: netlists cosim layout  ## outside CI: shortest benches at the crossings and the power-up runs (R8, R9) -> doc/crossings.rst
 	$(PYTHON) crossings/run.py --workers $(or $(WORKERS),2)
+
+model-line: netlists cosim layout  ## outside CI: the model bench at tt, ss_cold, ff_hot, then every code through the model -> doc/model_line.rst
+	$(PYTHON) model/line.py --workers $(or $(WORKERS),2)
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests

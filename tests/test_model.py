@@ -1,0 +1,329 @@
+"""Tests of the model bench's measurements (benches/model.py) and of the channel model itself
+(model/channel_model.sv under Icarus): known answers, both orders where a worst is picked, and missing or
+garbled inputs, which must fail."""
+
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure as m  # noqa: E402
+import model as mb  # noqa: E402
+
+
+def ramp(v0, rate, t0, t_end, n=20000, v_end=None):
+    """v0 until t0, then v0 + rate (t - t0), clipped at v_end."""
+    ts = [t_end * i / n for i in range(n + 1)]
+    vs = []
+    for t in ts:
+        v = v0 + rate * max(t - t0, 0.0)
+        if v_end is not None:
+            v = min(v, v_end) if rate > 0 else max(v, v_end)
+        vs.append(v)
+    return ts, vs
+
+
+# ---- rate_at -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [5e6, 12e6])
+def test_rate_at_rising_ramp(rate):
+    ts, vs = ramp(0.3, rate, 1e-6, 2e-6, v_end=4.7)
+    assert mb.rate_at(ts, vs, 2.5, 0.088, True, 1e-6, 2e-6) == pytest.approx(rate, rel=1e-3)
+
+
+def test_rate_at_falling_ramp():
+    ts, vs = ramp(4.7, -8e6, 0.5e-6, 2e-6, v_end=0.3)
+    assert mb.rate_at(ts, vs, 2.5, 0.088, False, 0.5e-6, 2e-6) == pytest.approx(8e6, rel=1e-3)
+
+
+def test_rate_at_wrong_direction_fails():
+    ts, vs = ramp(0.3, 8e6, 1e-6, 2e-6, v_end=4.7)
+    with pytest.raises(m.MeasureError):
+        mb.rate_at(ts, vs, 2.5, 0.088, False, 1e-6, 2e-6)
+
+
+def test_rate_at_level_never_reached_fails():
+    ts, vs = ramp(0.3, 1e6, 1e-6, 2e-6, v_end=4.7)
+    with pytest.raises(m.MeasureError):
+        mb.rate_at(ts, vs, 2.5, 0.088, True, 1e-6, 2e-6)
+
+
+def test_rate_at_two_slopes_reads_each_level():
+    # 10 V/us up to 2.5 V, then 4 V/us: each level reads its own
+    ts = [i * 1e-9 for i in range(2001)]
+    vs = []
+    for t in ts:
+        v = 0.3 + 10e6 * t
+        if v > 2.5:
+            t1 = (2.5 - 0.3) / 10e6
+            v = 2.5 + 4e6 * (t - t1)
+        vs.append(min(v, 4.7))
+    assert mb.rate_at(ts, vs, 1.5, 0.05, True, 0, 2e-6) == pytest.approx(10e6, rel=1e-3)
+    assert mb.rate_at(ts, vs, 3.5, 0.05, True, 0, 2e-6) == pytest.approx(4e6, rel=1e-3)
+
+
+# ---- slew_from_rate -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sr,lin", [(8e6, 40e6), (8e6, 12e6), (20e6, 30e6)])
+def test_slew_from_rate_inverts_tanh(sr, lin):
+    rate = sr * math.tanh(lin / sr)
+    assert mb.slew_from_rate(rate, lin) == pytest.approx(sr, rel=1e-6)
+
+
+def test_slew_from_rate_deep_slew_is_the_rate():
+    assert mb.slew_from_rate(6e6, 600e6) == pytest.approx(6e6, rel=1e-6)
+
+
+def test_slew_from_rate_linear_region_caps():
+    # measured at or above the single pole's rate: SR where SR tanh(lin / SR) = 0.97 lin
+    sr = mb.slew_from_rate(50e6, 20e6)
+    assert sr * math.tanh(20e6 / sr) == pytest.approx(0.97 * 20e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("rate,lin", [(0, 1e6), (-1e6, 1e6), (1e6, 0)])
+def test_slew_from_rate_rejects_no_rate(rate, lin):
+    with pytest.raises(m.MeasureError):
+        mb.slew_from_rate(rate, lin)
+
+
+# ---- ron_from_sweep -------------------------------------------------------------------------------
+
+def test_ron_known():
+    i = 20e-6
+    vp = [0.3 + 400 * i, 2.5 + 900 * i]
+    vm = [0.3 - 400 * i, 2.5 - 900 * i]
+    assert mb.ron_from_sweep(vp, vm, i) == pytest.approx([400, 900], rel=1e-9)
+
+
+def test_ron_swapped_sign_fails():
+    i = 20e-6
+    with pytest.raises(m.MeasureError):
+        mb.ron_from_sweep([0.3 - 400 * i], [0.3 + 400 * i], i)
+
+
+def test_ron_unequal_lengths_fail():
+    with pytest.raises(m.MeasureError):
+        mb.ron_from_sweep([1.0, 2.0], [1.0], 20e-6)
+
+
+def test_ron_open_gate_fails():
+    # an open gate: BUFOUT runs away by volts under 20 uA
+    with pytest.raises(m.MeasureError):
+        mb.ron_from_sweep([30.0], [-30.0], 20e-6)
+
+
+# ---- wake_delay ----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_wake_delay_known(direction):
+    # PD falls at 3 us, BUFOUT rests 0.8 us, then moves at 5 V/us: delay 0.8 us
+    ts, vs = ramp(2.0, direction * 5e6, 3.8e-6, 6e-6, v_end=2.0 + direction * 1.0)
+    assert mb.wake_delay(ts, vs, 3e-6, 5e6) == pytest.approx(0.8e-6, abs=2e-9)
+
+
+def test_wake_delay_never_moves_fails():
+    ts = [i * 1e-8 for i in range(600)]
+    with pytest.raises(m.MeasureError):
+        mb.wake_delay(ts, [1.0] * len(ts), 3e-6, 5e6)
+
+
+# ---- err_pct ---------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tm,tx,want", [(0.66, 0.60, 10.0), (0.54, 0.60, 10.0), (0.6, 0.6, 0.0)])
+def test_err_pct_both_orders(tm, tx, want):
+    assert mb.err_pct(tm, tx) == pytest.approx(want, rel=1e-9, abs=1e-12)
+
+
+def test_err_pct_is_relative_to_transistors():
+    # a model twice as slow is 100 % off, twice as fast 50 %
+    assert mb.err_pct(1.2, 0.6) == pytest.approx(100.0)
+    assert mb.err_pct(0.3, 0.6) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("tm,tx", [(0.5, 0.0), (0.5, -1.0), (-0.1, 0.5)])
+def test_err_pct_rejects(tm, tx):
+    with pytest.raises(m.MeasureError):
+        mb.err_pct(tm, tx)
+
+
+# ---- parameter file --------------------------------------------------------------------------------
+
+def test_params_round_trip(tmp_path):
+    p = {"a_v": 1.5, "b_hz": 12.5e6, "c_ohm": 432.1}
+    path = tmp_path / "p.txt"
+    mb.write_params(path, p, ["a comment"])
+    assert mb.read_params(path) == pytest.approx(p, rel=1e-8)
+    assert path.read_text().startswith("# a comment\n")
+
+
+@pytest.mark.parametrize("text", ["a_v 1.5 2.0\n", "a_v\n", "a_v one\n", "a_v nan\n", "a_v 1\na_v 2\n"])
+def test_params_garbled_fail(tmp_path, text):
+    path = tmp_path / "p.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        mb.read_params(path)
+
+
+def test_params_missing_file_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        mb.read_params(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("name,value", [("a b", 1.0), ("x", float("nan")), ("y", float("inf"))])
+def test_params_writer_rejects(tmp_path, name, value):
+    with pytest.raises(m.MeasureError):
+        mb.write_params(tmp_path / "p.txt", {name: value})
+
+
+def test_interp_flat_outside_and_linear_inside():
+    xs, ys = [1.0, 2.0, 4.0], [10.0, 20.0, 0.0]
+    assert mb.interp(0.0, xs, ys) == 10.0
+    assert mb.interp(5.0, xs, ys) == 0.0
+    assert mb.interp(1.5, xs, ys) == pytest.approx(15.0)
+    assert mb.interp(3.0, xs, ys) == pytest.approx(10.0)
+
+
+# ---- the model under Icarus ---------------------------------------------------------------------
+
+def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0):
+    """Parameters of an ideal buffer and gate: the ladder alone decides."""
+    p = {}
+    span = vdda - 0.6
+    for cm, pos in mb.CMS.items():
+        p[f"cm_{cm}_v"] = 0.3 + pos * span
+        p[f"vos_{cm}_v"] = 0.0
+        for mode in mb.MODES:
+            for bo in mb.BOOSTS:
+                p[f"ugf_{mode}_{bo}_{cm}_hz"] = ugf
+    for k, f in enumerate(mb.SR_FRACS):
+        p[f"sr_level_{k}_v"] = 0.3 + f * span
+        for mode in mb.MODES:
+            for bo in mb.BOOSTS:
+                p[f"sr_{mode}_{bo}_rise_{k}_vps"] = sr
+                p[f"sr_{mode}_{bo}_fall_{k}_vps"] = sr
+    for mode in mb.MODES:
+        for bo in mb.BOOSTS:
+            p[f"ilim_{mode}_{bo}_src_a"] = 1.0
+            p[f"ilim_{mode}_{bo}_snk_a"] = 1.0
+    for k in range(mb.RON_N):
+        p[f"ron_level_{k}_v"] = 0.3 + k * span / (mb.RON_N - 1)
+        p[f"ron_{k}_ohm"] = ron
+    p["t_wake_fast_s"] = t_wake
+    p["t_wake_eco_s"] = t_wake
+    return {k: p[k] for k in mb.param_names()}
+
+
+def ladder_mean_closed_form(v0, v1, t, n=5, r=3e3, c=4e-12):
+    """Mean of the n capacitor nodes of a uniform RC ladder, all at v0, its near end stepped to v1 at t = 0
+    through no resistance, far end open. C dv/dt = -(1/R) T v with T tridiagonal (2 on the diagonal, 1
+    in the last place, -1 beside it): eigenvalues 4 sin^2((2k-1) pi / (2 (2n+1))) / (RC) and
+    eigenvectors sin((2k-1) j pi / (2n+1)), j = 1..n."""
+    total = 0.0
+    for k in range(1, n + 1):
+        th = (2 * k - 1) * math.pi / (2 * n + 1)
+        lam = 4 * math.sin(th / 2) ** 2 / (r * c)
+        u = [math.sin(th * j) for j in range(1, n + 1)]
+        norm = sum(x * x for x in u)
+        proj = sum(u) * (v0 - v1) / norm       # the initial error's share in this mode
+        total += proj * sum(u) / n * math.exp(-lam * t)
+    return v1 + total
+
+
+def test_closed_form_is_the_ladder():
+    # the eigenpairs solve T u = lambda R C u (checks the closed form used below)
+    n = 5
+    for k in range(1, n + 1):
+        th = (2 * k - 1) * math.pi / (2 * n + 1)
+        lam = 4 * math.sin(th / 2) ** 2
+        u = [0.0] + [math.sin(th * j) for j in range(1, n + 1)] + [0.0]
+        for j in range(1, n + 1):
+            tu = 2 * u[j] - u[j - 1] - (u[j + 1] if j < n else 0.0) - (u[j] if j == n else 0.0)
+            assert tu == pytest.approx(lam * u[j], abs=1e-12)
+    assert ladder_mean_closed_form(0.3, 4.7, 0.0) == pytest.approx(0.3)
+    assert ladder_mean_closed_form(0.3, 4.7, 1e-3) == pytest.approx(4.7)
+
+
+def build_tb(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus (iverilog, vvp) is not installed: the model's tests cannot run")
+    return mb.build_model(str(tmp_path))
+
+
+def stim_text(vdda, codes, pre):
+    return (f"vdda {vdda} vddd 1.8\neco 0 " + " ".join(map(str, codes)) + " "
+            + " ".join(f"{x:.6f}" for x in pre) + "\n")
+
+
+def test_model_ladder_step_against_closed_form(tmp_path):
+    # the tap sits at code 255 from the start; column 2 is precharged to 0.3 V; as SEL2 closes (slot 2)
+    # the ideal buffer's level reaches the ladder through no resistance: its mean is the closed form
+    vdda = 5.0
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(vdda))
+    wave = tmp_path / "w.dat"
+    mb.run_model(vvp, str(tmp_path), str(params), stim_text(vdda, [255] * 12, [0.3] * 12), "t",
+                 wave=str(wave), tstop_ns=5300)
+    w = m.read_wrdata(str(wave), mb.SETTLE_NAMES)
+    st, sv = w["sel2"]
+    t_on = m.first_edge(st, sv, 0.9, True, name="SEL2")
+    mt, mv = w["mean2"]
+    hi = m.code_level(255, vdda)
+    for dt in (10e-9, 30e-9, 100e-9, 300e-9):
+        got = m.value_at(mt, mv, t_on + dt)
+        want = ladder_mean_closed_form(0.3, hi, dt)
+        assert got == pytest.approx(want, abs=0.01 + 0.01 * abs(want - hi)), f"at {dt * 1e9:.0f} ns"
+
+
+def test_model_slew_limits_the_column(tmp_path):
+    # the same step with a 4 V/us slew rate and the column fed through no resistance: the buffer moves
+    # 0.3 -> 4.7 V in 1.1 us, so the column's near end at 0.55 us after slot 2's tap step is near 2.5 V,
+    # and a falling step (slot 3) comes down at the same rate
+    vdda = 5.0
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(vdda, sr=4e6))
+    wave = tmp_path / "w.dat"
+    mb.run_model(vvp, str(tmp_path), str(params), stim_text(vdda, [0, 255, 0] + [0] * 9, [0.3, 0.3, 4.7] + [0.3] * 9),
+                 "t", wave=str(wave), tstop_ns=7200)
+    w = m.read_wrdata(str(wave), mb.SETTLE_NAMES)
+    lt, lv = w["lvl"]
+    t_up = m.first_edge(lt, lv, 2.5, True, name="lvl")
+    ct, cv = w["col2"]
+    # the buffer starts when the tap is at its middle (10 ns into the 20 ns edge): about 2.2 V in 0.55 us
+    assert m.value_at(ct, cv, t_up + 0.55e-6) == pytest.approx(0.3 + 4e6 * 0.55e-6, abs=0.15)
+    t_dn = m.first_edge(lt, lv, 2.5, False, name="lvl")
+    ct3, cv3 = w["col3"]
+    assert m.value_at(ct3, cv3, t_dn + 0.55e-6) == pytest.approx(4.7 - 4e6 * 0.55e-6, abs=0.15)
+
+
+def test_model_missing_parameter_is_fatal(tmp_path):
+    vvp = build_tb(tmp_path)
+    p = ideal_params(5.0)
+    del p["ron_3_ohm"]
+    params = tmp_path / "p.txt"
+    mb.write_params(params, p)
+    with pytest.raises(m.MeasureError, match="ron_3_ohm"):
+        mb.run_model(vvp, str(tmp_path), str(params), stim_text(5.0, [0] * 12, [0.3] * 12), "t", tstop_ns=500)
+
+
+def test_model_garbled_line_is_fatal(tmp_path):
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(5.0))
+    with open(params, "a") as f:
+        f.write("t_wake_eco_s zero\n")
+    with pytest.raises(m.MeasureError, match="garbled"):
+        mb.run_model(vvp, str(tmp_path), str(params), stim_text(5.0, [0] * 12, [0.3] * 12), "t", tstop_ns=500)
+
+
+def test_model_missing_file_is_fatal(tmp_path):
+    vvp = build_tb(tmp_path)
+    with pytest.raises(m.MeasureError, match="cannot open"):
+        mb.run_model(vvp, str(tmp_path), str(tmp_path / "none.txt"), stim_text(5.0, [0] * 12, [0.3] * 12), "t",
+                     tstop_ns=500)
