@@ -14,7 +14,7 @@ COSIM      := build/cosim/slot_seq_cosim.vvp
 LAYOUT     := build/layout/buffer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings flow seq clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings model-line flow seq clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -55,6 +55,9 @@ flow:  ## the sequencer through ORFS sky130hd at 25 MHz (flow/run.py) -> build/f
 seq:  ## the sequencer's reset test and self-checking bench around the model, at tt (signoff sim -> build/signoff/seq_reset, seq_bench)
 	signoff sim $(CONFIG) seq_reset --corner tt --out build/signoff/seq_reset
 	signoff sim $(CONFIG) seq_bench --corner tt --out build/signoff/seq_bench
+
+model-line: netlists cosim layout  ## outside CI: the model bench at tt, ss_cold, ff_hot, then every code through the model -> doc/model_line.rst
+	$(PYTHON) model/line.py --workers $(or $(WORKERS),2)
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests
