@@ -52,7 +52,7 @@ crossings: netlists cosim layout  ## outside CI: shortest benches at the crossin
 flow:  ## the sequencer through ORFS sky130hd at 25 MHz (flow/run.py) -> build/flow: slacks slow/fast, route violations
 	$(PYTHON) flow/run.py --out build/flow
 
-seq:  ## the sequencer's reset test and self-checking bench around the model, at tt (signoff sim -> build/signoff/seq_reset, seq_bench)
+seq: netlists cosim layout  ## the sequencer's reset test and self-checking bench around the model, at tt (signoff sim -> build/signoff/seq_reset, seq_bench)
 	signoff sim $(CONFIG) seq_reset --corner tt --out build/signoff/seq_reset
 	signoff sim $(CONFIG) seq_bench --corner tt --out build/signoff/seq_bench
 
