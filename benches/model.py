@@ -10,8 +10,8 @@ from kit buffers, trim pins from kit tie cells, as every bench) give the model's
           unity-gain frequency by Tian's double injection (M2)
   ron     PD high, SEL1 on, COL1 held at 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
   offset  benches/offset.sp at cmpos 0, 0.5, 1 (M1)
-  wake    every select open: PD falls after 2 us of power-down with VIN at mid-scale; the delay before
-          BUFOUT moves, less the time its first 0.1 V takes at the measured slew rate (M4)
+  wake    every select open: PD falls after 2 us of power-down with VIN at mid-scale; the time until
+          BUFOUT is halfway to mid-scale, less the time the slew table takes over that half (M4)
 No parameter comes from a column's settling waveform (R6). They go to $SIGNOFF_DIR/channel_params.txt.
 Then the settle stimulus in fast mode (benches/settle.sp with eco = 0, templated) on the transistors and,
 through model/channel_tb.sv (rtl/slot_seq.sv driving model/channel_model.sv), on the model; both
@@ -46,7 +46,6 @@ RON_I = 20e-6                                     # A, the test current of the R
 CMS = {"lo": 0.0, "mid": 0.5, "hi": 1.0}          # cmpos of the loop and offset runs
 MODES = {"fast": 0, "eco": 1}
 BOOSTS = {"normal": 0, "boost": 1}
-WAKE_MOVE = 0.1                                   # V: BUFOUT has started to drive once it moved this far
 SIM_TIMEOUT = 1800                                # s, one ngspice or vvp run
 
 
@@ -164,16 +163,31 @@ def ron_from_sweep(v_plus, v_minus, current):
     return out
 
 
-def wake_delay(t, v, t_pd, rate, move=WAKE_MOVE):
-    """Restart delay (s): from PD's fall to BUFOUT's first move of `move` volts, less move / rate."""
+def travel_time(v0, v1, levels, rates, n=200):
+    """Time (s) to slew from v0 to v1 at the rate table `rates` (V/s) over `levels` (V), interpolated as the
+    model does: the integral of dv / SR(v)."""
+    if v1 == v0:
+        return 0.0
+    h = (v1 - v0) / n
+    total = 0.0
+    for i in range(n):
+        sr = interp(v0 + (i + 0.5) * h, levels, rates)
+        if not sr > 0:
+            raise m.MeasureError(f"slew rate {sr!r} is not positive")
+        total += abs(h) / sr
+    return total
+
+
+def wake_delay(t, v, t_pd, v_target, levels, rates):
+    """Restart delay (s) of M4: from PD's fall to BUFOUT's first crossing of the level halfway from where it
+    rested to `v_target`, less the time the slew table (`rates` at `levels`) takes over that half. The
+    halfway crossing is past the output stage's glitch as it wakes."""
     v0 = m.value_at(t, v, t_pd)
-    up = m.edges(t, v, v0 + move, True, after=t_pd)
-    dn = m.edges(t, v, v0 - move, False, after=t_pd)
-    cands = [x for x in (up[:1] + dn[:1])]
-    if not cands:
-        raise m.MeasureError("BUFOUT never moved after PD fell")
-    d = min(cands) - t_pd - move / rate
-    return max(d, 0.0)
+    half = 0.5 * (v0 + v_target)
+    if abs(v_target - v0) < 0.2:
+        raise m.MeasureError(f"BUFOUT rests at {v0:.3f} V, too near its target {v_target:.3f} V to time a wake")
+    cross = m.first_edge(t, v, half, v_target > v0, after=t_pd, name="BUFOUT")
+    return max(cross - t_pd - travel_time(v0, half, levels, rates), 0.0)
 
 
 def err_pct(t_model, t_xtor):
@@ -325,10 +339,10 @@ foreach lv {lv}
   alter Itest dc={RON_I}
   op
   let vp = v(BUFOUT)
+  echo "ron_vp = $&vp"
   alter Itest dc={-RON_I}
   op
   let vm = v(BUFOUT)
-  echo "ron_vp = $&vp"
   echo "ron_vm = $&vm"
 end
 .endc
@@ -451,9 +465,10 @@ def block_runs():
         t_pd = m.first_edge(pt, pv, ENV["vddd"] / 2, False, name="PD")
         ot, ov = w["out"]
         v0 = m.value_at(ot, ov, t_pd)
-        sr_key = "rise" if m.code_level(128, vdda) > v0 else "fall"
-        sr = interp(v0, levels, [p[f"sr_{mode}_normal_{sr_key}_{k}_vps"] for k in range(len(levels))])
-        p[f"t_wake_{mode}_s"] = wake_delay(ot, ov, t_pd, sr)
+        target = m.code_level(128, vdda)
+        d = "rise" if target > v0 else "fall"
+        rates = [p[f"sr_{mode}_normal_{d}_{k}_vps"] for k in range(len(levels))]
+        p[f"t_wake_{mode}_s"] = wake_delay(ot, ov, t_pd, target, levels, rates)
     return {k: p[k] for k in param_names()}
 
 
@@ -568,16 +583,30 @@ def main():
     report_params(params)
 
 
+BOOST_LEVEL = len(SR_FRACS) // 2 - 1   # the slew table's level at mid-scale (0.45 of the code range)
+
+
+def boost_ratio(p, mode, k=BOOST_LEVEL):
+    """The boosted internal slew rate over the normal one at table level k, the smaller of the two
+    directions, in one mode: what the boost buys the slot's timing."""
+    ratios = []
+    for d in ("rise", "fall"):
+        normal = p[f"sr_{mode}_normal_{d}_{k}_vps"]
+        if not normal > 0:
+            raise m.MeasureError(f"normal {d} slew rate {normal!r} is not positive")
+        ratios.append(p[f"sr_{mode}_boost_{d}_{k}_vps"] / normal)
+    return min(ratios)
+
+
 def report_params(p):
     """The main parameters as figures with units in their names."""
-    mid = len(SR_FRACS) // 2 - 1
+    mid = BOOST_LEVEL
     for mode in MODES:
         for bo in BOOSTS:
             for d in ("rise", "fall"):
                 m.say(f"sr_{mode}_{bo}_{d}_vus", 1e-6 * p[f"sr_{mode}_{bo}_{d}_{mid}_vps"])
     for mode in MODES:
-        m.say(f"boost_ratio_{mode}", min(
-            p[f"sr_{mode}_boost_{d}_{mid}_vps"] / p[f"sr_{mode}_normal_{d}_{mid}_vps"] for d in ("rise", "fall")))
+        m.say("boost_ratio", boost_ratio(p, mode))
     for cm in CMS:
         m.say(f"ugf_fast_normal_{cm}_mhz", 1e-6 * p[f"ugf_fast_normal_{cm}_hz"])
     m.say("ron_max_kohm", 1e-3 * max(p[f"ron_{k}_ohm"] for k in range(RON_N)))

@@ -60,12 +60,15 @@ M7 ladder
   the first section fed by *i*\ :sub:`k`, nothing past the fifth.
 
 Time step
-  Every equation is evaluated on a fixed step of 0.5 ns (parameter ``DT_NS``), in four phases: M1, M4,
+  Every equation is evaluated on a fixed step of 1 ns (parameter ``DT_NS``), in four phases: M1, M4,
   M6 from the last network; M5; M2; then M3 and M7 by explicit Euler. Explicit Euler on the ladder is
   stable for a step below 2/lambda\ :sub:`max`, and by Gershgorin's theorem lambda\ :sub:`max` <= 4/(*RC*)
-  = 1/(3 ns), so below 6 ns; at 0.5 ns, lambda\ :sub:`max` DT <= 0.17, and the buffer's pole,
-  2 pi *f*\ :sub:`u` DT <= 0.06 at 20 MHz, is resolved as well. The ladder's slowest mode (about 150 ns) sees
-  hundreds of steps. ``tests/test_model.py`` checks a ladder step against its closed form.
+  = 1/(3 ns), so below 6 ns; at 1 ns, lambda\ :sub:`max` DT <= 0.33, and the buffer's pole,
+  2 pi *f*\ :sub:`u` DT <= 0.13 at 20 MHz, is resolved as well. The ladder's slowest mode (about 150 ns)
+  sees some 150 steps. Halving the step moved the settle bench's times at tt by under 0.1 %.
+  ``tests/test_model.py`` checks a ladder step against its closed form. A column whose gate has been open
+  for 2 us is at rest (its slowest mode has decayed by e\ :sup:`-13`) and is not integrated until its gate
+  closes or a bench precharges it: this keeps a whole line near 2 s of Icarus time.
 
 Parameters
 ----------

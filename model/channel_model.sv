@@ -4,11 +4,12 @@
 // runs at one corner (benches/model.py); see doc/model.rst for the equations (M1..M7, named below).
 // Columns start discharged (every node 0 V); a bench precharges one with the task precharge(k, v).
 // Fixed step DT_NS: explicit Euler on the ladder is stable for DT < 2 / lambda_max, and by Gershgorin
-// lambda_max <= 4 / (R C) = 1 / 3 ns for 3 kOhm, 4 pF sections, so DT < 6 ns; 0.5 ns keeps
-// lambda_max DT <= 0.17 and the buffer's pole (2 pi f_u DT <= 0.06 at 20 MHz) well resolved.
+// lambda_max <= 4 / (R C) = 1 / 3 ns for 3 kOhm, 4 pF sections, so DT < 6 ns; 1 ns keeps
+// lambda_max DT <= 0.33 and the buffer's pole resolved (2 pi f_u DT <= 0.13 at 20 MHz). Halving the step
+// moved the settle bench's times at tt by under 0.1 %.
 `timescale 1ns / 1ps
 module channel_model #(
-    parameter real DT_NS = 0.5  // fixed integration step, ns (stability: see the header)
+    parameter real DT_NS = 1.0  // fixed integration step, ns (stability: see the header)
 ) (
     input  real         vdda,   // V, supply of the buffer and the demultiplexer
     input  real         vin,    // V, the DAC tap's level (the buffer's input draws no current)

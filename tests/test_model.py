@@ -15,6 +15,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
 import model as mb  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import line  # noqa: E402
+
 
 def ramp(v0, rate, t0, t_end, n=20000, v_end=None):
     """v0 until t0, then v0 + rate (t - t0), clipped at v_end."""
@@ -117,19 +120,49 @@ def test_ron_open_gate_fails():
         mb.ron_from_sweep([30.0], [-30.0], 20e-6)
 
 
-# ---- wake_delay ----------------------------------------------------------------------------------
+# ---- wake_delay, travel_time -----------------------------------------------------------------------
+
+LV = [0.5, 4.5]
+
 
 @pytest.mark.parametrize("direction", [1, -1])
 def test_wake_delay_known(direction):
-    # PD falls at 3 us, BUFOUT rests 0.8 us, then moves at 5 V/us: delay 0.8 us
+    # PD falls at 3 us, BUFOUT rests 0.8 us at 2.0 V, then slews at 5 V/us towards 2.0 +- 1.0 V: delay 0.8 us
     ts, vs = ramp(2.0, direction * 5e6, 3.8e-6, 6e-6, v_end=2.0 + direction * 1.0)
-    assert mb.wake_delay(ts, vs, 3e-6, 5e6) == pytest.approx(0.8e-6, abs=2e-9)
+    got = mb.wake_delay(ts, vs, 3e-6, 2.0 + direction * 1.0, LV, [5e6, 5e6])
+    assert got == pytest.approx(0.8e-6, abs=2e-9)
+
+
+def test_wake_delay_ignores_a_glitch_before_the_drive():
+    # a 0.15 V bump just after PD falls, then the slew from 3.8 us: still 0.8 us
+    ts, vs = ramp(1.0, 5e6, 3.8e-6, 6e-6, v_end=2.5)
+    vs = [v + (0.15 if 3.1e-6 <= t <= 3.3e-6 else 0.0) for t, v in zip(ts, vs)]
+    assert mb.wake_delay(ts, vs, 3e-6, 2.5, LV, [5e6, 5e6]) == pytest.approx(0.8e-6, abs=2e-9)
 
 
 def test_wake_delay_never_moves_fails():
     ts = [i * 1e-8 for i in range(600)]
     with pytest.raises(m.MeasureError):
-        mb.wake_delay(ts, [1.0] * len(ts), 3e-6, 5e6)
+        mb.wake_delay(ts, [1.0] * len(ts), 3e-6, 2.5, LV, [5e6, 5e6])
+
+
+def test_wake_delay_no_step_fails():
+    ts = [i * 1e-8 for i in range(600)]
+    with pytest.raises(m.MeasureError):
+        mb.wake_delay(ts, [2.45] * len(ts), 3e-6, 2.5, LV, [5e6, 5e6])
+
+
+def test_travel_time_two_rates():
+    # 10 V/us at 0.5 V, 2 V/us at 4.5 V, linear between: time = integral of dv / SR
+    want = sum(0.04 / (10e6 + (2e6 - 10e6) * ((0.5 + (i + 0.5) * 0.04) - 0.5) / 4.0) for i in range(100))
+    assert mb.travel_time(0.5, 4.5, LV, [10e6, 2e6]) == pytest.approx(want, rel=1e-3)
+    assert mb.travel_time(4.5, 0.5, LV, [10e6, 2e6]) == pytest.approx(want, rel=1e-3)
+    assert mb.travel_time(1.0, 2.0, LV, [5e6, 5e6]) == pytest.approx(0.2e-6, rel=1e-9)
+
+
+def test_travel_time_zero_rate_fails():
+    with pytest.raises(m.MeasureError):
+        mb.travel_time(1.0, 2.0, LV, [0.0, 0.0])
 
 
 # ---- err_pct ---------------------------------------------------------------------------------------
@@ -327,3 +360,87 @@ def test_model_missing_file_is_fatal(tmp_path):
     with pytest.raises(m.MeasureError, match="cannot open"):
         mb.run_model(vvp, str(tmp_path), str(tmp_path / "none.txt"), stim_text(5.0, [0] * 12, [0.3] * 12), "t",
                      tstop_ns=500)
+
+
+# ---- boost_ratio ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise,fall,want", [(3.0, 2.0, 2.0), (2.0, 3.0, 2.0)])
+def test_boost_ratio_takes_the_smaller_direction(rise, fall, want):
+    k = mb.BOOST_LEVEL
+    p = {f"sr_fast_normal_rise_{k}_vps": 5e6, f"sr_fast_normal_fall_{k}_vps": 4e6,
+         f"sr_fast_boost_rise_{k}_vps": rise * 5e6, f"sr_fast_boost_fall_{k}_vps": fall * 4e6}
+    assert mb.boost_ratio(p, "fast") == pytest.approx(want)
+
+
+def test_boost_ratio_swapped_polarity_reads_below_one():
+    k = mb.BOOST_LEVEL
+    p = {f"sr_fast_normal_rise_{k}_vps": 15e6, f"sr_fast_normal_fall_{k}_vps": 15e6,
+         f"sr_fast_boost_rise_{k}_vps": 5e6, f"sr_fast_boost_fall_{k}_vps": 5e6}
+    assert mb.boost_ratio(p, "fast") == pytest.approx(1 / 3)
+
+
+def test_boost_ratio_missing_or_zero_fails():
+    k = mb.BOOST_LEVEL
+    with pytest.raises(KeyError):
+        mb.boost_ratio({}, "fast")
+    p = {f"sr_fast_normal_rise_{k}_vps": 0.0, f"sr_fast_normal_fall_{k}_vps": 4e6,
+         f"sr_fast_boost_rise_{k}_vps": 1e6, f"sr_fast_boost_fall_{k}_vps": 1e6}
+    with pytest.raises(m.MeasureError):
+        mb.boost_ratio(p, "fast")
+
+
+# ---- the model line (model/line.py) ----------------------------------------------------------------
+
+def test_slot_codes_cover_every_code_once():
+    codes = line.slot_codes()
+    assert sorted(codes[:256]) == list(range(256))
+    assert codes[256:] == [0, 255] * 4
+    assert abs(codes[1] - codes[0]) == 107
+
+
+def test_slot_codes_even_stride_refused():
+    with pytest.raises(ValueError):
+        line.slot_codes(stride=106)
+
+
+def test_precharge_is_the_far_end():
+    assert line.precharge_level(255, 5.0) == pytest.approx(0.3)
+    assert line.precharge_level(128, 5.0) == pytest.approx(0.3)
+    assert line.precharge_level(127, 5.0) == pytest.approx(4.7)
+    assert line.precharge_level(0, 5.0) == pytest.approx(4.7)
+
+
+def write_result(path, rows):
+    with open(path, "w") as f:
+        for ln, col, code, target, v in rows:
+            f.write(f"{ln} {col} {code} {target:.6e} {v:.6e} {v:.6e}\n")
+
+
+def test_read_result_error_and_worst_both_orders(tmp_path):
+    rows = [(0, 1, 10, 0.4725, 0.4755), (0, 2, 20, 0.645, 0.640), (1, 1, 20, 0.645, 0.6451)]
+    for order in (rows, rows[::-1]):
+        path = tmp_path / "r.txt"
+        write_result(path, order)
+        got = line.read_result(path, nslots=3)
+        by_col = line.worst_by(got, 1)
+        by_code = line.worst_by(got, 2)
+        assert by_col[1][0] == pytest.approx(3.0, abs=1e-3)    # mV, column 1's worst: code 10
+        assert by_col[2][0] == pytest.approx(5.0, abs=1e-3)
+        assert by_code[20][0] == pytest.approx(5.0, abs=1e-3)   # code 20's worst: column 2
+        assert by_code[10][0] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_read_result_missing_release_fails(tmp_path):
+    path = tmp_path / "r.txt"
+    write_result(path, [(0, 1, 10, 0.4725, 0.4755)])
+    with pytest.raises(m.MeasureError):
+        line.read_result(path, nslots=2)
+
+
+def test_read_result_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("0 1 10 0.47 nonsense 0.47\n")
+    with pytest.raises(m.MeasureError):
+        line.read_result(path, nslots=1)
+    with pytest.raises(m.MeasureError):
+        line.read_result(tmp_path / "none.txt", nslots=1)
