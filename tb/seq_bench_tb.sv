@@ -17,8 +17,11 @@
 //  - reset mid-line: every output at its reset value 0.5 ns after rst_n falls, the next line normal;
 //  - through the model: each driven column within ERR_MAX_V of its tap level as its select falls, the tap
 //    level from the slot's code, 0.3 + c (VDDA - 0.6) / 255.
+// Stimulus: seven lines (fast, economy, fast with an overrun, economy, fast cut by a reset in slot 7, fast
+// with line_start held past its end, economy); the first takes every column from the model's discharged
+// start to code 0, later lines swing the columns full scale in both phases or take random codes (fixed seed).
 // Ends with "columns_checked = N", "edges_checked = N", "worst_err_mv = X" and "failures = N"; a run that
-// checked fewer columns or lines than its stimulus drives counts that as a failure too.
+// checked another number of columns than its stimulus drives counts that as a failure too.
 `timescale 1ns / 1ps
 module seq_bench_tb;
   // ---- the plan (rtl/slot_seq.sv) and the specification's figures ----
