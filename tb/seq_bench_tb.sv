@@ -34,7 +34,8 @@ module seq_bench_tb;
   localparam real GAP_NS     = T_CLK;  // designed break-before-make gap: one clock with every select open
   localparam real ERR_MAX_V  = 0.010;  // V, a column's error against its tap level as its select falls
   localparam real T_TAP_NS   = 10.0;   // ns, the tap level follows s_latch (the DAC's second latch), as in the line benches
-  localparam int  MAX_PRINT  = 200;    // failure lines printed; all are counted
+  localparam int  MAX_PRINT  = 200;    // failure lines printed of the named checks; all are counted
+  localparam int  MAX_PRINT_PLAN = 50; // of the clock-by-clock comparison, which repeats one slip at every edge
   localparam int  SEED       = 11;     // fixed seed of the random codes
 
   // ---- the sequencer and the model ----
@@ -68,9 +69,14 @@ module seq_bench_tb;
 
   // ---- failures ----
   int failures = 0;
+  int printed = 0, printed_plan = 0;
   function automatic void fail(input string what);
     failures++;
-    if (failures <= MAX_PRINT) $display("FAIL %0.1f ns: %s", $realtime, what);
+    if (printed++ < MAX_PRINT) $display("FAIL %0.1f ns: %s", $realtime, what);
+  endfunction
+  function automatic void fail_plan(input string what);
+    failures++;
+    if (printed_plan++ < MAX_PRINT_PLAN) $display("FAIL %0.1f ns: %s", $realtime, what);
   endfunction
 
   // ---- independent reference of the plan, one step a clock edge ----
@@ -139,7 +145,7 @@ module seq_bench_tb;
     edges_checked++;
     if (pd !== x_pd || sel !== x_sel || boost !== x_boost || s_latch !== x_sl || eco_q !== ref_eco_q
         || overrun !== ref_overrun)
-      fail($sformatf({"plan: pd %b sel %b boost %b s_latch %b eco_q %b overrun %b; ",
+      fail_plan($sformatf({"plan: pd %b sel %b boost %b s_latch %b eco_q %b overrun %b; ",
                       "expected %b %b %b %b %b %b (edge %0d of the line)"},
                      pd, sel, boost, s_latch, eco_q, overrun, x_pd, x_sel, x_boost, x_sl, ref_eco_q,
                      ref_overrun, ref_e));
