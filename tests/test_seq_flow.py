@@ -99,3 +99,10 @@ def test_route_violations_take_the_worst_corner_in_both_orders():
 def test_missing_report_file_fails(tmp_path):
     with pytest.raises(fl.FlowError):
         fl.read(str(tmp_path / "5_2_route.log"))
+
+
+def test_flow_without_orfs_fails_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "no_orfs"))
+    assert fl.main(["--out", str(tmp_path / "out")]) == 1
+    out = capsys.readouterr().out
+    assert "seq_flow error" in out and "slack" not in out and "route_violations" not in out
