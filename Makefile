@@ -18,7 +18,7 @@ PLOTS_OUT  ?= doc/img
 PLOTS      ?= settle loop trim offset model
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings plots compare clean
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings plots compare model-line flow seq clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -74,6 +74,16 @@ compare: netlists cosim layout  ## outside CI: the plain buffer (BOOST held low)
 	 || { echo "make compare: a sed edit found nothing to change"; exit 1; }
 	signoff sim doc/compare/plain.toml settle_plain --corner tt --at eco=0 -j 2 --out build/compare/settle
 	signoff sim doc/compare/plain.toml idd_plain --corner tt -j 1 --out build/compare/idd
+
+flow:  ## the sequencer through ORFS sky130hd at 25 MHz (flow/run.py) -> build/flow: slacks slow/fast, route violations
+	$(PYTHON) flow/run.py --out build/flow
+
+seq: netlists cosim layout  ## the sequencer's reset test and self-checking bench around the model, at tt (signoff sim -> build/signoff/seq_reset, seq_bench)
+	signoff sim $(CONFIG) seq_reset --corner tt --out build/signoff/seq_reset
+	signoff sim $(CONFIG) seq_bench --corner tt --out build/signoff/seq_bench
+
+model-line: netlists cosim layout  ## outside CI: the model bench at tt, ss_cold, ff_hot, then every code through the model -> doc/model_line.rst
+	$(PYTHON) model/line.py --workers $(or $(WORKERS),2)
 
 pytest:  ## the project's own tests (measurements, trim search, sequencer)
 	$(PYTHON) -m pytest -q tests
