@@ -149,7 +149,34 @@ translation, section III.4 and its Table 1) simulated its class-AB buffer into t
 20 pF) with and without its slew enhancement. Its figures are typed in below beside this channel's, from the
 runs named in the table.
 
-COMPARISON-TABLE
+==================================  ==================  ==================  ==================  ====================  ====================
+Figure                              Paper: plain        Paper: enhanced,    Paper: enhanced,    This channel: BOOST   This channel:
+                                    class-AB            equal settling      equal current       held low              enhanced
+==================================  ==================  ==================  ==================  ====================  ====================
+Settling time                       1.0 us              1.0 us              0.6 us              1.369 us rising,      RISE_TT us rising,
+                                                                                                1.333 us falling      FALL_TT us falling
+Supply current                      13.2 uA             10.0 uA             13.2 uA             53.9 uA               IDD_TT uA
+Devices of the buffer               32 MOS, 2 caps      36 MOS, 2 caps      36 MOS, 2 caps      54 MOS, 2 MIM caps    54 MOS, 2 MIM caps
+Load                                15 kOhm, 20 pF      15 kOhm, 20 pF      15 kOhm, 20 pF      5 x (3 kOhm, 4 pF)    5 x (3 kOhm, 4 pF)
+==================================  ==================  ==================  ==================  ====================  ====================
+
+What the columns are:
+
+- The paper's figures are its simulations (its Table 1); it does not state its settling band, supply or
+  corner, and its current is the amplifier's own.
+- This channel's figures are at tt (5.0 V, 27 C), fast bias, on the drawn buffer's extracted netlist among
+  the other cells' schematics. Settling is to 10 mV at the demultiplexer output for the 0.3 V to 4.7 V step
+  and back (the settle bench); the current is the whole channel's average VDDA current over a line at a
+  constant code (the idd bench: reference, bias generator and buffer). The enhanced column is from the run
+  named under `Parameters`_. The BOOST-held-low column is from `make compare` (the settle bench with BOOST
+  held low and 2.4 us slots at fast bias, so that the plain settling time is measured rather than cut off by
+  the 1.2 us slot; the idd bench with BOOST held low) on the same netlists, run at commit 7a62dbf on
+  2026-12-23.
+- Same sizes, boost off: the plain buffer misses the 1.2 us slot (1.37 us); boost brings it to about half,
+  for 29 uA more average current (the parallel units run at three times the current for 0.4 of each slot).
+  A plain buffer redesigned to the enhanced one's average current, the paper's equal-current column, was not
+  simulated here, so this channel shows no equal-current figure. Our device count includes the power-down
+  switches (12 of the 54), which the paper's count may leave out.
 
 Curves
 ======
