@@ -8,7 +8,7 @@ from kit buffers, trim pins from kit tie cells, as every bench) give the model's
           output stage sources and sinks, boost on and off, both modes (M5)
   loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes: the loop's
           unity-gain frequency by Tian's double injection (M2)
-  ron     PD high, SEL1 on, COL1 held at 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
+  ron     PD high, SEL1 on, COL1 swept over 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
   offset  benches/offset.sp at cmpos 0, 0.5, 1 (M1)
   wake    every select open: PD falls after 2 us of power-down with VIN at mid-scale; the time until
           BUFOUT is halfway to mid-scale, less the time the slew table takes over that half (M4)
@@ -283,7 +283,7 @@ XDUT VDDA VDDD VSS VIN {COLS}
 .control
 set num_threads=1
 save v(xdut.bufout) v(lvl)
-tran 2n {t2 + t_half}
+tran 5n {t2 + t_half}
 wrdata slew_{mode}_{boost}.dat v(xdut.bufout) v(lvl)
 .endc
 .end
@@ -320,7 +320,6 @@ set num_threads=1
 
 def deck_ron(levels):
     """PD high, SEL1 on, COL1 held at each level, +-RON_I into BUFOUT."""
-    lv = " ".join(f"{x:.6f}" for x in levels)
     return f"""model ron: the closed demultiplexer gate's resistance against its level (PD high, SEL1 on)
 {head()}
 {inline(CHANNEL_INCLUDES)}
@@ -334,17 +333,11 @@ Vcol COL1 0 0.3
 Itest 0 BUFOUT {RON_I}
 .control
 set num_threads=1
-foreach lv {lv}
-  alter Vcol dc=$lv
-  alter Itest dc={RON_I}
-  op
-  let vp = v(BUFOUT)
-  echo "ron_vp = $&vp"
-  alter Itest dc={-RON_I}
-  op
-  let vm = v(BUFOUT)
-  echo "ron_vm = $&vm"
-end
+dc Vcol {levels[0]:.6f} {levels[-1] + 1e-6:.6f} {levels[1] - levels[0]:.6f}
+wrdata ron_p.dat v(BUFOUT)
+alter Itest dc={-RON_I}
+dc Vcol {levels[0]:.6f} {levels[-1] + 1e-6:.6f} {levels[1] - levels[0]:.6f}
+wrdata ron_m.dat v(BUFOUT)
 .endc
 .end
 """
@@ -364,7 +357,7 @@ XDUT VDDA VDDD VSS VIN {COLS}
 .control
 set num_threads=1
 save v(xdut.bufout) v(PD)
-tran 2n {t_end}
+tran 5n {t_end}
 wrdata wake_{mode}.dat v(xdut.bufout) v(PD)
 .endc
 .end
@@ -450,8 +443,14 @@ def block_runs():
             p[f"ilim_{mode}_{bo}_snk_a"] = snk
     # the gate's Ron
     rl = [0.3 + k * span / (RON_N - 1) for k in range(RON_N)]
-    log = run_deck(deck_ron(rl), "ron")
-    ron = ron_from_sweep(parse_echo(log, "ron_vp", "ron"), parse_echo(log, "ron_vm", "ron"), RON_I)
+    run_deck(deck_ron(rl), "ron")
+    sweeps = []
+    for name in ("ron_p.dat", "ron_m.dat"):
+        lv, vb = dat(name, ["bufout"])["bufout"]
+        if len(lv) != RON_N or any(abs(a - b) > 1e-6 for a, b in zip(lv, rl)):
+            raise m.MeasureError(f"ron: {name} swept {lv}, expected {rl}")
+        sweeps.append(vb)
+    ron = ron_from_sweep(sweeps[0], sweeps[1], RON_I)
     if len(ron) != RON_N:
         raise m.MeasureError(f"ron: {len(ron)} levels, expected {RON_N}")
     for k, (lv, r) in enumerate(zip(rl, ron)):
