@@ -2,8 +2,12 @@
 
 At the corner signoff gives, block runs of the whole channel (spice/channel.spice with its cells, logic pins
 from kit buffers, trim pins from kit tie cells, as every bench) give the model's parameters:
-  slew    every select open, BOOST held high or low, fast and economy: VIN steps 0.3 V -> VDDA-0.3 V and
-          back; BUFOUT's rate at 18 levels, each direction (M3)
+  slew    every select open, fast and economy, BOOST held low, or with a line's boost history: the
+          previous slot's boost window, then high from 10 ns before each step through it; VIN steps
+          0.3 V -> VDDA-0.3 V and back; BUFOUT's rate at 18 levels, each direction, and its latency,
+          the delay before it slews (M3)
+  boost   every select open, BOOST falling 100 ns (economy 200 ns) into a rising step: the time constant
+  end     of the boosted rate's decay to the normal one (M3)
   drive   BUFOUT held at mid-scale by the bench, VIN at either end of the code range: the current the
           output stage sources and sinks, boost on and off, both modes (M5)
   loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes: the loop's
@@ -46,6 +50,8 @@ RON_I = 20e-6                                     # A, the test current of the R
 CMS = {"lo": 0.0, "mid": 0.5, "hi": 1.0}          # cmpos of the loop and offset runs
 MODES = {"fast": 0, "eco": 1}
 BOOSTS = {"normal": 0, "boost": 1}
+V_STEP = 0.1                                      # V: an input error this large is a step (M3)
+LAT_FRAC = 0.1                                    # latency timed at 0.1 of the range into the step
 SIM_TIMEOUT = 1800                                # s, one ngspice or vvp run
 
 
@@ -107,10 +113,13 @@ def param_names():
                 names += [f"sr_{mode}_{bo}_rise_{k}_vps", f"sr_{mode}_{bo}_fall_{k}_vps"]
     for mode in MODES:
         for bo in BOOSTS:
+            names += [f"lat_{mode}_{bo}_rise_s", f"lat_{mode}_{bo}_fall_s"]
+    for mode in MODES:
+        for bo in BOOSTS:
             names += [f"ilim_{mode}_{bo}_src_a", f"ilim_{mode}_{bo}_snk_a"]
     for k in range(RON_N):
         names += [f"ron_level_{k}_v", f"ron_{k}_ohm"]
-    names += ["t_wake_fast_s", "t_wake_eco_s"]
+    names += ["tau_boost_fast_s", "tau_boost_eco_s", "t_wake_fast_s", "t_wake_eco_s"]
     return names
 
 
@@ -146,6 +155,43 @@ def slew_from_rate(rate, lin):
         else:
             hi = mid
     return 0.5 * (lo + hi)
+
+
+def latency(t, v, lt, lv, t0, level, levels, rates, v_step=None):
+    """Slew latency (s) of M3: BUFOUT's crossing of `level`, less the time the slew table takes from where
+    BUFOUT stood to `level`, less the moment the tap had moved V_STEP away from BUFOUT (the model's step).
+    t, v: BUFOUT; lt, lv: the tap's level; the step starts after t0."""
+    v_step = V_STEP if v_step is None else v_step
+    v0 = m.value_at(t, v, t0)
+    rising = level > v0
+    ref = m.first_edge(lt, lv, v0 + v_step if rising else v0 - v_step, rising, after=t0, name="the tap")
+    cross = m.first_edge(t, v, level, rising, after=t0, name="BUFOUT")
+    return cross - ref - travel_time(v0, level, levels, rates)
+
+
+def boost_decay(t, v, t_f, v_stop, levels, sr_normal, sr_boost, dt=10e-9):
+    """Time constant (s) of the boosted rate's decay after BOOST falls at t_f: the share
+    x = (rate - SR_normal(v)) / (SR_boost(v) - SR_normal(v)) of BUFOUT's rising rate, clipped to 0..1,
+    integrated from t_f until BUFOUT reaches v_stop (for x = exp(-t / tau) the integral is tau)."""
+    total = 0.0
+    tt = t_f
+    v_f = m.value_at(t, v, t_f)
+    if v_f >= v_stop:
+        raise m.MeasureError(f"BUFOUT is at {v_f:.3f} V as BOOST falls, past {v_stop:.3f} V: no decay to read")
+    while True:
+        a, b = m.value_at(t, v, tt), m.value_at(t, v, tt + dt)
+        if b >= v_stop:
+            break
+        rate = (b - a) / dt
+        vm = 0.5 * (a + b)
+        n_, b_ = interp(vm, levels, sr_normal), interp(vm, levels, sr_boost)
+        if b_ <= n_:
+            raise m.MeasureError(f"the boosted rate is not above the normal one at {vm:.3f} V")
+        total += min(max((rate - n_) / (b_ - n_), 0.0), 1.0) * dt
+        tt += dt
+    if tt == t_f:
+        raise m.MeasureError("BUFOUT passed the end of the decay window at once")
+    return total
 
 
 def ron_from_sweep(v_plus, v_minus, current):
@@ -268,12 +314,47 @@ PINS = "+ SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 BOOST P
 COLS = "COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12"
 
 
-def deck_slew(mode, boost, t_half):
-    """Every select open, BOOST held: VIN 0.3 -> VDDA-0.3 V at 1 us, back at 1 us + t_half."""
-    t1, t2 = 1e-6, 1e-6 + t_half
+BOOST_LEAD = 10e-9   # s: BOOST rises with s_latch, 10 ns before the tap moves (architecture.md, Timing)
+SLOT_S = 1.2e-6      # s, a fast slot (economy: twice); BOOST is high for its first 0.4
+STEP_AT = 3e-6       # s, the rising step; the falling one t_half later
+
+
+def boost_pwl(edges):
+    """A 0/VDDD PWL for the BOOST buffer's input from [(t_rise, t_fall)] pulses with 1 ns edges."""
+    pts = ["0 0"]
+    for tr, tf in edges:
+        pts += [f"{tr:.6g} 0", f"{tr + 1e-9:.6g} {{vddd}}", f"{tf:.6g} {{vddd}}", f"{tf + 1e-9:.6g} 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def slew_boost_edges(mode, t_half, t1=STEP_AT):
+    """BOOST in the boost runs: before each step, the previous slot's boost window (0.4 of a slot, ending
+    0.6 slot before the step), then high from 10 ns before the step (as in a slot) until halfway to the
+    next step, so the boosted rate is read over the whole swing with the boost history of a line."""
+    slot = SLOT_S * (1 + mode)
+    t2 = t1 + t_half
+    out = []
+    for ts, t_end in ((t1, t1 + t_half / 2), (t2, t2 + t_half)):
+        out.append((ts - BOOST_LEAD - slot, ts - BOOST_LEAD - 0.6 * slot))
+        out.append((ts - BOOST_LEAD, t_end))
+    if any(b <= a for a, b in out) or any(c <= b for (_, b), (c, _) in zip(out, out[1:])):
+        raise m.MeasureError("boost pulses of the slew run overlap")
+    return out
+
+
+def deck_slew(mode, boost, t_half, t1=STEP_AT):
+    """Every select open: VIN 0.3 -> VDDA-0.3 V at t1, back at t2 = t1 + t_half (20 ns edges).
+    boost = 0: BOOST held low; boost = 1: BOOST as slew_boost_edges."""
+    t2 = t1 + t_half
+    pins = inline(CHANNEL_INCLUDES)
+    fixed = "Va_boost a_boost 0 {p_boost*vddd}"
+    if fixed not in pins:
+        raise m.MeasureError("benches/inc/static_pins.spice has no BOOST source to template")
+    if boost:
+        pins = pins.replace(fixed, f"Va_boost a_boost 0 {boost_pwl(slew_boost_edges(mode, t_half, t1))}")
     return f"""model slew: BUFOUT with every select open, VIN full-scale up and down, mode {mode}, boost {boost}
 {head()}
-{inline(CHANNEL_INCLUDES)}
+{pins}
 .param p_sel1=0 p_boost={boost} p_eco={mode}
 {SUPPLIES}Vpd a_pd 0 0
 Vlvl lvl 0 PWL(0 0.3 {t1} 0.3 {t1 + 20e-9} {{vdd-0.3}} {t2} {{vdd-0.3}} {t2 + 20e-9} 0.3)
@@ -285,6 +366,38 @@ set num_threads=1
 save v(xdut.bufout) v(lvl)
 tran 5n {t2 + t_half}
 wrdata slew_{mode}_{boost}.dat v(xdut.bufout) v(lvl)
+.endc
+.end
+"""
+
+
+BOOST_END_AFTER = 100e-9   # s: in the boost-end run, BOOST falls this long into a fast step (economy: twice)
+
+
+def deck_boost_end(mode, t1=STEP_AT):
+    """Every select open: VIN 0.3 -> VDDA-0.3 V at t1 with the previous slot's boost window, BOOST high from
+    10 ns before the step and falling BOOST_END_AFTER (x2 in economy) into it, while BUFOUT still slews."""
+    slot = SLOT_S * (1 + mode)
+    t_off = t1 + BOOST_END_AFTER * (1 + mode)
+    pins = inline(CHANNEL_INCLUDES)
+    fixed = "Va_boost a_boost 0 {p_boost*vddd}"
+    edges = [(t1 - BOOST_LEAD - slot, t1 - BOOST_LEAD - 0.6 * slot), (t1 - BOOST_LEAD, t_off)]
+    pins = pins.replace(fixed, f"Va_boost a_boost 0 {boost_pwl(edges)}")
+    t_end = t1 + 3e-6 * (1 + mode)
+    return f"""model boost end: BUFOUT with every select open, BOOST falling during a full-scale rising step, mode {mode}
+{head()}
+{pins}
+.param p_sel1=0 p_boost=1 p_eco={mode}
+{SUPPLIES}Vpd a_pd 0 0
+Vlvl lvl 0 PWL(0 0.3 {t1} 0.3 {t1 + 20e-9} {{vdd-0.3}})
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} channel
+.control
+set num_threads=1
+save v(xdut.bufout) v(BOOST)
+tran 5n {t_end}
+wrdata bend_{mode}.dat v(xdut.bufout) v(BOOST)
 .endc
 .end
 """
@@ -423,13 +536,28 @@ def block_runs():
             run_deck(deck_slew(e, b, t_half), f"slew_{e}_{b}")
             w = dat(f"slew_{e}_{b}.dat", ["out", "lvl"])
             t, v = w["out"]
-            t1, t2 = 1e-6, 1e-6 + t_half
+            t1, t2 = STEP_AT, STEP_AT + t_half
             for k, lv in enumerate(levels):
                 fu = interp(lv, [p[f"cm_{c}_v"] for c in CMS], [p[f"ugf_{mode}_{bo}_{c}_hz"] for c in CMS])
                 r = rate_at(t, v, lv, SR_HALF * span, True, t1, t2)
                 p[f"sr_{mode}_{bo}_rise_{k}_vps"] = slew_from_rate(r, 2 * math.pi * fu * (vdda - 0.3 - lv))
                 f_ = rate_at(t, v, lv, SR_HALF * span, False, t2, t2 + t_half)
                 p[f"sr_{mode}_{bo}_fall_{k}_vps"] = slew_from_rate(f_, 2 * math.pi * fu * (lv - 0.3))
+            lt, lv_ = w["lvl"]
+            for d, ts, lat_level in (("rise", t1, 0.3 + LAT_FRAC * span), ("fall", t2, vdda - 0.3 - LAT_FRAC * span)):
+                rates = [p[f"sr_{mode}_{bo}_{d}_{k}_vps"] for k in range(len(levels))]
+                p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - 5e-9, lat_level, levels, rates)
+    # the end of boost: the boosted rate's decay after BOOST falls in a rising step
+    for mode, e in MODES.items():
+        run_deck(deck_boost_end(e), f"bend_{e}")
+        w = dat(f"bend_{e}.dat", ["out", "boost"])
+        bt, bv = w["boost"]
+        t_f = m.first_edge(bt, bv, ENV["vddd"] / 2, False, after=STEP_AT, name="BOOST")
+        ot, ov = w["out"]
+        p[f"tau_boost_{mode}_s"] = boost_decay(
+            ot, ov, t_f, 0.3 + 0.8 * span, levels,
+            [p[f"sr_{mode}_normal_rise_{k}_vps"] for k in range(len(levels))],
+            [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
     # output drive
     log = run_deck(deck_drive(), "drive")
     for mode, e in MODES.items():
@@ -467,7 +595,9 @@ def block_runs():
         target = m.code_level(128, vdda)
         d = "rise" if target > v0 else "fall"
         rates = [p[f"sr_{mode}_normal_{d}_{k}_vps"] for k in range(len(levels))]
-        p[f"t_wake_{mode}_s"] = wake_delay(ot, ov, t_pd, target, levels, rates)
+        # the model's restart meets an input error of volts: M3's latency follows the wake delay
+        p[f"t_wake_{mode}_s"] = max(wake_delay(ot, ov, t_pd, target, levels, rates)
+                                    - max(p[f"lat_{mode}_normal_{d}_s"], 0.0), 0.0)
     return {k: p[k] for k in param_names()}
 
 
@@ -555,9 +685,16 @@ def main():
         write_params(ppath, params, [f"channel model parameters, corner {ENV['corner']}, VDDA {ENV['vdd']} V, "
                                      f"from the block runs of benches/model.py (SI units)"])
         read_params(ppath)
-        print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
-        if params_only:
-            return
+    except m.MeasureError as e:
+        m.main_error(str(e))
+    print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
+    report_params(params)
+    if params_only:
+        return
+    # the settle stimulus on both: a failed simulation fails the bench; a column that does not settle in
+    # its slot (R5) leaves settle_err_pct without a value, which fails model_agreement, and the block
+    # runs' figures above still stand
+    try:
         t0 = time.time()
         run_deck(from_bench("settle.sp", {"eco": 0}, renames=[("settle.dat", "xtor_settle.dat")]),
                  "xtor_settle")
@@ -567,11 +704,17 @@ def main():
         run_model(vvp, ENV["dir"], ppath, settle_stim(ENV["vdd"], ENV["vddd"]), "model_settle",
                   wave=os.path.join(ENV["dir"], "model_settle.dat"), tstop_ns=SETTLE_TSTOP_NS)
         t_m = time.time() - t0
-        xt = post_settle.settle_figures(dat("xtor_settle.dat", SETTLE_NAMES), ENV["vdd"], ENV["vddd"])
-        mo = post_settle.settle_figures(dat("model_settle.dat", SETTLE_NAMES), ENV["vdd"], ENV["vddd"])
+        xw = dat("xtor_settle.dat", SETTLE_NAMES)
+        mw = dat("model_settle.dat", SETTLE_NAMES)
     except m.MeasureError as e:
         m.main_error(str(e))
     print(f"* transistor settle run {t_x:.0f} s, model settle run {t_m:.1f} s")
+    try:
+        xt = post_settle.settle_figures(xw, ENV["vdd"], ENV["vddd"])
+        mo = post_settle.settle_figures(mw, ENV["vdd"], ENV["vddd"])
+    except m.MeasureError as e:
+        print(f"* measure error: {e}: no settle_err_pct (model_agreement has no value at this corner)")
+        return
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
         print(f"* slot {k} ({post_settle.SLOTS[k][1]}): transistors {tx:.4f} us, model {tm:.4f} us")
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
@@ -579,7 +722,6 @@ def main():
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
         m.say(f"t_xtor_{post_settle.SLOTS[k][1]}_us", tx)
         m.say(f"t_model_{post_settle.SLOTS[k][1]}_us", tm)
-    report_params(params)
 
 
 BOOST_LEVEL = len(SR_FRACS) // 2 - 1   # the slew table's level at mid-scale (0.45 of the code range)
@@ -608,6 +750,10 @@ def report_params(p):
         m.say("boost_ratio", boost_ratio(p, mode))
     for cm in CMS:
         m.say(f"ugf_fast_normal_{cm}_mhz", 1e-6 * p[f"ugf_fast_normal_{cm}_hz"])
+    for d in ("rise", "fall"):
+        m.say(f"lat_fast_boost_{d}_ns", 1e9 * p[f"lat_fast_boost_{d}_s"])
+    for mode in MODES:
+        m.say(f"tau_boost_{mode}_ns", 1e9 * p[f"tau_boost_{mode}_s"])
     m.say("ron_max_kohm", 1e-3 * max(p[f"ron_{k}_ohm"] for k in range(RON_N)))
     m.say("ilim_src_ma", 1e3 * p["ilim_fast_boost_src_a"])
     m.say("ilim_snk_ma", 1e3 * p["ilim_fast_boost_snk_a"])

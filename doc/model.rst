@@ -38,7 +38,11 @@ M3 slew
   mode (fast or economy) and boost state. The tanh is the input pair's large-signal curve: the single pole
   for small errors, the slew rate for large ones. The rate follows the output level through the same
   one-pair and two-pair regions as M2, and BOOST falling changes it at the next step, an event (D8: one
-  rate per mode and direction misses by 10-19 % at ss_cold).
+  rate per mode and direction misses by 10-19 % at ss_cold). A step, the input error
+  \|*v*\ :sub:`p` - *b*\| rising through 0.1 V, first holds *v*\ :sub:`buf` for the latency
+  *t*\ :sub:`lat`\ (mode, boost, direction): the time the buffer's internal nodes and, in a slot, the boost
+  units take before the output slews (a measured latency below zero holds nothing). The step ends when the
+  error falls below 0.05 V.
 
 M4 wake and power-down
   awake = not PD and *t* - *t*\ (PD fell) >= *t*\ :sub:`wake`\ (mode). Asleep, the buffer does not drive:
@@ -86,12 +90,19 @@ parameter (file names)               equation                      block run
                                                                    injection, ``benches/measure.py``) at
                                                                    cmpos 0, 0.5, 1, every select open,
                                                                    BOOST held low or high, fast and economy
-``sr_level_{k}_v``,                  M3                            every select open, BOOST held, VIN steps
+``sr_level_{k}_v``,                  M3                            every select open, BOOST low or high
+                                                                   (rising 10 ns before each step), VIN steps
 ``sr_{mode}_{boost}_{dir}_{k}_vps``                                0.3 V -> VDDA-0.3 V and back: BUFOUT's
                                                                    rate through 18 levels (0.05 .. 0.90 of
                                                                    the code range, over +-0.02 of it); the
                                                                    rate is turned into M3's *SR* with M2's
                                                                    single pole at that level and error
+``lat_{mode}_{boost}_{dir}_s``       M3                            the same runs: BUFOUT's crossing of 0.1
+                                                                   of the range into the step, less the
+                                                                   slew table's time to it, less the moment
+                                                                   the tap was 0.1 V away from BUFOUT; in
+                                                                   the boost runs BOOST rises 10 ns before
+                                                                   each step, as in a slot
 ``ilim_{mode}_{boost}_{src,snk}_a``  M5                            BUFOUT held at mid-scale by the bench,
                                                                    VIN at 0.3 V or VDDA-0.3 V: the output
                                                                    stage's current, DC
@@ -100,8 +111,8 @@ parameter (file names)               equation                      block run
 ``t_wake_{fast,eco}_s``              M4                            every select open, BUFOUT at 0.3 V, 2 us
                                                                    of power-down while VIN moves to
                                                                    mid-scale; from PD's fall to BUFOUT's
-                                                                   first 0.1 V, less that 0.1 V at the
-                                                                   measured slew rate
+                                                                   halfway crossing, less the slew table's
+                                                                   time over that half and M3's latency
 ===================================  ============================  ==========================================
 
 What the model leaves out

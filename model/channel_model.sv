@@ -32,6 +32,7 @@ module channel_model #(
   localparam real   TWO_PI = 6.283185307179586;
   localparam real   DT     = DT_NS * 1.0e-9;  // s
   localparam real   T_REST_NS = 2000.0;        // ns: an open column has come to rest (M7)
+  localparam real   V_STEP = 0.1;              // V: an input error this large is a step (M3)
 
   // ---- parameters (doc/model.rst, "Parameters"), read at time 0 ----
   real cm_v      [NCM];            // V, the common modes of the loop and offset runs
@@ -39,10 +40,12 @@ module channel_model #(
   real vos_v     [NCM];            // V, input offset at each common mode
   real sr_lvl    [NSR];            // V, output levels of the slew table
   real sr_vps    [2][2][2][NSR];   // [eco][boost][fall=0, rise=1][level], V/s
+  real lat_s     [2][2][2];        // [eco][boost][fall=0, rise=1], s: slew latency after a step (M3)
   real ilim_a    [2][2][2];        // [eco][boost][sink=0, source=1], A
   real ron_lvl   [NRON];           // V
   real ron_ohm   [NRON];           // Ohm
   real t_wake_s  [2];              // [eco], s
+  real tau_b_s   [2];              // [eco], s: the boosted rate's decay after BOOST falls (M3)
 
   // ---- state (integrated on the step) and the network's values (solved between steps) ----
   real v_buf;                      // V, the buffer's own output level (M3)
@@ -54,6 +57,9 @@ module channel_model #(
   real t_open [NCOL];              // ns, when each gate was last seen closed (M7)
   real t_pd_fall;                  // ns, when PD last fell (M4)
   logic awake;                     // buffer driving (M4)
+  logic stepping = 1'b0;           // an input step is under way (M3)
+  logic step_up;                   // its direction
+  real t_step;                     // ns, when it began
   logic params_read = 1'b0;        // the step starts once the parameters are read
 
   // ---- parameter file: "name value" lines in SI units, '#' starts a comment ----
@@ -123,6 +129,12 @@ module channel_model #(
     end
     for (int e = 0; e < 2; e++)
       for (int bo = 0; bo < 2; bo++) begin
+        // a negative latency (a step that starts faster than the table) holds nothing
+        lat_s[e][bo][1] = param($sformatf("lat_%s_%s_rise_s", mode_name(e), boost_name(bo)));
+        lat_s[e][bo][0] = param($sformatf("lat_%s_%s_fall_s", mode_name(e), boost_name(bo)));
+      end
+    for (int e = 0; e < 2; e++)
+      for (int bo = 0; bo < 2; bo++) begin
         ilim_a[e][bo][1] = param($sformatf("ilim_%s_%s_src_a", mode_name(e), boost_name(bo)));
         ilim_a[e][bo][0] = param($sformatf("ilim_%s_%s_snk_a", mode_name(e), boost_name(bo)));
       end
@@ -130,6 +142,8 @@ module channel_model #(
       ron_lvl[k] = param($sformatf("ron_level_%0d_v", k));
       ron_ohm[k] = param($sformatf("ron_%0d_ohm", k));
     end
+    tau_b_s[0] = param("tau_boost_fast_s");
+    tau_b_s[1] = param("tau_boost_eco_s");
     t_wake_s[0] = param("t_wake_fast_s");
     t_wake_s[1] = param("t_wake_eco_s");
     for (int c = 0; c + 1 < NCM; c++)
@@ -252,13 +266,28 @@ module channel_model #(
   real r_lin;
   always @(ph_pole) r_lin = TWO_PI * ugf_at(eco, boost, vin) * (v_p - b);
 
-  // M3 slew:  dV_buf/dt = SR tanh(r_lin / SR), SR = SR_rise(BUFOUT) for r_lin > 0, SR_fall(BUFOUT) below, in
-  // the present mode and boost state, so the end of boost changes the rate at once; asleep, V_buf follows
-  // BUFOUT (the input pair's tanh: the single pole for small errors, the slew rate for large ones)
+  // M3 slew:  dV_buf/dt = SR tanh(r_lin / SR), the input pair's large-signal curve (the single pole for
+  // small errors, the slew rate for large ones). SR = SR_n + w (SR_b - SR_n), the normal and boosted tables
+  // at BUFOUT's level in the present mode and direction (rise for r_lin > 0): w = 1 while BOOST is high,
+  // and after BOOST falls, the event, w = exp(-(t - t_off) / tau_b). A step (|v_p - BUFOUT| rising through
+  // V_STEP) holds V_buf for the latency t_lat(mode, boost, direction) first. Asleep, V_buf follows BUFOUT.
+  real t_boost_off = -1.0e9;       // ns, when BOOST last fell
+  always @(negedge boost) t_boost_off = $realtime;
   always @(ph_state) begin : m3_slew
-    real sr;
-    sr = sr_at(eco, boost, r_lin > 0.0, b);
-    v_buf = awake ? b + sr * $tanh(r_lin / sr) * DT : b;
+    real sr, err, w;
+    err = v_p - b;
+    if (!stepping && (err >= V_STEP || err <= -V_STEP)) begin
+      stepping = 1'b1;
+      t_step = $realtime;
+      step_up = err > 0.0;
+    end else if (stepping && err < 0.5 * V_STEP && err > -0.5 * V_STEP) begin
+      stepping = 1'b0;
+    end
+    w = boost ? 1.0 : $exp(-($realtime - t_boost_off) * 1.0e-9 / tau_b_s[eco]);
+    sr = sr_at(eco, 0, r_lin > 0.0, b);
+    if (w > 1.0e-6) sr += w * (sr_at(eco, 1, r_lin > 0.0, b) - sr);
+    if (!awake || (stepping && ($realtime - t_step) * 1.0e-9 < lat_s[eco][boost][step_up])) v_buf = b;
+    else v_buf = b + sr * $tanh(r_lin / sr) * DT;
   end
 
   // M7 ladder:  C dn_j/dt = (n_{j-1} - n_j) / R - (n_j - n_{j+1}) / R, the first section fed by i_k,

@@ -168,7 +168,13 @@ def write_doc(results, benches, failures, started, minutes, workers):
             e = figure(f, "settle_err_pct")
             tr = figure(f, "t_xtor_rising_us") + figure(f, "t_model_rising_us")
             tf = figure(f, "t_xtor_falling_us") + figure(f, "t_model_falling_us")
-            L.append(f"{c:<9}  {e[0]:<18.2f}  {e[1]:<18.2f}  {tr[0]:.4f} / {tr[1]:.4f}      {tf[0]:.4f} / {tf[1]:.4f}")
+            if len(e) == 2 and len(tr) == 2 and len(tf) == 2:
+                L.append(f"{c:<9}  {e[0]:<18.2f}  {e[1]:<18.2f}  {tr[0]:.4f} / {tr[1]:.4f}      "
+                         f"{tf[0]:.4f} / {tf[1]:.4f}")
+            else:
+                failures.append(f"{c}: the model bench gave no settle_err_pct (a column out of its band "
+                                "at its window's end, see its command.log)")
+                L.append(f"{c:<9}  {'no value':<18}  {'no value':<18}  {'':<20}  {'':<20}")
         else:
             L.append(f"{c:<9}  {'failed':<18}  {'failed':<18}  {'':<20}  {'':<20}")
     L.append("=========  ==================  ==================  ====================  ====================")

@@ -19,6 +19,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import line  # noqa: E402
 
 
+LV = [0.5, 4.5]   # levels of a two-point slew table
+
+
 def ramp(v0, rate, t0, t_end, n=20000, v_end=None):
     """v0 until t0, then v0 + rate (t - t0), clipped at v_end."""
     ts = [t_end * i / n for i in range(n + 1)]
@@ -94,6 +97,94 @@ def test_slew_from_rate_rejects_no_rate(rate, lin):
         mb.slew_from_rate(rate, lin)
 
 
+# ---- latency ----------------------------------------------------------------------------------
+
+def tap_and_out(v0, v1, t0, lat, rate, dip=0.0):
+    """The tap ramps v0 -> v1 in 20 ns from t0; BUFOUT holds (with an optional wrong-way dip) until the
+    tap is 0.1 V away plus `lat`, then slews at `rate`."""
+    ts = [i * 0.5e-9 for i in range(8001)]
+    sgn = 1 if v1 > v0 else -1
+    ref = t0 + 20e-9 * 0.1 / abs(v1 - v0)
+    lv = [v0 if t < t0 else (v1 if t > t0 + 20e-9 else v0 + (v1 - v0) * (t - t0) / 20e-9) for t in ts]
+    out = []
+    for t in ts:
+        if t < ref + lat:
+            out.append(v0 - sgn * (dip if t > t0 else 0.0))
+        else:
+            x = v0 + sgn * rate * (t - ref - lat)
+            out.append(min(x, v1) if sgn > 0 else max(x, v1))
+    return ts, out, lv
+
+
+@pytest.mark.parametrize("v0,v1,level", [(0.3, 4.7, 0.74), (4.7, 0.3, 4.26)])
+@pytest.mark.parametrize("lat", [0.0, 30e-9])
+def test_latency_known(v0, v1, level, lat):
+    ts, out, lv = tap_and_out(v0, v1, 1e-6, lat, 8e6, dip=0.1)
+    got = mb.latency(ts, out, ts, lv, 0.9e-6, level, LV, [8e6, 8e6])
+    assert got == pytest.approx(lat, abs=1e-9)
+
+
+def test_latency_reads_the_table_not_a_constant():
+    # BUFOUT at 8 V/us read against a 4 V/us table: the travel is long and the latency negative
+    ts, out, lv = tap_and_out(0.3, 4.7, 1e-6, 0.0, 8e6)
+    got = mb.latency(ts, out, ts, lv, 0.9e-6, 0.74, LV, [4e6, 4e6])
+    assert got == pytest.approx(0.44 / 8e6 - 0.44 / 4e6, abs=1e-9)
+
+
+def test_latency_no_move_fails():
+    ts, _, lv = tap_and_out(0.3, 4.7, 1e-6, 0.0, 8e6)
+    with pytest.raises(m.MeasureError):
+        mb.latency(ts, [0.3] * len(ts), ts, lv, 0.9e-6, 0.74, LV, [8e6, 8e6])
+
+
+# ---- boost_decay ----------------------------------------------------------------------------------
+
+def decaying_ramp(t_f, tau, sr_n, sr_b, v_f=1.0, n=4000, dt=0.5e-9):
+    """BUFOUT rising at sr_b until t_f, then at sr_n + (sr_b - sr_n) exp(-(t - t_f) / tau)."""
+    ts, vs, v = [], [], v_f - sr_b * t_f
+    for i in range(n):
+        t = i * dt
+        ts.append(t)
+        vs.append(v)
+        r = sr_b if t < t_f else sr_n + (sr_b - sr_n) * math.exp(-(t - t_f) / tau)
+        v += r * dt
+    return ts, vs
+
+
+@pytest.mark.parametrize("tau", [50e-9, 120e-9])
+def test_boost_decay_known(tau):
+    ts, vs = decaying_ramp(100e-9, tau, 3e6, 9e6)
+    got = mb.boost_decay(ts, vs, 100e-9, 4.0, LV, [3e6, 3e6], [9e6, 9e6], dt=2e-9)
+    assert got == pytest.approx(tau, rel=0.05)
+
+
+def test_boost_decay_at_once_is_zero():
+    ts, vs = decaying_ramp(100e-9, 1e-12, 3e6, 9e6)
+    assert mb.boost_decay(ts, vs, 100e-9, 4.0, LV, [3e6, 3e6], [9e6, 9e6], dt=2e-9) < 3e-9
+
+
+def test_boost_decay_swapped_tables_fail():
+    ts, vs = decaying_ramp(100e-9, 50e-9, 3e6, 9e6)
+    with pytest.raises(m.MeasureError):
+        mb.boost_decay(ts, vs, 100e-9, 4.0, LV, [9e6, 9e6], [3e6, 3e6])
+
+
+def test_boost_decay_past_the_window_fails():
+    ts, vs = decaying_ramp(100e-9, 50e-9, 3e6, 9e6)
+    with pytest.raises(m.MeasureError):
+        mb.boost_decay(ts, vs, 100e-9, 0.5, LV, [3e6, 3e6], [9e6, 9e6])
+
+
+def test_slew_boost_edges_like_a_slot():
+    e = mb.slew_boost_edges(0, 3e-6, t1=3e-6)
+    # the previous slot's window (0.48 us, ending 0.72 us before), then high from 10 ns before the step
+    assert e[0] == pytest.approx((3e-6 - 10e-9 - 1.2e-6, 3e-6 - 10e-9 - 0.72e-6))
+    assert e[1][0] == pytest.approx(3e-6 - 10e-9)
+    assert e[3][0] == pytest.approx(6e-6 - 10e-9)
+    with pytest.raises(m.MeasureError):
+        mb.slew_boost_edges(1, 1e-6, t1=3e-6)
+
+
 # ---- ron_from_sweep -------------------------------------------------------------------------------
 
 def test_ron_known():
@@ -121,9 +212,6 @@ def test_ron_open_gate_fails():
 
 
 # ---- wake_delay, travel_time -----------------------------------------------------------------------
-
-LV = [0.5, 4.5]
-
 
 @pytest.mark.parametrize("direction", [1, -1])
 def test_wake_delay_known(direction):
@@ -223,7 +311,7 @@ def test_interp_flat_outside_and_linear_inside():
 
 # ---- the model under Icarus ---------------------------------------------------------------------
 
-def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0):
+def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0):
     """Parameters of an ideal buffer and gate: the ladder alone decides."""
     p = {}
     span = vdda - 0.6
@@ -241,11 +329,15 @@ def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0):
                 p[f"sr_{mode}_{bo}_fall_{k}_vps"] = sr
     for mode in mb.MODES:
         for bo in mb.BOOSTS:
+            p[f"lat_{mode}_{bo}_rise_s"] = lat
+            p[f"lat_{mode}_{bo}_fall_s"] = lat
             p[f"ilim_{mode}_{bo}_src_a"] = 1.0
             p[f"ilim_{mode}_{bo}_snk_a"] = 1.0
     for k in range(mb.RON_N):
         p[f"ron_level_{k}_v"] = 0.3 + k * span / (mb.RON_N - 1)
         p[f"ron_{k}_ohm"] = ron
+    p["tau_boost_fast_s"] = 1e-9
+    p["tau_boost_eco_s"] = 1e-9
     p["t_wake_fast_s"] = t_wake
     p["t_wake_eco_s"] = t_wake
     return {k: p[k] for k in mb.param_names()}
@@ -333,6 +425,26 @@ def test_model_slew_limits_the_column(tmp_path):
     t_dn = m.first_edge(lt, lv, 2.5, False, name="lvl")
     ct3, cv3 = w["col3"]
     assert m.value_at(ct3, cv3, t_dn + 0.55e-6) == pytest.approx(4.7 - 4e6 * 0.55e-6, abs=0.15)
+
+
+@pytest.mark.parametrize("lat", [0.0, 100e-9])
+def test_model_latency_delays_the_slew(tmp_path, lat):
+    # as above with a 100 ns latency: the column is 0.4 V behind (4 V/us for 100 ns), both directions
+    vdda = 5.0
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(vdda, sr=4e6, lat=lat))
+    wave = tmp_path / "w.dat"
+    mb.run_model(vvp, str(tmp_path), str(params), stim_text(vdda, [0, 255, 0] + [0] * 9, [0.3, 0.3, 4.7] + [0.3] * 9),
+                 "t", wave=str(wave), tstop_ns=7200)
+    w = m.read_wrdata(str(wave), mb.SETTLE_NAMES)
+    lt, lv = w["lvl"]
+    t_up = m.first_edge(lt, lv, 0.4, True, name="lvl")
+    ct, cv = w["col2"]
+    assert m.value_at(ct, cv, t_up + 0.5e-6) == pytest.approx(0.3 + 4e6 * (0.5e-6 - lat), abs=0.05)
+    t_dn = m.first_edge(lt, lv, 4.6, False, name="lvl")
+    ct3, cv3 = w["col3"]
+    assert m.value_at(ct3, cv3, t_dn + 0.5e-6) == pytest.approx(4.7 - 4e6 * (0.5e-6 - lat), abs=0.05)
 
 
 def test_model_missing_parameter_is_fatal(tmp_path):
