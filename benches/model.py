@@ -8,6 +8,8 @@ from kit buffers, trim pins from kit tie cells, as every bench) give the model's
           the delay before it slews (M3)
   boost   every select open, BOOST falling 100 ns (economy 200 ns) into a rising step: the time constant
   end     of the boosted rate's decay to the normal one (M3)
+  zout    every select open, the loop closed, AC current into BUFOUT at cmpos 0, 0.5, 1, both modes, boost
+          on and off: BUFOUT's closed-loop output inductance at 1 MHz (M5)
   drive   BUFOUT held at mid-scale by the bench, VIN at either end of the code range: the current the
           output stage sources and sinks, boost on and off, both modes (M5)
   loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes: the loop's
@@ -38,7 +40,6 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure as m  # noqa: E402
-import post_loop  # noqa: E402
 import post_settle  # noqa: E402
 
 ROOT = os.environ.get("SIGNOFF_ROOT", os.path.dirname(HERE))
@@ -106,6 +107,10 @@ def param_names():
         for mode in MODES:
             for bo in BOOSTS:
                 names.append(f"ugf_{mode}_{bo}_{cm}_hz")
+    for cm in CMS:
+        for mode in MODES:
+            for bo in BOOSTS:
+                names.append(f"lout_{mode}_{bo}_{cm}_h")
     for k in range(len(SR_FRACS)):
         names.append(f"sr_level_{k}_v")
         for mode in MODES:
@@ -194,6 +199,16 @@ def boost_decay(t, v, t_f, v_stop, levels, sr_normal, sr_boost, dt=10e-9):
     return total
 
 
+def inductance_at(freqs, re, im, f0):
+    """L (H) = Im Z / (2 pi f) at f0 (which must be a point of the sweep) of an impedance Z = re + j im."""
+    for f, a, b in zip(freqs, re, im):
+        if abs(f - f0) <= 1e-6 * f0:
+            if b <= 0:
+                raise m.MeasureError(f"Z = {a:.4g} {b:+.4g}j Ohm at {f0:.4g} Hz is not inductive")
+            return b / (2 * math.pi * f)
+    raise m.MeasureError(f"no point at {f0:.4g} Hz in the impedance sweep")
+
+
 def ron_from_sweep(v_plus, v_minus, current):
     """Ron (Ohm) at each level from BUFOUT's voltage with +current and -current into it."""
     if len(v_plus) != len(v_minus) or not v_plus:
@@ -207,6 +222,33 @@ def ron_from_sweep(v_plus, v_minus, current):
             raise m.MeasureError(f"Ron {r!r} Ohm: the gate is not closed or the sweep is swapped")
         out.append(r)
     return out
+
+
+def loop_gain(run_v, run_i):
+    """(freqs, T) from the loop bench's two injection runs, as benches/post_loop.py reads them."""
+    f_v, re_v = run_v["re"]
+    _, im_v = run_v["im"]
+    f_i, re_i = run_i["re"]
+    _, im_i = run_i["im"]
+    if f_v != f_i:
+        raise m.MeasureError("the two injection runs have different frequencies")
+    return f_v, [m.tian_loop_gain(complex(a, b), -complex(c, d)) for a, b, c, d in zip(re_v, im_v, re_i, im_i)]
+
+
+def closed_loop_bw(freqs, loop):
+    """The unity-gain follower's -3 dB frequency (Hz) from its loop gain T(f): the first frequency at which
+    |T / (1 + T)| falls through 1/sqrt(2), interpolated on log f. For T = f_u / (j f) it is f_u."""
+    if len(freqs) != len(loop) or len(freqs) < 2:
+        raise m.MeasureError("loop gain record too short or mismatched")
+    mag = [abs(t / (1 + t)) for t in loop]
+    if mag[0] < 0.9:
+        raise m.MeasureError(f"closed-loop gain {mag[0]:.3g} at the lowest frequency: no follower")
+    lim = 1 / math.sqrt(2)
+    for i in range(1, len(freqs)):
+        if mag[i - 1] >= lim > mag[i]:
+            r = (mag[i - 1] - lim) / (mag[i - 1] - mag[i])
+            return math.exp(math.log(freqs[i - 1]) + r * (math.log(freqs[i]) - math.log(freqs[i - 1])))
+    raise m.MeasureError("the closed-loop gain never falls through -3 dB in the swept range")
 
 
 def travel_time(v0, v1, levels, rates, n=200):
@@ -403,6 +445,30 @@ wrdata bend_{mode}.dat v(xdut.bufout) v(BOOST)
 """
 
 
+ZOUT_F = 1e6   # Hz: BUFOUT's closed-loop output inductance read here, inside the loop's bandwidth
+
+
+def deck_zout(mode, boost, cmpos):
+    """Every select open, the loop closed (FB on BUFOUT), 1 A AC into BUFOUT: its closed-loop impedance."""
+    return f"""model zout: BUFOUT's closed-loop output impedance, every select open, mode {mode}, boost {boost}, cmpos {cmpos}
+{head()}
+{inline(CHANNEL_INCLUDES)}
+.param p_sel1=0 p_boost={boost} p_eco={mode}
+{SUPPLIES}Vpd a_pd 0 0
+Vlvl lvl 0 {{0.3+{cmpos}*(vdd-0.6)}}
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} BUFOUT BUFOUT channel_open
+Iinj 0 BUFOUT DC 0 AC 1
+.control
+set num_threads=1
+ac dec 10 {ZOUT_F / 10:.6g} {ZOUT_F * 10:.6g}
+wrdata zout_{mode}_{boost}_{cmpos}.dat real(v(BUFOUT)) imag(v(BUFOUT))
+.endc
+.end
+"""
+
+
 def deck_drive():
     """BUFOUT held at mid-scale through an ammeter, VIN at either end: the output stage's current."""
     runs = []
@@ -523,9 +589,8 @@ def block_runs():
                 run_deck(from_bench("loop.sp", {"cmpos": pos, "column": 0, "boost": b, "eco": e},
                                     renames=[("loop_v.dat", f"loop_v_{tag}.dat"),
                                              ("loop_i.dat", f"loop_i_{tag}.dat")]), f"loop_{tag}")
-                _, ugf = post_loop.loop_figures(dat(f"loop_v_{tag}.dat", ["re", "im"]),
-                                                dat(f"loop_i_{tag}.dat", ["re", "im"]))
-                p[f"ugf_{mode}_{bo}_{cm}_hz"] = ugf
+                p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
+                                                                         dat(f"loop_i_{tag}.dat", ["re", "im"])))
     # slew: rates at the table's levels, each turned into M3's SR with the single pole at that level
     levels = [0.3 + f * span for f in SR_FRACS]
     for k, lv in enumerate(levels):
@@ -558,6 +623,13 @@ def block_runs():
             ot, ov, t_f, 0.3 + 0.8 * span, levels,
             [p[f"sr_{mode}_normal_rise_{k}_vps"] for k in range(len(levels))],
             [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
+    # BUFOUT's closed-loop output inductance at the three common modes
+    for cm, pos in CMS.items():
+        for mode, e in MODES.items():
+            for bo, b in BOOSTS.items():
+                run_deck(deck_zout(e, b, pos), f"zout_{e}_{b}_{pos}")
+                w = dat(f"zout_{e}_{b}_{pos}.dat", ["re", "im"])
+                p[f"lout_{mode}_{bo}_{cm}_h"] = inductance_at(w["re"][0], w["re"][1], w["im"][1], ZOUT_F)
     # output drive
     log = run_deck(deck_drive(), "drive")
     for mode, e in MODES.items():
@@ -754,6 +826,8 @@ def report_params(p):
         m.say(f"lat_fast_boost_{d}_ns", 1e9 * p[f"lat_fast_boost_{d}_s"])
     for mode in MODES:
         m.say(f"tau_boost_{mode}_ns", 1e9 * p[f"tau_boost_{mode}_s"])
+    for cm in CMS:
+        m.say(f"lout_fast_normal_{cm}_uh", 1e6 * p[f"lout_fast_normal_{cm}_h"])
     m.say("ron_max_kohm", 1e-3 * max(p[f"ron_{k}_ohm"] for k in range(RON_N)))
     m.say("ilim_src_ma", 1e3 * p["ilim_fast_boost_src_a"])
     m.say("ilim_snk_ma", 1e3 * p["ilim_fast_boost_snk_a"])

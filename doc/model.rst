@@ -28,32 +28,36 @@ M1 input offset
   modes (0.3 V, mid-supply, VDDA-0.3 V).
 
 M2 single pole
-  *r*\ :sub:`lin` = 2 pi *f*\ :sub:`u`\ (VIN, mode, boost) (*v*\ :sub:`p` - *b*). The unity-gain frequency
-  follows the common mode, which in unity gain is VIN: one input pair conducts near each rail, both in
-  the middle (R6).
+  *r*\ :sub:`lin` = 2 pi *f*\ :sub:`u` (*v*\ :sub:`p` - *v*\ :sub:`buf`), with *f*\ :sub:`u` = *f*\ :sub:`n` +
+  *w* (*f*\ :sub:`b` - *f*\ :sub:`n`), the follower's closed-loop -3 dB frequency with BOOST low and high at
+  VIN (in unity gain, the common mode) and *w* M3's boost weight. It follows the common mode: one input
+  pair conducts near each rail, both in the middle (R6).
 
 M3 slew
-  d\ *v*\ :sub:`buf`/d\ *t* = *SR* tanh(*r*\ :sub:`lin` / *SR*), with *SR* = *SR*\ :sub:`rise`\ (*b*) when
-  *r*\ :sub:`lin` > 0 and *SR*\ :sub:`fall`\ (*b*) below, each a table over the output level in the present
-  mode (fast or economy) and boost state. The tanh is the input pair's large-signal curve: the single pole
-  for small errors, the slew rate for large ones. The rate follows the output level through the same
-  one-pair and two-pair regions as M2, and BOOST falling changes it at the next step, an event (D8: one
-  rate per mode and direction misses by 10-19 % at ss_cold). A step, the input error
-  \|*v*\ :sub:`p` - *b*\| rising through 0.1 V, first holds *v*\ :sub:`buf` for the latency
-  *t*\ :sub:`lat`\ (mode, boost, direction): the time the buffer's internal nodes and, in a slot, the boost
-  units take before the output slews (a measured latency below zero holds nothing). The step ends when the
-  error falls below 0.05 V.
+  d\ *v*\ :sub:`buf`/d\ *t* = *SR* tanh(*r*\ :sub:`lin` / *SR*), the input pair's large-signal curve: the
+  single pole for small errors, the slew rate for large ones. *SR* = *SR*\ :sub:`n`\ (*b*) + *w*
+  (*SR*\ :sub:`b`\ (*b*) - *SR*\ :sub:`n`\ (*b*)), the normal and boosted tables over the output level in the
+  present mode (fast or economy) and direction (rise for *r*\ :sub:`lin` > 0). *w* = 1 while BOOST is high;
+  BOOST falling is an event after which *w* = exp(-(*t* - *t*\ :sub:`off`)/*tau*\ :sub:`b`\ (mode)). The rate
+  follows the output level through the same one-pair and two-pair regions as M2 (D8: one rate per mode
+  and direction misses by 10-19 % at ss_cold). A step, the input error \|*v*\ :sub:`p` - *b*\| rising
+  through 0.1 V, first holds *v*\ :sub:`buf` for the latency *t*\ :sub:`lat`\ (mode, boost, direction), the
+  time the buffer's inner nodes take before the output slews (a measured latency below zero holds
+  nothing); the step ends when the error falls below 0.05 V.
 
 M4 wake and power-down
   awake = not PD and *t* - *t*\ (PD fell) >= *t*\ :sub:`wake`\ (mode). Asleep, the buffer does not drive:
   BUFOUT is high impedance and *v*\ :sub:`buf` follows it, so the buffer restarts from where BUFOUT is.
 
 M5 output drive and BUFOUT
-  Over the closed gates, *G* = sum 1/(*R*\ :sub:`on,k` + *R*) and *S* = sum *n*\ :sub:`k,1`/(*R*\ :sub:`on,k` + *R*).
-  Awake: *i* = clamp(*v*\ :sub:`buf` *G* - *S*, -*I*\ :sub:`sink`, *I*\ :sub:`source`) and *b* = (*i* + *S*)/*G*
-  (*b* = *v*\ :sub:`buf` with every gate open). Asleep: *b* = *S*/*G*, or held with every gate open.
-  Each column's current is *i*\ :sub:`k` = (*b* - *n*\ :sub:`k,1`)/(*R*\ :sub:`on,k` + *R*) and its near end
-  COL\ :sub:`k` = *b* - *i*\ :sub:`k` *R*\ :sub:`on,k`; an open gate's column has COL\ :sub:`k` = *n*\ :sub:`k,1`.
+  *b* = *v*\ :sub:`buf` - *L*\ :sub:`out` d\ *i*/d\ *t*: inside its bandwidth the loop's closed-loop output
+  impedance is an inductance, *L*\ :sub:`out` = *L*\ :sub:`n` + *w* (*L*\ :sub:`b` - *L*\ :sub:`n`) at VIN.
+  Over the closed gates, *G* = sum 1/(*R*\ :sub:`on,k` + *R*) and *S* = sum *n*\ :sub:`k,1`/(*R*\ :sub:`on,k` + *R*),
+  *i* = *b* *G* - *S*, solved by backward Euler on the step: *b* = (*v*\ :sub:`buf` + (*L*/DT)(*S* +
+  *i*\ :sub:`prev`))/(1 + (*L*/DT) *G*). Past -*I*\ :sub:`sink` .. *I*\ :sub:`source`, *i* is held at the limit and
+  *b* = (*i* + *S*)/*G*. With every gate open, *b* = *v*\ :sub:`buf`. Asleep: *b* = *S*/*G*, or held with every
+  gate open. Each column's current is *i*\ :sub:`k` = (*b* - *n*\ :sub:`k,1`)/(*R*\ :sub:`on,k` + *R*) and its near
+  end COL\ :sub:`k` = *b* - *i*\ :sub:`k` *R*\ :sub:`on,k`; an open gate's column has COL\ :sub:`k` = *n*\ :sub:`k,1`.
 
 M6 transmission gate
   *R*\ :sub:`on,k` = *R*\ :sub:`on`\ ((*b* + COL\ :sub:`k`)/2), the closed gate's resistance at its level.
@@ -81,51 +85,53 @@ Every parameter comes from a block run of the whole channel (``spice/channel.spi
 buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner being modelled, in
 ``benches/model.py``:
 
-===================================  ============================  ==========================================
-parameter (file names)               equation                      block run
-===================================  ============================  ==========================================
-``cm_{lo,mid,hi}_v``                 M1, M2                        the common modes 0.3 V, mid, VDDA-0.3 V
-``vos_{lo,mid,hi}_v``                M1                            ``benches/offset.sp`` at cmpos 0, 0.5, 1
-``ugf_{mode}_{boost}_{cm}_hz``       M2                            ``benches/loop.sp`` (Tian's double
-                                                                   injection, ``benches/measure.py``) at
-                                                                   cmpos 0, 0.5, 1, every select open,
-                                                                   BOOST held low or high, fast and economy
-``sr_level_{k}_v``,                  M3                            every select open, BOOST low or high
-                                                                   (rising 10 ns before each step), VIN steps
-``sr_{mode}_{boost}_{dir}_{k}_vps``                                0.3 V -> VDDA-0.3 V and back: BUFOUT's
-                                                                   rate through 18 levels (0.05 .. 0.90 of
-                                                                   the code range, over +-0.02 of it); the
-                                                                   rate is turned into M3's *SR* with M2's
-                                                                   single pole at that level and error
-``lat_{mode}_{boost}_{dir}_s``       M3                            the same runs: BUFOUT's crossing of 0.1
-                                                                   of the range into the step, less the
-                                                                   slew table's time to it, less the moment
-                                                                   the tap was 0.1 V away from BUFOUT; in
-                                                                   the boost runs BOOST rises 10 ns before
-                                                                   each step, as in a slot
-``ilim_{mode}_{boost}_{src,snk}_a``  M5                            BUFOUT held at mid-scale by the bench,
-                                                                   VIN at 0.3 V or VDDA-0.3 V: the output
-                                                                   stage's current, DC
-``ron_level_{k}_v``, ``ron_{k}_ohm`` M6                            PD high, SEL1 on, COL1 held at nine levels
-                                                                   0.3 .. VDDA-0.3 V, +-20 uA into BUFOUT
-``t_wake_{fast,eco}_s``              M4                            every select open, BUFOUT at 0.3 V, 2 us
-                                                                   of power-down while VIN moves to
-                                                                   mid-scale; from PD's fall to BUFOUT's
-                                                                   halfway crossing, less the slew table's
-                                                                   time over that half and M3's latency
-===================================  ============================  ==========================================
+``cm_{lo,mid,hi}_v`` (M1, M2)
+  The common modes 0.3 V, mid-supply and VDDA-0.3 V.
+``vos_{lo,mid,hi}_v`` (M1)
+  ``benches/offset.sp`` at cmpos 0, 0.5, 1.
+``ugf_{mode}_{boost}_{cm}_hz`` (M2)
+  ``benches/loop.sp`` (Tian's double injection, ``benches/measure.py``) at cmpos 0, 0.5, 1, every select
+  open, BOOST held low or high, fast and economy: the follower's -3 dB frequency, where \|*T*/(1 + *T*)\|
+  falls through 1/sqrt(2). (A single pole at the loop's unity-gain frequency settled the column's last
+  50 mV too slowly at every corner: with 70-77 deg of margin the follower is faster than its crossing.)
+``lout_{mode}_{boost}_{cm}_h`` (M5)
+  Every select open, the loop closed, 1 A AC into BUFOUT at cmpos 0, 0.5, 1, fast and economy, BOOST low
+  and high: Im *Z* / (2 pi *f*) at 1 MHz (about 13 uH at tt near VDDA-0.3 V, boost off).
+``sr_level_{k}_v``, ``sr_{mode}_{boost}_{dir}_{k}_vps`` (M3)
+  Every select open, BOOST held low, or with a line's timing (the previous slot's boost window, then
+  high from 10 ns before the step through it); VIN steps 0.3 V -> VDDA-0.3 V and back. BUFOUT's rate
+  through 18 levels (0.05 .. 0.90 of the code range, each over +-0.02 of it), turned into M3's *SR* with
+  M2's single pole at that level and error.
+``lat_{mode}_{boost}_{dir}_s`` (M3)
+  The same runs: BUFOUT's crossing of 0.1 of the range into the step, less the slew table's time to it,
+  less the moment the tap was 0.1 V away from BUFOUT.
+``tau_boost_{mode}_s`` (M3)
+  Every select open, the previous slot's boost window, BOOST high from 10 ns before a full-scale rising
+  step and falling 100 ns (economy 200 ns) into it: the integral, from BOOST's fall until BUFOUT reaches
+  0.8 of the range, of the boosted share of BUFOUT's rate, (rate - *SR*\ :sub:`n`)/(*SR*\ :sub:`b` -
+  *SR*\ :sub:`n`) clipped to 0..1.
+``ilim_{mode}_{boost}_{src,snk}_a`` (M5)
+  BUFOUT held at mid-scale by the bench, VIN at 0.3 V or VDDA-0.3 V: the output stage's current, DC.
+``ron_level_{k}_v``, ``ron_{k}_ohm`` (M6)
+  PD high, SEL1 on, COL1 swept over nine levels 0.3 .. VDDA-0.3 V with +-20 uA into BUFOUT.
+``t_wake_{fast,eco}_s`` (M4)
+  Every select open, BUFOUT at 0.3 V, 2 us of power-down while VIN moves to mid-scale: from PD's fall
+  to BUFOUT's halfway crossing, less the slew table's time over that half and M3's latency.
 
 What the model leaves out
 -------------------------
 
 - The loop's second pole and its ringing: M2 is one pole, so the model settles without overshoot.
-- The buffer's output impedance inside the loop: BUFOUT is an ideal source up to the current limit.
+- The output impedance's resistive part and its change above a few MHz: M5 keeps an inductance read at
+  1 MHz.
 - Charge injection and clock feedthrough of the gates, and their capacitance (about 30 fF on the buffer
   side); the wire estimates of ``spice/channel.spice``.
 - The slew rate's dependence on the load: M3's tables are taken with every select open; the column's
   current goes through M5's limit only.
-- The boost's own settling in the bias generator (M3 changes rate at once as BOOST falls), the level
-  shifters' delay (about 1-2 ns), and the tap's 20 kOhm with the buffer's input capacitance.
+- The level shifters' delay (about 1-2 ns), and the tap's 20 kOhm with the buffer's input
+  capacitance.
+- The kick of BUFOUT the wrong way as a step starts and as a gate closes (up to 0.15 V for some 20 ns):
+  M3's latency stands for its time, not its shape.
 - The reference and its start-up, the trim (the block runs are at trim code 8, as the other benches),
   mismatch (the offset is the nominal, systematic one) and the supply current.
 - Supply and temperature inside a corner: a parameter file holds one corner.

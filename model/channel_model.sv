@@ -37,6 +37,7 @@ module channel_model #(
   // ---- parameters (doc/model.rst, "Parameters"), read at time 0 ----
   real cm_v      [NCM];            // V, the common modes of the loop and offset runs
   real ugf_hz    [2][2][NCM];      // [eco][boost][cm], Hz
+  real lout_h    [2][2][NCM];      // [eco][boost][cm], H: BUFOUT's closed-loop output inductance (M5)
   real vos_v     [NCM];            // V, input offset at each common mode
   real sr_lvl    [NSR];            // V, output levels of the slew table
   real sr_vps    [2][2][2][NSR];   // [eco][boost][fall=0, rise=1][level], V/s
@@ -55,6 +56,7 @@ module channel_model #(
   real i_col [NCOL];               // A, current from BUFOUT into each column (M5)
   real vcol [NCOL];                // V, each column's near end (M5)
   real t_open [NCOL];              // ns, when each gate was last seen closed (M7)
+  real w_boost = 0.0;              // the boost units' share of rate, gain and output impedance (M3)
   real t_pd_fall;                  // ns, when PD last fell (M4)
   logic awake;                     // buffer driving (M4)
   logic stepping = 1'b0;           // an input step is under way (M3)
@@ -117,7 +119,10 @@ module channel_model #(
       vos_v[c] = param($sformatf("vos_%s_v", cm_name(c)));
       for (int e = 0; e < 2; e++)
         for (int bo = 0; bo < 2; bo++)
+        begin
           ugf_hz[e][bo][c] = param($sformatf("ugf_%s_%s_%s_hz", mode_name(e), boost_name(bo), cm_name(c)));
+          lout_h[e][bo][c] = param($sformatf("lout_%s_%s_%s_h", mode_name(e), boost_name(bo), cm_name(c)));
+        end
     end
     for (int k = 0; k < NSR; k++) begin
       sr_lvl[k] = param($sformatf("sr_level_%0d_v", k));
@@ -166,6 +171,14 @@ module channel_model #(
     for (int c = 0; c < NCM - 1; c++)
       if (v < cm_v[c + 1]) return lerp(v, cm_v[c], cm_v[c + 1], ugf_hz[e][bo][c], ugf_hz[e][bo][c + 1]);
     return ugf_hz[e][bo][NCM - 1];
+  endfunction
+
+  function automatic real lout_at(input int e, input int bo, input real v);  // H at common mode v
+    if (v <= cm_v[0]) return lout_h[e][bo][0];
+    if (v >= cm_v[NCM - 1]) return lout_h[e][bo][NCM - 1];
+    for (int c = 0; c < NCM - 1; c++)
+      if (v < cm_v[c + 1]) return lerp(v, cm_v[c], cm_v[c + 1], lout_h[e][bo][c], lout_h[e][bo][c + 1]);
+    return lout_h[e][bo][NCM - 1];
   endfunction
 
   function automatic real vos_at(input real v);  // V at common mode v
@@ -235,12 +248,16 @@ module channel_model #(
   always @(ph_in)
     for (int k = 0; k < NCOL; k++) if (sel[k]) ron[k] = ron_at(0.5 * (b + vcol[k]));
 
-  // M5 output drive and BUFOUT:  i = clamp(V_buf G - S, -I_sink, I_source), BUFOUT = (i + S) / G with
-  // G = sum of 1 / (Ron_k + R) and S = sum of n1_k / (Ron_k + R) over closed gates; no closed gate: BUFOUT =
-  // V_buf awake, held asleep (high impedance); COL_k = BUFOUT - i_k Ron_k if closed, n1_k if open
+  // M5 output drive and BUFOUT:  BUFOUT = V_buf - L_out di/dt, the loop's closed-loop output impedance
+  // (inductive inside its bandwidth), L_out = L_n + w (L_b - L_n) at VIN with M3's boost weight w, and i = BUFOUT G - S, G = sum of 1 / (Ron_k + R) and
+  // S = sum of n1_k / (Ron_k + R) over the closed gates, solved by backward Euler:
+  // BUFOUT = (V_buf + L/DT (S + i_prev)) / (1 + L/DT G); i clamped to -I_sink .. I_source (then BUFOUT =
+  // (i + S) / G). No closed gate: BUFOUT = V_buf awake, held asleep (high impedance), and i = 0.
+  // Each column's near end COL_k = BUFOUT - i_k Ron_k if closed, n1_k if open
+  real i_out = 0.0;                // A, the buffer's output current, last step
   always @(ph_net) begin : m5_drive
     real g [NCOL];
-    real gsum, s, i;
+    real gsum, s, i, lk;
     gsum = 0.0;
     s = 0.0;
     for (int k = 0; k < NCOL; k++) begin
@@ -248,13 +265,21 @@ module channel_model #(
       gsum += g[k];
       s += g[k] * n[k][0];
     end
-    if (awake) begin
-      i = v_buf * gsum - s;
-      if (i > ilim_a[eco][boost][1]) i = ilim_a[eco][boost][1];
-      if (i < -ilim_a[eco][boost][0]) i = -ilim_a[eco][boost][0];
-      b = gsum > 0.0 ? (i + s) / gsum : v_buf;
-    end else if (gsum > 0.0) begin
-      b = s / gsum;
+    if (awake && gsum > 0.0) begin
+      lk = (lout_at(eco, 0, vin) + w_boost * (lout_at(eco, 1, vin) - lout_at(eco, 0, vin))) / DT;
+      b = (v_buf + lk * (s + i_out)) / (1.0 + lk * gsum);
+      i = b * gsum - s;
+      if (i > ilim_a[eco][boost][1] || i < -ilim_a[eco][boost][0]) begin
+        i = i > 0.0 ? ilim_a[eco][boost][1] : -ilim_a[eco][boost][0];
+        b = (i + s) / gsum;
+      end
+      i_out = i;
+    end else if (awake) begin
+      b = v_buf;
+      i_out = 0.0;
+    end else begin
+      if (gsum > 0.0) b = s / gsum;
+      i_out = 0.0;
     end
     for (int k = 0; k < NCOL; k++) begin
       i_col[k] = g[k] * (b - n[k][0]);
@@ -262,20 +287,23 @@ module channel_model #(
     end
   end
 
-  // M2 single pole:  r_lin = 2 pi f_u(VIN, mode, boost) (v_p - BUFOUT); unity gain, so the common mode is VIN
+  // M2 single pole:  r_lin = 2 pi f_u (v_p - V_buf), V_buf the buffer's output before its output impedance
+  // (M5); f_u = f_n + w (f_b - f_n) at VIN (unity gain: the common mode), normal and boosted, with M3's
+  // boost weight w (1 while BOOST is high, decaying after it falls)
   real r_lin;
-  always @(ph_pole) r_lin = TWO_PI * ugf_at(eco, boost, vin) * (v_p - b);
+  always @(ph_pole) r_lin = TWO_PI * (ugf_at(eco, 0, vin) + w_boost * (ugf_at(eco, 1, vin) - ugf_at(eco, 0, vin)))
+                            * (v_p - v_buf);
 
   // M3 slew:  dV_buf/dt = SR tanh(r_lin / SR), the input pair's large-signal curve (the single pole for
   // small errors, the slew rate for large ones). SR = SR_n + w (SR_b - SR_n), the normal and boosted tables
-  // at BUFOUT's level in the present mode and direction (rise for r_lin > 0): w = 1 while BOOST is high,
-  // and after BOOST falls, the event, w = exp(-(t - t_off) / tau_b). A step (|v_p - BUFOUT| rising through
+  // at V_buf in the present mode and direction (rise for r_lin > 0): w = 1 while BOOST is high,
+  // and after BOOST falls, the event, w = exp(-(t - t_off) / tau_b). A step (|v_p - V_buf| rising through
   // V_STEP) holds V_buf for the latency t_lat(mode, boost, direction) first. Asleep, V_buf follows BUFOUT.
   real t_boost_off = -1.0e9;       // ns, when BOOST last fell
   always @(negedge boost) t_boost_off = $realtime;
   always @(ph_state) begin : m3_slew
     real sr, err, w;
-    err = v_p - b;
+    err = v_p - v_buf;
     if (!stepping && (err >= V_STEP || err <= -V_STEP)) begin
       stepping = 1'b1;
       t_step = $realtime;
@@ -284,10 +312,12 @@ module channel_model #(
       stepping = 1'b0;
     end
     w = boost ? 1.0 : $exp(-($realtime - t_boost_off) * 1.0e-9 / tau_b_s[eco]);
-    sr = sr_at(eco, 0, r_lin > 0.0, b);
-    if (w > 1.0e-6) sr += w * (sr_at(eco, 1, r_lin > 0.0, b) - sr);
-    if (!awake || (stepping && ($realtime - t_step) * 1.0e-9 < lat_s[eco][boost][step_up])) v_buf = b;
-    else v_buf = b + sr * $tanh(r_lin / sr) * DT;
+    w_boost = w;
+    sr = sr_at(eco, 0, r_lin > 0.0, v_buf);
+    if (w > 1.0e-6) sr += w * (sr_at(eco, 1, r_lin > 0.0, v_buf) - sr);
+    if (!awake) v_buf = b;
+    else if (!(stepping && ($realtime - t_step) * 1.0e-9 < lat_s[eco][boost][step_up]))
+      v_buf = v_buf + sr * $tanh(r_lin / sr) * DT;
   end
 
   // M7 ladder:  C dn_j/dt = (n_{j-1} - n_j) / R - (n_j - n_{j+1}) / R, the first section fed by i_k,

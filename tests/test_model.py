@@ -185,6 +185,46 @@ def test_slew_boost_edges_like_a_slot():
         mb.slew_boost_edges(1, 1e-6, t1=3e-6)
 
 
+# ---- closed_loop_bw, inductance_at -------------------------------------------------------------------
+
+FREQS = [10 ** (3 + i / 40) for i in range(241)]
+
+
+@pytest.mark.parametrize("fu", [3e6, 8e6])
+def test_closed_loop_bw_single_pole_is_fu(fu):
+    loop = [fu / (1j * f) for f in FREQS]
+    assert mb.closed_loop_bw(FREQS, loop) == pytest.approx(fu, rel=0.01)
+
+
+def test_closed_loop_bw_two_poles_is_above_fu():
+    # T = A / ((1 + j f / f1)(1 + j f / f2)), A f1 = 5 MHz, f2 = 20 MHz: the follower's bandwidth lies above
+    # the loop's unity-gain frequency (about 4.5 MHz) and below f2
+    a, f1, f2 = 1e4, 500.0, 20e6
+    loop = [a / ((1 + 1j * f / f1) * (1 + 1j * f / f2)) for f in FREQS]
+    bw = mb.closed_loop_bw(FREQS, loop)
+    assert 5e6 < bw < 20e6
+
+
+def test_closed_loop_bw_no_follower_or_no_crossing_fails():
+    with pytest.raises(m.MeasureError):
+        mb.closed_loop_bw(FREQS, [0.1 / (1j * f) for f in FREQS])
+    with pytest.raises(m.MeasureError):
+        mb.closed_loop_bw(FREQS, [1e12 / (1j * f) for f in FREQS])
+
+
+def test_inductance_at_known():
+    fs = [1e5, 1e6, 1e7]
+    assert mb.inductance_at(fs, [1, 10, 100], [2 * math.pi * f * 13e-6 for f in fs], 1e6) == pytest.approx(13e-6)
+
+
+def test_inductance_at_capacitive_or_missing_fails():
+    fs = [1e5, 1e6]
+    with pytest.raises(m.MeasureError):
+        mb.inductance_at(fs, [1, 1], [-5, -50], 1e6)
+    with pytest.raises(m.MeasureError):
+        mb.inductance_at(fs, [1, 1], [5, 50], 3e6)
+
+
 # ---- ron_from_sweep -------------------------------------------------------------------------------
 
 def test_ron_known():
@@ -311,7 +351,7 @@ def test_interp_flat_outside_and_linear_inside():
 
 # ---- the model under Icarus ---------------------------------------------------------------------
 
-def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0):
+def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0, lout=1e-12):
     """Parameters of an ideal buffer and gate: the ladder alone decides."""
     p = {}
     span = vdda - 0.6
@@ -321,6 +361,7 @@ def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0):
         for mode in mb.MODES:
             for bo in mb.BOOSTS:
                 p[f"ugf_{mode}_{bo}_{cm}_hz"] = ugf
+                p[f"lout_{mode}_{bo}_{cm}_h"] = lout
     for k, f in enumerate(mb.SR_FRACS):
         p[f"sr_level_{k}_v"] = 0.3 + f * span
         for mode in mb.MODES:
