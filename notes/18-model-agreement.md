@@ -23,7 +23,7 @@ full-scale step, every select open). No parameter comes from a column's settling
 
 Figures after (the same transistor waveforms, ss_cold): with the line's boost timing alone 14.8 % rising
 (model late, 0.962 us), 5.6 % falling; with latency and decay 7.7 % rising (0.903 us) and 2.3 % falling
-(0.902 us). The figures of the whole bench at each corner are in doc/model_line.rst.
+(0.902 us).
 
 ## 2. Wake delay read at BUFOUT's first 0.1 V
 
@@ -34,9 +34,31 @@ PD fell (ss_cold): in economy BUFOUT bumps up by 60 mV and back as the output st
 Fix: the delay is read at BUFOUT's halfway crossing to mid-scale, less the slew table's time over that
 half (and M3's latency, which the model adds when it restarts).
 
-## 3. What still differs
+## 3. The column's last 50 mV: BUFOUT's output impedance and the single pole
 
-After the boost window the transistors' column approaches its level faster than the model's single pole
-at VDDA-0.3 V (3.08 MHz at ss_cold; the loop bench with the column gives the same 2.96 MHz), so the model's
-last 50 mV take 20-30 ns longer. A hard slew clamp in place of M3's tanh gave 6.1 % and 0.3 % at ss_cold
-with the same tables (read for the tanh), and was not kept: the tables and the equation must agree.
+Symptom: with the fixes of item 1, the first `make model-line` run gave tt 17.8 % rising (model 0.751 us,
+transistors 0.637 us) and 6.9 % falling; ss_cold 4.2 % and 1.0 %. Point by point the two columns agree
+within 80 mV until the last 50 mV, which the model took 100 ns longer: with the ladder's mean still
+350 mV short, the transistors' near end was within 1 mV, the model's 18 mV.
+
+Cause: the near end is BUFOUT less the ladder current through the gate (about 50 uA, 13 mV); the
+transistors' BUFOUT rises above its level as that current decays, because inside the loop's bandwidth the
+buffer's closed-loop output impedance is an inductance (13.6 uH at tt near VDDA-0.3 V, from an AC run
+with every select open), which the model's ideal source did not have; and a single pole at the loop's
+unity-gain frequency (3.06 MHz there) is slower than the follower, whose margin is 70-77 deg.
+
+Fix: M5 puts the measured inductance behind the buffer (backward Euler on the step); M2 takes the
+follower's -3 dB frequency from the same loop runs (4.03 MHz there); the boost weight of M3 carries over
+to both after BOOST falls. Figures after, each step on the same block runs (tt rising / falling):
+inductance 13.2 / 1.9 %; with the boost weight 10.0 / 1.0 %; with the -3 dB frequency 5.7 / 2.5 %.
+The whole bench (`make model-line`, doc/model_line.rst): tt 5.7 / 2.5 %, ss_cold 0.8 / 5.5 %, ff_hot
+7.7 / 11.4 %.
+
+## 4. Still missed: ff_hot falling, 11.4 %
+
+The model's falling column reaches 10 mV at 0.663 us, the transistors' at 0.595 us. Both agree within
+30 mV down to 0.35 V; near 0.3 V the transistors' near end drops from 31 mV to 7 mV in 60 ns and then
+rests near 3 mV, the model's takes twice as long (its -3 dB frequency at 0.3 V is 3.1 MHz, its inductance
+11.4 uH). Tried on the same block runs: a hard slew clamp in place of M3's tanh (kept out: the slew tables
+are read for the tanh, and it moved ss_cold's falling figure early). Next: the inductance at the level of
+the tail rather than at VIN, and the output impedance's resistive part above 1 MHz.
