@@ -612,17 +612,22 @@ def block_runs():
             for d, ts, lat_level in (("rise", t1, 0.3 + LAT_FRAC * span), ("fall", t2, vdda - 0.3 - LAT_FRAC * span)):
                 rates = [p[f"sr_{mode}_{bo}_{d}_{k}_vps"] for k in range(len(levels))]
                 p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - 5e-9, lat_level, levels, rates)
-    # the end of boost: the boosted rate's decay after BOOST falls in a rising step
+    # the end of boost: the boosted rate's decay after BOOST falls in a rising step. A boost that does not
+    # raise the rate has no decay to read: the model has no parameter file then (UNREAD), and the block
+    # runs' figures still stand
     for mode, e in MODES.items():
         run_deck(deck_boost_end(e), f"bend_{e}")
         w = dat(f"bend_{e}.dat", ["out", "boost"])
         bt, bv = w["boost"]
         t_f = m.first_edge(bt, bv, ENV["vddd"] / 2, False, after=STEP_AT, name="BOOST")
         ot, ov = w["out"]
-        p[f"tau_boost_{mode}_s"] = boost_decay(
-            ot, ov, t_f, 0.3 + 0.8 * span, levels,
-            [p[f"sr_{mode}_normal_rise_{k}_vps"] for k in range(len(levels))],
-            [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
+        try:
+            p[f"tau_boost_{mode}_s"] = boost_decay(
+                ot, ov, t_f, 0.3 + 0.8 * span, levels,
+                [p[f"sr_{mode}_normal_rise_{k}_vps"] for k in range(len(levels))],
+                [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
+        except m.MeasureError as err:
+            UNREAD.append(f"tau_boost_{mode}_s: {err}")
     # BUFOUT's closed-loop output inductance at the three common modes
     for cm, pos in CMS.items():
         for mode, e in MODES.items():
@@ -670,7 +675,10 @@ def block_runs():
         # the model's restart meets an input error of volts: M3's latency follows the wake delay
         p[f"t_wake_{mode}_s"] = max(wake_delay(ot, ov, t_pd, target, levels, rates)
                                     - max(p[f"lat_{mode}_normal_{d}_s"], 0.0), 0.0)
-    return {k: p[k] for k in param_names()}
+    return {k: p[k] for k in param_names() if k in p}
+
+
+UNREAD = []   # parameters the block runs could not establish, with the reason
 
 
 def interp(x, xs, ys):
@@ -753,6 +761,19 @@ def main():
     t_start = time.time()
     try:
         params = block_runs()
+    except m.MeasureError as e:
+        m.main_error(str(e))
+    report_params(params)
+    if UNREAD:
+        # a parameter that cannot be read leaves the model without a file: the sequencer's bench
+        # (--params-only) fails; the whole bench prints no settle_err_pct, so model_agreement has no value
+        for u in UNREAD:
+            print(f"* measure error: {u}")
+        if params_only:
+            m.main_error("parameters not established: " + "; ".join(UNREAD))
+        print("* no parameter file and no settle_err_pct at this corner")
+        return
+    try:
         ppath = os.path.join(ENV["dir"], "channel_params.txt")
         write_params(ppath, params, [f"channel model parameters, corner {ENV['corner']}, VDDA {ENV['vdd']} V, "
                                      f"from the block runs of benches/model.py (SI units)"])
@@ -760,7 +781,6 @@ def main():
     except m.MeasureError as e:
         m.main_error(str(e))
     print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
-    report_params(params)
     if params_only:
         return
     # the settle stimulus on both: a failed simulation fails the bench; a column that does not settle in
@@ -811,8 +831,9 @@ def boost_ratio(p, mode, k=BOOST_LEVEL):
     return min(ratios)
 
 
-def report_params(p):
-    """The main parameters as figures with units in their names."""
+def report_params(params):
+    """The main parameters as figures with units in their names (those the block runs established)."""
+    p = params
     mid = BOOST_LEVEL
     for mode in MODES:
         for bo in BOOSTS:
@@ -825,7 +846,8 @@ def report_params(p):
     for d in ("rise", "fall"):
         m.say(f"lat_fast_boost_{d}_ns", 1e9 * p[f"lat_fast_boost_{d}_s"])
     for mode in MODES:
-        m.say(f"tau_boost_{mode}_ns", 1e9 * p[f"tau_boost_{mode}_s"])
+        if f"tau_boost_{mode}_s" in p:
+            m.say(f"tau_boost_{mode}_ns", 1e9 * p[f"tau_boost_{mode}_s"])
     for cm in CMS:
         m.say(f"lout_fast_normal_{cm}_uh", 1e6 * p[f"lout_fast_normal_{cm}_h"])
     m.say("ron_max_kohm", 1e-3 * max(p[f"ron_{k}_ohm"] for k in range(RON_N)))
