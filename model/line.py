@@ -184,8 +184,8 @@ def write_doc(results, benches, failures, started, minutes, workers):
                     failures.append(f"{c}: model_agreement missed, settle_err_pct {x:.2f} % {d} "
                                     f"(at most {AGREEMENT_PCT:g} %)")
             if len(e) == 2 and len(tr) == 2 and len(tf) == 2:
-                L.append(f"{c:<9}  {e[0]:<18.2f}  {e[1]:<18.2f}  {tr[0]:.4f} / {tr[1]:.4f}      "
-                         f"{tf[0]:.4f} / {tf[1]:.4f}")
+                rise, fall = f"{tr[0]:.4f} / {tr[1]:.4f}", f"{tf[0]:.4f} / {tf[1]:.4f}"
+                L.append(f"{c:<9}  {e[0]:<18.2f}  {e[1]:<18.2f}  {rise:<20}  {fall}")
             else:
                 failures.append(f"{c}: the model bench gave no settle_err_pct (a column out of its band "
                                 "at its window's end, see its command.log)")
