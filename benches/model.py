@@ -2,13 +2,19 @@
 
 At the corner signoff gives, block runs of the whole channel (spice/channel.spice with its cells, logic pins
 from kit buffers, trim pins from kit tie cells, as every bench) give the model's parameters:
-  slew    every select open, BOOST held high or low, fast and economy: VIN steps 0.3 V -> VDDA-0.3 V and
-          back; BUFOUT's rate at 18 levels, each direction (M3)
+  slew    every select open, fast and economy, BOOST held low, or with a line's boost history: the
+          previous slot's boost window, then high from 10 ns before each step through it; VIN steps
+          0.3 V -> VDDA-0.3 V and back; BUFOUT's rate at 18 levels, each direction, and its latency,
+          the delay before it slews (M3)
+  boost   every select open, BOOST falling 100 ns (economy 200 ns) into a rising step: the time constant
+  end     of the boosted rate's decay to the normal one (M3)
+  zout    every select open, the loop closed, AC current into BUFOUT at cmpos 0, 0.5, 1, both modes, boost
+          on and off: BUFOUT's closed-loop output inductance at 1 MHz (M5)
   drive   BUFOUT held at mid-scale by the bench, VIN at either end of the code range: the current the
           output stage sources and sinks, boost on and off, both modes (M5)
   loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes: the loop's
           unity-gain frequency by Tian's double injection (M2)
-  ron     PD high, SEL1 on, COL1 held at 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
+  ron     PD high, SEL1 on, COL1 swept over 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
   offset  benches/offset.sp at cmpos 0, 0.5, 1 (M1)
   wake    every select open: PD falls after 2 us of power-down with VIN at mid-scale; the time until
           BUFOUT is halfway to mid-scale, less the time the slew table takes over that half (M4)
@@ -34,7 +40,6 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure as m  # noqa: E402
-import post_loop  # noqa: E402
 import post_settle  # noqa: E402
 
 ROOT = os.environ.get("SIGNOFF_ROOT", os.path.dirname(HERE))
@@ -46,6 +51,8 @@ RON_I = 20e-6                                     # A, the test current of the R
 CMS = {"lo": 0.0, "mid": 0.5, "hi": 1.0}          # cmpos of the loop and offset runs
 MODES = {"fast": 0, "eco": 1}
 BOOSTS = {"normal": 0, "boost": 1}
+V_STEP = 0.1                                      # V: an input error this large is a step (M3)
+LAT_FRAC = 0.1                                    # latency timed at 0.1 of the range into the step
 SIM_TIMEOUT = 1800                                # s, one ngspice or vvp run
 
 
@@ -100,6 +107,10 @@ def param_names():
         for mode in MODES:
             for bo in BOOSTS:
                 names.append(f"ugf_{mode}_{bo}_{cm}_hz")
+    for cm in CMS:
+        for mode in MODES:
+            for bo in BOOSTS:
+                names.append(f"lout_{mode}_{bo}_{cm}_h")
     for k in range(len(SR_FRACS)):
         names.append(f"sr_level_{k}_v")
         for mode in MODES:
@@ -107,10 +118,13 @@ def param_names():
                 names += [f"sr_{mode}_{bo}_rise_{k}_vps", f"sr_{mode}_{bo}_fall_{k}_vps"]
     for mode in MODES:
         for bo in BOOSTS:
+            names += [f"lat_{mode}_{bo}_rise_s", f"lat_{mode}_{bo}_fall_s"]
+    for mode in MODES:
+        for bo in BOOSTS:
             names += [f"ilim_{mode}_{bo}_src_a", f"ilim_{mode}_{bo}_snk_a"]
     for k in range(RON_N):
         names += [f"ron_level_{k}_v", f"ron_{k}_ohm"]
-    names += ["t_wake_fast_s", "t_wake_eco_s"]
+    names += ["tau_boost_fast_s", "tau_boost_eco_s", "t_wake_fast_s", "t_wake_eco_s"]
     return names
 
 
@@ -148,6 +162,53 @@ def slew_from_rate(rate, lin):
     return 0.5 * (lo + hi)
 
 
+def latency(t, v, lt, lv, t0, level, levels, rates, v_step=None):
+    """Slew latency (s) of M3: BUFOUT's crossing of `level`, less the time the slew table takes from where
+    BUFOUT stood to `level`, less the moment the tap had moved V_STEP away from BUFOUT (the model's step).
+    t, v: BUFOUT; lt, lv: the tap's level; the step starts after t0."""
+    v_step = V_STEP if v_step is None else v_step
+    v0 = m.value_at(t, v, t0)
+    rising = level > v0
+    ref = m.first_edge(lt, lv, v0 + v_step if rising else v0 - v_step, rising, after=t0, name="the tap")
+    cross = m.first_edge(t, v, level, rising, after=t0, name="BUFOUT")
+    return cross - ref - travel_time(v0, level, levels, rates)
+
+
+def boost_decay(t, v, t_f, v_stop, levels, sr_normal, sr_boost, dt=10e-9):
+    """Time constant (s) of the boosted rate's decay after BOOST falls at t_f: the share
+    x = (rate - SR_normal(v)) / (SR_boost(v) - SR_normal(v)) of BUFOUT's rising rate, clipped to 0..1,
+    integrated from t_f until BUFOUT reaches v_stop (for x = exp(-t / tau) the integral is tau)."""
+    total = 0.0
+    tt = t_f
+    v_f = m.value_at(t, v, t_f)
+    if v_f >= v_stop:
+        raise m.MeasureError(f"BUFOUT is at {v_f:.3f} V as BOOST falls, past {v_stop:.3f} V: no decay to read")
+    while True:
+        a, b = m.value_at(t, v, tt), m.value_at(t, v, tt + dt)
+        if b >= v_stop:
+            break
+        rate = (b - a) / dt
+        vm = 0.5 * (a + b)
+        n_, b_ = interp(vm, levels, sr_normal), interp(vm, levels, sr_boost)
+        if b_ <= n_:
+            raise m.MeasureError(f"the boosted rate is not above the normal one at {vm:.3f} V")
+        total += min(max((rate - n_) / (b_ - n_), 0.0), 1.0) * dt
+        tt += dt
+    if tt == t_f:
+        raise m.MeasureError("BUFOUT passed the end of the decay window at once")
+    return total
+
+
+def inductance_at(freqs, re, im, f0):
+    """L (H) = Im Z / (2 pi f) at f0 (which must be a point of the sweep) of an impedance Z = re + j im."""
+    for f, a, b in zip(freqs, re, im):
+        if abs(f - f0) <= 1e-6 * f0:
+            if b <= 0:
+                raise m.MeasureError(f"Z = {a:.4g} {b:+.4g}j Ohm at {f0:.4g} Hz is not inductive")
+            return b / (2 * math.pi * f)
+    raise m.MeasureError(f"no point at {f0:.4g} Hz in the impedance sweep")
+
+
 def ron_from_sweep(v_plus, v_minus, current):
     """Ron (Ohm) at each level from BUFOUT's voltage with +current and -current into it."""
     if len(v_plus) != len(v_minus) or not v_plus:
@@ -161,6 +222,33 @@ def ron_from_sweep(v_plus, v_minus, current):
             raise m.MeasureError(f"Ron {r!r} Ohm: the gate is not closed or the sweep is swapped")
         out.append(r)
     return out
+
+
+def loop_gain(run_v, run_i):
+    """(freqs, T) from the loop bench's two injection runs, as benches/post_loop.py reads them."""
+    f_v, re_v = run_v["re"]
+    _, im_v = run_v["im"]
+    f_i, re_i = run_i["re"]
+    _, im_i = run_i["im"]
+    if f_v != f_i:
+        raise m.MeasureError("the two injection runs have different frequencies")
+    return f_v, [m.tian_loop_gain(complex(a, b), -complex(c, d)) for a, b, c, d in zip(re_v, im_v, re_i, im_i)]
+
+
+def closed_loop_bw(freqs, loop):
+    """The unity-gain follower's -3 dB frequency (Hz) from its loop gain T(f): the first frequency at which
+    |T / (1 + T)| falls through 1/sqrt(2), interpolated on log f. For T = f_u / (j f) it is f_u."""
+    if len(freqs) != len(loop) or len(freqs) < 2:
+        raise m.MeasureError("loop gain record too short or mismatched")
+    mag = [abs(t / (1 + t)) for t in loop]
+    if mag[0] < 0.9:
+        raise m.MeasureError(f"closed-loop gain {mag[0]:.3g} at the lowest frequency: no follower")
+    lim = 1 / math.sqrt(2)
+    for i in range(1, len(freqs)):
+        if mag[i - 1] >= lim > mag[i]:
+            r = (mag[i - 1] - lim) / (mag[i - 1] - mag[i])
+            return math.exp(math.log(freqs[i - 1]) + r * (math.log(freqs[i]) - math.log(freqs[i - 1])))
+    raise m.MeasureError("the closed-loop gain never falls through -3 dB in the swept range")
 
 
 def travel_time(v0, v1, levels, rates, n=200):
@@ -268,12 +356,47 @@ PINS = "+ SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 BOOST P
 COLS = "COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12"
 
 
-def deck_slew(mode, boost, t_half):
-    """Every select open, BOOST held: VIN 0.3 -> VDDA-0.3 V at 1 us, back at 1 us + t_half."""
-    t1, t2 = 1e-6, 1e-6 + t_half
+BOOST_LEAD = 10e-9   # s: BOOST rises with s_latch, 10 ns before the tap moves (architecture.md, Timing)
+SLOT_S = 1.2e-6      # s, a fast slot (economy: twice); BOOST is high for its first 0.4
+STEP_AT = 3e-6       # s, the rising step; the falling one t_half later
+
+
+def boost_pwl(edges):
+    """A 0/VDDD PWL for the BOOST buffer's input from [(t_rise, t_fall)] pulses with 1 ns edges."""
+    pts = ["0 0"]
+    for tr, tf in edges:
+        pts += [f"{tr:.6g} 0", f"{tr + 1e-9:.6g} {{vddd}}", f"{tf:.6g} {{vddd}}", f"{tf + 1e-9:.6g} 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def slew_boost_edges(mode, t_half, t1=STEP_AT):
+    """BOOST in the boost runs: before each step, the previous slot's boost window (0.4 of a slot, ending
+    0.6 slot before the step), then high from 10 ns before the step (as in a slot) until halfway to the
+    next step, so the boosted rate is read over the whole swing with the boost history of a line."""
+    slot = SLOT_S * (1 + mode)
+    t2 = t1 + t_half
+    out = []
+    for ts, t_end in ((t1, t1 + t_half / 2), (t2, t2 + t_half)):
+        out.append((ts - BOOST_LEAD - slot, ts - BOOST_LEAD - 0.6 * slot))
+        out.append((ts - BOOST_LEAD, t_end))
+    if any(b <= a for a, b in out) or any(c <= b for (_, b), (c, _) in zip(out, out[1:])):
+        raise m.MeasureError("boost pulses of the slew run overlap")
+    return out
+
+
+def deck_slew(mode, boost, t_half, t1=STEP_AT):
+    """Every select open: VIN 0.3 -> VDDA-0.3 V at t1, back at t2 = t1 + t_half (20 ns edges).
+    boost = 0: BOOST held low; boost = 1: BOOST as slew_boost_edges."""
+    t2 = t1 + t_half
+    pins = inline(CHANNEL_INCLUDES)
+    fixed = "Va_boost a_boost 0 {p_boost*vddd}"
+    if fixed not in pins:
+        raise m.MeasureError("benches/inc/static_pins.spice has no BOOST source to template")
+    if boost:
+        pins = pins.replace(fixed, f"Va_boost a_boost 0 {boost_pwl(slew_boost_edges(mode, t_half, t1))}")
     return f"""model slew: BUFOUT with every select open, VIN full-scale up and down, mode {mode}, boost {boost}
 {head()}
-{inline(CHANNEL_INCLUDES)}
+{pins}
 .param p_sel1=0 p_boost={boost} p_eco={mode}
 {SUPPLIES}Vpd a_pd 0 0
 Vlvl lvl 0 PWL(0 0.3 {t1} 0.3 {t1 + 20e-9} {{vdd-0.3}} {t2} {{vdd-0.3}} {t2 + 20e-9} 0.3)
@@ -283,8 +406,64 @@ XDUT VDDA VDDD VSS VIN {COLS}
 .control
 set num_threads=1
 save v(xdut.bufout) v(lvl)
-tran 2n {t2 + t_half}
+tran 5n {t2 + t_half}
 wrdata slew_{mode}_{boost}.dat v(xdut.bufout) v(lvl)
+.endc
+.end
+"""
+
+
+BOOST_END_AFTER = 100e-9   # s: in the boost-end run, BOOST falls this long into a fast step (economy: twice)
+
+
+def deck_boost_end(mode, t1=STEP_AT):
+    """Every select open: VIN 0.3 -> VDDA-0.3 V at t1 with the previous slot's boost window, BOOST high from
+    10 ns before the step and falling BOOST_END_AFTER (x2 in economy) into it, while BUFOUT still slews."""
+    slot = SLOT_S * (1 + mode)
+    t_off = t1 + BOOST_END_AFTER * (1 + mode)
+    pins = inline(CHANNEL_INCLUDES)
+    fixed = "Va_boost a_boost 0 {p_boost*vddd}"
+    edges = [(t1 - BOOST_LEAD - slot, t1 - BOOST_LEAD - 0.6 * slot), (t1 - BOOST_LEAD, t_off)]
+    pins = pins.replace(fixed, f"Va_boost a_boost 0 {boost_pwl(edges)}")
+    t_end = t1 + 3e-6 * (1 + mode)
+    return f"""model boost end: BUFOUT with every select open, BOOST falling during a full-scale rising step, mode {mode}
+{head()}
+{pins}
+.param p_sel1=0 p_boost=1 p_eco={mode}
+{SUPPLIES}Vpd a_pd 0 0
+Vlvl lvl 0 PWL(0 0.3 {t1} 0.3 {t1 + 20e-9} {{vdd-0.3}})
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} channel
+.control
+set num_threads=1
+save v(xdut.bufout) v(BOOST)
+tran 5n {t_end}
+wrdata bend_{mode}.dat v(xdut.bufout) v(BOOST)
+.endc
+.end
+"""
+
+
+ZOUT_F = 1e6   # Hz: BUFOUT's closed-loop output inductance read here, inside the loop's bandwidth
+
+
+def deck_zout(mode, boost, cmpos):
+    """Every select open, the loop closed (FB on BUFOUT), 1 A AC into BUFOUT: its closed-loop impedance."""
+    return f"""model zout: BUFOUT's closed-loop output impedance, every select open, mode {mode}, boost {boost}, cmpos {cmpos}
+{head()}
+{inline(CHANNEL_INCLUDES)}
+.param p_sel1=0 p_boost={boost} p_eco={mode}
+{SUPPLIES}Vpd a_pd 0 0
+Vlvl lvl 0 {{0.3+{cmpos}*(vdd-0.6)}}
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} BUFOUT BUFOUT channel_open
+Iinj 0 BUFOUT DC 0 AC 1
+.control
+set num_threads=1
+ac dec 10 {ZOUT_F / 10:.6g} {ZOUT_F * 10:.6g}
+wrdata zout_{mode}_{boost}_{cmpos}.dat real(v(BUFOUT)) imag(v(BUFOUT))
 .endc
 .end
 """
@@ -320,7 +499,6 @@ set num_threads=1
 
 def deck_ron(levels):
     """PD high, SEL1 on, COL1 held at each level, +-RON_I into BUFOUT."""
-    lv = " ".join(f"{x:.6f}" for x in levels)
     return f"""model ron: the closed demultiplexer gate's resistance against its level (PD high, SEL1 on)
 {head()}
 {inline(CHANNEL_INCLUDES)}
@@ -334,17 +512,11 @@ Vcol COL1 0 0.3
 Itest 0 BUFOUT {RON_I}
 .control
 set num_threads=1
-foreach lv {lv}
-  alter Vcol dc=$lv
-  alter Itest dc={RON_I}
-  op
-  let vp = v(BUFOUT)
-  echo "ron_vp = $&vp"
-  alter Itest dc={-RON_I}
-  op
-  let vm = v(BUFOUT)
-  echo "ron_vm = $&vm"
-end
+dc Vcol {levels[0]:.6f} {levels[-1] + 1e-6:.6f} {levels[1] - levels[0]:.6f}
+wrdata ron_p.dat v(BUFOUT)
+alter Itest dc={-RON_I}
+dc Vcol {levels[0]:.6f} {levels[-1] + 1e-6:.6f} {levels[1] - levels[0]:.6f}
+wrdata ron_m.dat v(BUFOUT)
 .endc
 .end
 """
@@ -364,7 +536,7 @@ XDUT VDDA VDDD VSS VIN {COLS}
 .control
 set num_threads=1
 save v(xdut.bufout) v(PD)
-tran 2n {t_end}
+tran 5n {t_end}
 wrdata wake_{mode}.dat v(xdut.bufout) v(PD)
 .endc
 .end
@@ -417,9 +589,8 @@ def block_runs():
                 run_deck(from_bench("loop.sp", {"cmpos": pos, "column": 0, "boost": b, "eco": e},
                                     renames=[("loop_v.dat", f"loop_v_{tag}.dat"),
                                              ("loop_i.dat", f"loop_i_{tag}.dat")]), f"loop_{tag}")
-                _, ugf = post_loop.loop_figures(dat(f"loop_v_{tag}.dat", ["re", "im"]),
-                                                dat(f"loop_i_{tag}.dat", ["re", "im"]))
-                p[f"ugf_{mode}_{bo}_{cm}_hz"] = ugf
+                p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
+                                                                         dat(f"loop_i_{tag}.dat", ["re", "im"])))
     # slew: rates at the table's levels, each turned into M3's SR with the single pole at that level
     levels = [0.3 + f * span for f in SR_FRACS]
     for k, lv in enumerate(levels):
@@ -430,13 +601,40 @@ def block_runs():
             run_deck(deck_slew(e, b, t_half), f"slew_{e}_{b}")
             w = dat(f"slew_{e}_{b}.dat", ["out", "lvl"])
             t, v = w["out"]
-            t1, t2 = 1e-6, 1e-6 + t_half
+            t1, t2 = STEP_AT, STEP_AT + t_half
             for k, lv in enumerate(levels):
                 fu = interp(lv, [p[f"cm_{c}_v"] for c in CMS], [p[f"ugf_{mode}_{bo}_{c}_hz"] for c in CMS])
                 r = rate_at(t, v, lv, SR_HALF * span, True, t1, t2)
                 p[f"sr_{mode}_{bo}_rise_{k}_vps"] = slew_from_rate(r, 2 * math.pi * fu * (vdda - 0.3 - lv))
                 f_ = rate_at(t, v, lv, SR_HALF * span, False, t2, t2 + t_half)
                 p[f"sr_{mode}_{bo}_fall_{k}_vps"] = slew_from_rate(f_, 2 * math.pi * fu * (lv - 0.3))
+            lt, lv_ = w["lvl"]
+            for d, ts, lat_level in (("rise", t1, 0.3 + LAT_FRAC * span), ("fall", t2, vdda - 0.3 - LAT_FRAC * span)):
+                rates = [p[f"sr_{mode}_{bo}_{d}_{k}_vps"] for k in range(len(levels))]
+                p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - 5e-9, lat_level, levels, rates)
+    # the end of boost: the boosted rate's decay after BOOST falls in a rising step. A boost that does not
+    # raise the rate has no decay to read: the model has no parameter file then (UNREAD), and the block
+    # runs' figures still stand
+    for mode, e in MODES.items():
+        run_deck(deck_boost_end(e), f"bend_{e}")
+        w = dat(f"bend_{e}.dat", ["out", "boost"])
+        bt, bv = w["boost"]
+        t_f = m.first_edge(bt, bv, ENV["vddd"] / 2, False, after=STEP_AT, name="BOOST")
+        ot, ov = w["out"]
+        try:
+            p[f"tau_boost_{mode}_s"] = boost_decay(
+                ot, ov, t_f, 0.3 + 0.8 * span, levels,
+                [p[f"sr_{mode}_normal_rise_{k}_vps"] for k in range(len(levels))],
+                [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
+        except m.MeasureError as err:
+            UNREAD.append(f"tau_boost_{mode}_s: {err}")
+    # BUFOUT's closed-loop output inductance at the three common modes
+    for cm, pos in CMS.items():
+        for mode, e in MODES.items():
+            for bo, b in BOOSTS.items():
+                run_deck(deck_zout(e, b, pos), f"zout_{e}_{b}_{pos}")
+                w = dat(f"zout_{e}_{b}_{pos}.dat", ["re", "im"])
+                p[f"lout_{mode}_{bo}_{cm}_h"] = inductance_at(w["re"][0], w["re"][1], w["im"][1], ZOUT_F)
     # output drive
     log = run_deck(deck_drive(), "drive")
     for mode, e in MODES.items():
@@ -450,8 +648,14 @@ def block_runs():
             p[f"ilim_{mode}_{bo}_snk_a"] = snk
     # the gate's Ron
     rl = [0.3 + k * span / (RON_N - 1) for k in range(RON_N)]
-    log = run_deck(deck_ron(rl), "ron")
-    ron = ron_from_sweep(parse_echo(log, "ron_vp", "ron"), parse_echo(log, "ron_vm", "ron"), RON_I)
+    run_deck(deck_ron(rl), "ron")
+    sweeps = []
+    for name in ("ron_p.dat", "ron_m.dat"):
+        lv, vb = dat(name, ["bufout"])["bufout"]
+        if len(lv) != RON_N or any(abs(a - b) > 1e-6 for a, b in zip(lv, rl)):
+            raise m.MeasureError(f"ron: {name} swept {lv}, expected {rl}")
+        sweeps.append(vb)
+    ron = ron_from_sweep(sweeps[0], sweeps[1], RON_I)
     if len(ron) != RON_N:
         raise m.MeasureError(f"ron: {len(ron)} levels, expected {RON_N}")
     for k, (lv, r) in enumerate(zip(rl, ron)):
@@ -468,8 +672,13 @@ def block_runs():
         target = m.code_level(128, vdda)
         d = "rise" if target > v0 else "fall"
         rates = [p[f"sr_{mode}_normal_{d}_{k}_vps"] for k in range(len(levels))]
-        p[f"t_wake_{mode}_s"] = wake_delay(ot, ov, t_pd, target, levels, rates)
-    return {k: p[k] for k in param_names()}
+        # the model's restart meets an input error of volts: M3's latency follows the wake delay
+        p[f"t_wake_{mode}_s"] = max(wake_delay(ot, ov, t_pd, target, levels, rates)
+                                    - max(p[f"lat_{mode}_normal_{d}_s"], 0.0), 0.0)
+    return {k: p[k] for k in param_names() if k in p}
+
+
+UNREAD = []   # parameters the block runs could not establish, with the reason
 
 
 def interp(x, xs, ys):
@@ -552,13 +761,32 @@ def main():
     t_start = time.time()
     try:
         params = block_runs()
+    except m.MeasureError as e:
+        m.main_error(str(e))
+    report_params(params)
+    if UNREAD:
+        # a parameter that cannot be read leaves the model without a file: the sequencer's bench
+        # (--params-only) fails; the whole bench prints no settle_err_pct, so model_agreement has no value
+        for u in UNREAD:
+            print(f"* measure error: {u}")
+        if params_only:
+            m.main_error("parameters not established: " + "; ".join(UNREAD))
+        print("* no parameter file and no settle_err_pct at this corner")
+        return
+    try:
         ppath = os.path.join(ENV["dir"], "channel_params.txt")
         write_params(ppath, params, [f"channel model parameters, corner {ENV['corner']}, VDDA {ENV['vdd']} V, "
                                      f"from the block runs of benches/model.py (SI units)"])
         read_params(ppath)
-        print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
-        if params_only:
-            return
+    except m.MeasureError as e:
+        m.main_error(str(e))
+    print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
+    if params_only:
+        return
+    # the settle stimulus on both: a failed simulation fails the bench; a column that does not settle in
+    # its slot (R5) leaves settle_err_pct without a value, which fails model_agreement, and the block
+    # runs' figures above still stand
+    try:
         t0 = time.time()
         run_deck(from_bench("settle.sp", {"eco": 0}, renames=[("settle.dat", "xtor_settle.dat")]),
                  "xtor_settle")
@@ -568,11 +796,17 @@ def main():
         run_model(vvp, ENV["dir"], ppath, settle_stim(ENV["vdd"], ENV["vddd"]), "model_settle",
                   wave=os.path.join(ENV["dir"], "model_settle.dat"), tstop_ns=SETTLE_TSTOP_NS)
         t_m = time.time() - t0
-        xt = post_settle.settle_figures(dat("xtor_settle.dat", SETTLE_NAMES), ENV["vdd"], ENV["vddd"])
-        mo = post_settle.settle_figures(dat("model_settle.dat", SETTLE_NAMES), ENV["vdd"], ENV["vddd"])
+        xw = dat("xtor_settle.dat", SETTLE_NAMES)
+        mw = dat("model_settle.dat", SETTLE_NAMES)
     except m.MeasureError as e:
         m.main_error(str(e))
     print(f"* transistor settle run {t_x:.0f} s, model settle run {t_m:.1f} s")
+    try:
+        xt = post_settle.settle_figures(xw, ENV["vdd"], ENV["vddd"])
+        mo = post_settle.settle_figures(mw, ENV["vdd"], ENV["vddd"])
+    except m.MeasureError as e:
+        print(f"* measure error: {e}: no settle_err_pct (model_agreement has no value at this corner)")
+        return
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
         print(f"* slot {k} ({post_settle.SLOTS[k][1]}): transistors {tx:.4f} us, model {tm:.4f} us")
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
@@ -580,7 +814,6 @@ def main():
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
         m.say(f"t_xtor_{post_settle.SLOTS[k][1]}_us", tx)
         m.say(f"t_model_{post_settle.SLOTS[k][1]}_us", tm)
-    report_params(params)
 
 
 BOOST_LEVEL = len(SR_FRACS) // 2 - 1   # the slew table's level at mid-scale (0.45 of the code range)
@@ -598,8 +831,9 @@ def boost_ratio(p, mode, k=BOOST_LEVEL):
     return min(ratios)
 
 
-def report_params(p):
-    """The main parameters as figures with units in their names."""
+def report_params(params):
+    """The main parameters as figures with units in their names (those the block runs established)."""
+    p = params
     mid = BOOST_LEVEL
     for mode in MODES:
         for bo in BOOSTS:
@@ -609,6 +843,13 @@ def report_params(p):
         m.say("boost_ratio", boost_ratio(p, mode))
     for cm in CMS:
         m.say(f"ugf_fast_normal_{cm}_mhz", 1e-6 * p[f"ugf_fast_normal_{cm}_hz"])
+    for d in ("rise", "fall"):
+        m.say(f"lat_fast_boost_{d}_ns", 1e9 * p[f"lat_fast_boost_{d}_s"])
+    for mode in MODES:
+        if f"tau_boost_{mode}_s" in p:
+            m.say(f"tau_boost_{mode}_ns", 1e9 * p[f"tau_boost_{mode}_s"])
+    for cm in CMS:
+        m.say(f"lout_fast_normal_{cm}_uh", 1e6 * p[f"lout_fast_normal_{cm}_h"])
     m.say("ron_max_kohm", 1e-3 * max(p[f"ron_{k}_ohm"] for k in range(RON_N)))
     m.say("ilim_src_ma", 1e3 * p["ilim_fast_boost_src_a"])
     m.say("ilim_snk_ma", 1e3 * p["ilim_fast_boost_snk_a"])

@@ -3,14 +3,18 @@ figures read from a run's logs, the worst value and its verdict in both orders, 
 missing or garbled figures, which must fail."""
 
 import copy
+import importlib.util
 import os
 import sys
 
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "crossings"))
-import run as cx  # noqa: E402
+# loaded under its own name: flow/run.py and crossings/run.py are both "run"
+_spec = importlib.util.spec_from_file_location("crossings_run", os.path.join(HERE, "..", "crossings", "run.py"))
+cx = importlib.util.module_from_spec(_spec)
+sys.modules["crossings_run"] = cx
+_spec.loader.exec_module(cx)
 
 
 @pytest.fixture(scope="module")

@@ -2,14 +2,18 @@
 violation count against its DRC report, antenna pins, and the route figure's worst over corners; missing
 or garbled reports must fail."""
 
+import importlib.util
 import os
 import sys
 
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "flow"))
-import run as fl  # noqa: E402
+# loaded under its own name: flow/run.py and crossings/run.py are both "run"
+_spec = importlib.util.spec_from_file_location("flow_run", os.path.join(HERE, "..", "flow", "run.py"))
+fl = importlib.util.module_from_spec(_spec)
+sys.modules["flow_run"] = fl
+_spec.loader.exec_module(fl)
 
 STA = """corner slow
            29.729   slack (MET)
