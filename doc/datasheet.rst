@@ -3,7 +3,7 @@ metslew: 5 V output channel of a mobile LCD source driver (SKY130)
 =====================================================================
 
 Reference manual of the IP. Every figure in it names the run that made it; the parameter table and the
-plots are generated from one whole run (`Parameters`_).
+plots are generated from one whole run (`Parameter table`_).
 
 What it is
 ==========
@@ -30,7 +30,7 @@ xschem/tgate.sch           one demultiplexer gate
 spice/demux12.spice        1:12 demultiplexer
 spice/channel.spice        the channel: ``channel`` (and ``channel_open`` with the feedback cut, for the loop bench)
 rtl/slot_seq.sv            slot sequencer (25 MHz)
-model/channel_model.sv     real-number model of the channel (`Real-number model`_)
+model/channel_model.sv     real-number model of the channel (`The channel's real-number model`_)
 =========================  =============================================================================
 
 Block diagram
@@ -111,19 +111,19 @@ Sequencer timing
 
 One line, counted in clocks of 40 ns from the clock edge that samples line_start high (edge 0):
 
-============================  =====================  =====================  ==================================
-Event                         Fast (N = 30)          Economy (N = 60)       Note
-============================  =====================  =====================  ==================================
-pd falls                      edge 1                 edge 1                 eco_q loaded at edge 0
-wake (every select open)      80 clocks, 3.2 us      80 clocks, 3.2 us      bias and buffer restart
-slot k starts                 edge 81 + (k-1) N      edge 81 + (k-1) N      N clocks a slot: 1.2 / 2.4 us
-s_latch                       clock 0 of the slot    clock 0 of the slot    one clock high
-boost                         clocks 0..11 (0.48 us) clocks 0..23 (0.96 us) 0.4 of the slot
-sel[k]                        clocks 0..28           clocks 0..58           opens one clock before the next slot
-every select open             clock 29               clock 59               break before make: 40 ns
-pd rises                      edge 441               edge 801               blanking until the next line_start
-line length                   441 clocks, 17.64 us   801 clocks, 32.04 us   edge 0 to pd high
-============================  =====================  =====================  ==================================
+==========================  =======================  =======================  ======================================
+Event                       Fast (N = 30)            Economy (N = 60)         Note
+==========================  =======================  =======================  ======================================
+pd falls                    edge 1                   edge 1                   eco_q loaded at edge 0
+wake (every select open)    80 clocks, 3.2 us        80 clocks, 3.2 us        bias and buffer restart
+slot k starts               edge 81 + (k-1) N        edge 81 + (k-1) N        N clocks a slot: 1.2 / 2.4 us
+s_latch                     clock 0 of the slot      clock 0 of the slot      one clock high
+boost                       clocks 0..11, 0.48 us    clocks 0..23, 0.96 us    0.4 of the slot
+sel[k]                      clocks 0..28             clocks 0..58             opens one clock before the next slot
+every select open           clock 29                 clock 59                 break before make: 40 ns
+pd rises                    edge 441                 edge 801                 blanking until the next line_start
+line length                 441 clocks, 17.64 us     801 clocks, 32.04 us     edge 0 to pd high
+==========================  =======================  =======================  ======================================
 
 ::
 
@@ -136,8 +136,8 @@ line length                   441 clocks, 17.64 us   801 clocks, 32.04 us   edge
    sel[1]     ________________________________________________|~~~~~~~~~~ ...
                                        <-- slot 1, N clocks --><-- slot 2
 
-Parameters
-==========
+Parameter table
+===============
 
 .. include:: parameters.rst
 
@@ -168,7 +168,7 @@ What the columns are:
   the other cells' schematics. Settling is to 10 mV at the demultiplexer output for the 0.3 V to 4.7 V step
   and back (the settle bench); the current is the whole channel's average VDDA current over a line at a
   constant code (the idd bench: reference, bias generator and buffer). The enhanced column is from the run
-  named under `Parameters`_. The BOOST-held-low column is from `make compare` (the settle bench with BOOST
+  named under `Parameter table`_. The BOOST-held-low column is from `make compare` (the settle bench with BOOST
   held low and 2.4 us slots at fast bias, so that the plain settling time is measured rather than cut off by
   the 1.2 us slot; the idd bench with BOOST held low) on the same netlists, run at commit 7a62dbf on
   2026-12-23.
@@ -181,14 +181,40 @@ What the columns are:
 Curves
 ======
 
-PLOTS
+The plots are made by ``make plots RUN=COMMIT`` (doc/plots.py, matplotlib) from the whole run named under
+`Parameter table`_; each says in its caption that it is generated, by which script and from which run.
 
-Real-number model
-=================
+.. figure:: img/settle.png
+
+   Fast-mode settling at the demultiplexer output, COL2 rising and COL3 falling, at tt, ss_cold and
+   ff_hot, with the 10 mV band (settle bench; extracted buffer).
+
+.. figure:: img/loop.png
+
+   Loop gain and phase of the channel at the three common modes, and of the drawn buffer alone (loop and
+   buffer_loop benches).
+
+.. figure:: img/trim.png
+
+   The trimmed reference current over temperature at each corner, with the 0.94-1.06 uA window (trim
+   bench).
+
+.. figure:: img/offset.png
+
+   Input offset of the fixed-seed mismatch samples at each common mode (offset bench, tt).
+
+.. figure:: img/model.png
+
+   The real-number model against the transistors: COL2 rising and COL3 falling in the model bench's
+   settle stimulus (model bench, tt).
+
+.. figure:: buffer_layout.png
+
+   The buffer's drawn core, 125 x 107 um (layout/buffer.tcl; picture by layout/picture.py).
 
 .. include:: model.rst
 
-MODEL-LINE
+.. include:: model_line.rst
 
 Sign-off status
 ===============

@@ -34,6 +34,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -293,7 +294,9 @@ def provenance(ctx, source, netlist):
 
 
 def save(plt, fig, out_dir, name, note):
-    fig.text(0.005, 0.005, note, fontsize=6, color="0.35", ha="left", va="bottom")
+    # the provenance line, wrapped to the figure's width (about 190 characters at this size)
+    fig.text(0.005, 0.005, "\n".join(textwrap.wrap(note, 190)), fontsize=6, color="0.35",
+             ha="left", va="bottom")
     path = os.path.join(out_dir, f"{name}.png")
     fig.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(fig)
@@ -325,7 +328,7 @@ def plot_settle(ctx):
         ax.grid(True, lw=0.3)
     fig.suptitle("Settling at the demultiplexer output: tt, ss_cold, ff_hot (settle bench, eco 0)",
                  fontsize=10)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.045, 1, 1))
     return save(plt, fig, ctx.out, "settle",
                 provenance(ctx, "spec/settle/*_eco_0/settle.dat",
                            ctx.netlist))
@@ -359,7 +362,7 @@ def plot_loop(ctx):
         ax.grid(True, which="both", lw=0.3)
     fig.suptitle("Loop gain at tt, SEL1 on with its column, boost off, fast mode "
                  "(loop and buffer_loop benches)", fontsize=10)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.045, 1, 1))
     return save(plt, fig, ctx.out, "loop",
                 provenance(ctx, "spec/loop/tt_*, buffer run spec/buffer_loop/tt_*",
                            ctx.netlist if ctx.buffer_netlist == ctx.netlist
@@ -391,7 +394,7 @@ def plot_trim(ctx):
     ax.legend(fontsize=7, loc="lower center")
     fig.suptitle("Trimmed reference over temperature (trim bench: trimmed at 27 C, 5.0 V)",
                  fontsize=10)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.045, 1, 1))
     return save(plt, fig, ctx.out, "trim",
                 provenance(ctx, "spec/trim/*/command.log",
                            ctx.netlist))
@@ -430,7 +433,7 @@ def plot_offset(ctx):
     axes[0].set_ylabel(f"samples (of {want or len(vos)})", fontsize=8)
     fig.suptitle(f"Input offset, mismatch samples at tt (offset bench); dashed: limits {lo:g}/"
                  f"{hi:g} mV, dotted: 3-sigma figures", fontsize=9)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.045, 1, 1))
     return save(plt, fig, ctx.out, "offset",
                 provenance(ctx, "spec/offset/tt_cmpos_*_sample_*/run.log",
                            ctx.netlist))
@@ -462,15 +465,21 @@ def plot_model(ctx):
     for k, c in (("col2", "tab:blue"), ("col3", "tab:red")):
         tx, vx = (np.array(a) for a in xtor[k])
         tm, vm = (np.array(a) for a in model[k])
-        if tm[0] > tx[0] or tm[-1] < tx[-1]:
+        # the two records end a time step apart (the model's fixed step, ngspice's last point): the
+        # difference is drawn where both exist, and a model record short by more than 1 % is an error
+        lo, hi = max(tm[0], tx[0]), min(tm[-1], tx[-1])
+        if hi - lo < 0.99 * (tx[-1] - tx[0]):
             raise PlotError(f"{where}/model_settle.dat: {k} does not span the transistors' "
                             f"record ({tx[0]:.3g}..{tx[-1]:.3g} s)")
+        both = (tx >= lo) & (tx <= hi)
         ax_v.plot(1e6 * tx, vx, color=c, lw=1.0, label=f"V({k.upper()}), transistors")
         ax_v.plot(1e6 * tm, vm, color=c, lw=1.0, ls="--", label=f"V({k.upper()}), model")
-        ax_e.plot(1e6 * tx, 1e3 * (np.interp(tx, tm, vm) - vx), color=c, lw=0.8,
+        ax_e.plot(1e6 * tx[both], 1e3 * (np.interp(tx[both], tm, vm) - vx[both]), color=c, lw=0.8,
                   label=f"{k.upper()}: model - transistors")
     ax_e.axhspan(-10, 10, color="0.85", zorder=0, label="10 mV")
     ax_e.set_ylim(-100, 100)
+    # slots 2 and 3 (1.2 us each, fast mode) and the 0.1 us after them end the record: show those
+    ax_e.set_xlim(1e6 * (tx[-1] - 2.6e-6), 1e6 * tx[-1])
     ax_v.set_ylabel("V (V)", fontsize=8)
     ax_e.set_ylabel("difference (mV)", fontsize=8)
     ax_e.set_xlabel("time (us)", fontsize=8)
@@ -480,7 +489,7 @@ def plot_model(ctx):
         ax.legend(fontsize=7, loc="upper right")
     fig.suptitle("Channel model against the transistors: COL2 rising, COL3 falling (model bench)",
                  fontsize=10)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.045, 1, 1))
     rel = os.path.relpath(where, ctx.run) if where.startswith(ctx.run) else where
     return save(plt, fig, ctx.out, "model",
                 provenance(ctx, f"{rel}/xtor_settle.dat, model_settle.dat",

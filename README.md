@@ -31,7 +31,11 @@ the other blocks are schematics.
 | ls, ls_hi | xschem/ls.sch, xschem/ls_hi.sch | cross-coupled 1.8 to 5 V shifters; ls_hi (for PD) powers up high |
 | tgate | xschem/tgate.sch | one transmission gate of the demultiplexer |
 | demux12, channel | spice/demux12.spice, spice/channel.spice | the levels above the cells: `channel` and `channel_open` (feedback cut, for the loop bench) |
-| slot_seq | rtl/slot_seq.sv, rtl/slot_seq_cosim.sv | slot sequencer and its d_cosim wrapper (Icarus) for the benches |
+| slot_seq | rtl/slot_seq.sv, rtl/slot_seq_cosim.sv | slot sequencer and its d_cosim wrapper (Icarus) for the benches; its self-checking bench tb/seq_bench_tb.sv drives the model, tb/seq_reset_tb.sv is the reset test, flow/ takes it through ORFS (sky130hd, 25 MHz) |
+| model | model/channel_model.sv | real-number SystemVerilog model of the channel (buffer, demultiplexer, 12 columns), its parameters from block runs at each corner (benches/model.py); doc/model.rst gives its equations |
+
+The datasheet, doc/datasheet.rst, is the IP's reference manual: pins, operating conditions, the sequencer's timing,
+the parameter table with min, typ and max, the comparison with the source paper, the plots and the model.
 
 ## Drawn core
 
@@ -86,13 +90,18 @@ stretch rows gate nothing. The crossings and power-up runs are recorded in doc/c
 
 ## Set up and run
 
-The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, python3, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the rest (make, patch, pytest in a virtual environment).
+The tools come with this machine's image: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD
+with ORFS under `$FLOW_HOME`, python3, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the rest
+(make, patch, and pytest and matplotlib from PyPI in a virtual environment).
 
     make sim BENCH=line          # one bench at one corner (CORNER=tt by default)
     make layout                  # the buffer's drawn core, layout/buffer.tcl -> build/layout/buffer.gds
     make test                    # what CI runs: signoff run on each configuration, the own tests, the pending list
     make crossings               # outside CI: the crossings and power-up runs, recorded in doc/crossings.rst
+    make model-line              # outside CI: every code through the model at each corner, recorded in doc/model_line.rst
+    make compare                 # outside CI: the plain buffer (BOOST held low), for the datasheet's comparison
+    make plots RUN=COMMIT        # the datasheet's plots (doc/img) from the whole run in build/signoff
+    make flow                    # the sequencer through ORFS sky130hd (also the seq_flow bench)
 
 `make help` lists the other targets. Each leaf cell's xschem schematic (xschem/CELL.sch) is its only source, with the reason
 for each size as text beside the device; `make netlists` turns them into build/netlist/CELL.spice. Benches are in benches/, their post scripts and the project's measurements
