@@ -62,3 +62,34 @@ rests near 3 mV, the model's takes twice as long (its -3 dB frequency at 0.3 V i
 11.4 uH). Tried on the same block runs: a hard slew clamp in place of M3's tanh (kept out: the slew tables
 are read for the tanh, and it moved ss_cold's falling figure early). Next: the inductance at the level of
 the tail rather than at VIN, and the output impedance's resistive part above 1 MHz.
+
+## 5. ff_hot falling: BOOST falls in the column's tail (still missed, model unchanged)
+
+Symptom: as item 4, ff_hot falling 11.4 % (model 0.663 us, transistors 0.595 us). The transistor settle
+deck of the ff_hot model-line run was re-run with BUFOUT and VIN saved as well (no other change). From the
+step: both BUFOUTs agree within 20 mV down to 0.35 V at 480 ns; there BOOST falls (0.4 of the slot from
+10 ns before the step) and the transistors' BUFOUT jumps from 0.354 V to 0.396 V in 20 ns, then falls
+back through the level and undershoots to 0.288 V at 620 ns, 12 mV below 0.3 V, while the column still
+discharges 60-80 uA into it (Ron 262 Ohm, near end about 19 mV above BUFOUT). The undershoot carries the
+near end to within 10 mV at 0.595 us. The model's BUFOUT has no jump and comes down smoothly to 0.297 V
+at 660 ns (v_buf still 4 mV above VIN at 600 ns), so its near end crosses 10 mV 68 ns later. VIN itself
+(behind the tap's 58-square high-po resistor) sits 6 mV from the level while the buffer slews (-6 mV
+falling at 12.6 V/us, +6.5 mV rising at 10.5 V/us) and dips to -9.4 mV from the level 20-40 ns after BOOST
+falls, recovering over some 60 ns; the model's VIN is the level itself.
+
+Cause: at tt and ss_cold BUFOUT is still slewing when BOOST falls (0.81 V and 1.13 V), where the bend
+run (BOOST falling 100 ns into a full-scale step) reads the boost decay; at ff_hot the step is nearly done
+when BOOST falls, and the boost units' turn-off kick (on BUFOUT and, through the input pair, on VIN behind
+the tap) lands in the column's tail. M3 has no such kick: its boost weight only decays.
+
+Tried on the ff_hot run folder (the model alone, the same transistor waveform; none committed):
+- the transistors' VIN waveform fed into M1 (a diagnostic, not a parameter): falling 6.4 %, rising 9.1 %;
+  the input's dip explains about half of the 68 ns.
+- tau_boost x0.5 / x2: falling 12.2 / 10.9 % (the decay is not the cause).
+- f_u at cm lo x1.5: 9.3 %; L_out at cm lo x2: 4.7 %. Neither is physical: an AC run at cm 0.3 V with
+  100 uA / 300 uA sunk from BUFOUT gives 3.3 / 2.1 uH at 1 MHz against 11.5 uH with none, so a sinking
+  buffer is stiffer, not softer, and the inductance cannot explain the undershoot.
+
+Next: a block run with BOOST falling in the tail of a falling step at the low rail (the slot's boost
+timing, BUFOUT within 60 mV of 0.3 V, VIN through the tap) that reads the kick's size and recovery time
+for M3, and the input's dip behind the tap for M1; tests for both readings. Figures stay those of item 3.
