@@ -153,8 +153,8 @@ figures are in README.md's results table (the whole run named there); the status
      - binding
      - one slew rate per mode and direction misses model agreement by 10-19 % at ss_cold
      - the model's slew follows the output level; the end of boost an event
-     - row model_agreement
-     - not built (pending)
+     - row model_agreement; project row model_boost_ratio
+     - built (M3 slew tables over the output level, boost's end an event with its decay); met at tt and ss_cold, missed at ff_hot falling (pending, notes/18)
    * - D9
      - major
      - the buffer alone has no economy pin; an ideal bias would stand in for the reference
@@ -166,7 +166,7 @@ figures are in README.md's results table (the whole run named there); the status
      - seq_bench with no corner would run the model on typed-in numbers
      - seq_bench at tt makes the model bench's block runs itself
      - row seq_bench
-     - not built (pending)
+     - done: benches/seq_bench.py runs benches/model.py --params-only at tt, then the SystemVerilog bench; met
    * - D11
      - major
      - the reference's 5 uA leaves no room for higher core currents
