@@ -162,6 +162,22 @@ def tian_loop_gain(v_left_vinj, i_right_iinj):
     return (tv * ti - 1) / den
 
 
+def unwrapped_phase(loop):
+    """Phases of complex loop gains in degrees, unwrapped from the first point (no jump over 180 deg)."""
+    phases = []
+    prev = None
+    for x in loop:
+        ph = math.degrees(math.atan2(x.imag, x.real))
+        if prev is not None:
+            while ph - prev > 180:
+                ph -= 360
+            while ph - prev < -180:
+                ph += 360
+        phases.append(ph)
+        prev = ph
+    return phases
+
+
 def phase_margin(freqs, loop):
     """(worst phase margin in degrees, unity-gain frequency of that crossing) of loop gains T(f).
 
@@ -180,17 +196,7 @@ def phase_margin(freqs, loop):
         # a negative-feedback loop starts at 0 deg, or near -90 deg past its dominant pole
         raise MeasureError(f"loop gain phase {ph0:.0f} deg at the lowest frequency: "
                            "positive feedback or a sign slip")
-    phases = []
-    prev = None
-    for x in loop:
-        ph = math.degrees(math.atan2(x.imag, x.real))
-        if prev is not None:
-            while ph - prev > 180:
-                ph -= 360
-            while ph - prev < -180:
-                ph += 360
-        phases.append(ph)
-        prev = ph
+    phases = unwrapped_phase(loop)
     worst = None
     for i in range(1, len(freqs)):
         if mags[i - 1] >= 1 > mags[i]:

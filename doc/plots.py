@@ -209,20 +209,9 @@ def read_loop(folder):
 
 def bode(loop):
     """(|T| in dB, phase of T in degrees unwrapped from the first point) of loop gains T."""
-    mags, phases, prev = [], [], None
-    for x in loop:
-        if x == 0:
-            raise PlotError("loop gain of zero")
-        mags.append(20 * math.log10(abs(x)))
-        ph = math.degrees(math.atan2(x.imag, x.real))
-        if prev is not None:
-            while ph - prev > 180:
-                ph -= 360
-            while ph - prev < -180:
-                ph += 360
-        phases.append(ph)
-        prev = ph
-    return mags, phases
+    if any(x == 0 for x in loop):
+        raise PlotError("loop gain of zero")
+    return [20 * math.log10(abs(x)) for x in loop], m.unwrapped_phase(loop)
 
 
 TRIM_LINE = re.compile(r"^\* trimmed IMON at (-?[0-9.]+) C, ([0-9.]+) V: ([0-9.]+) uA$")

@@ -424,3 +424,13 @@ def test_supplies_missing_or_garbled_fail(monkeypatch, vdd, vddd):
     with pytest.raises(SystemExit) as e:
         m.supplies()
     assert e.value.code == 1
+
+
+def test_unwrapped_phase_has_no_jump_and_keeps_its_sign():
+    # a phase that falls through -180 deg: atan2 jumps to +179, the unwrapped phase goes on to -181
+    pts = [complex(math.cos(math.radians(a)), math.sin(math.radians(a))) for a in (-10, -170, -181, -270)]
+    got = m.unwrapped_phase(pts)
+    assert [round(g) for g in got] == [-10, -170, -181, -270]
+    # rising phase the other way round
+    back = m.unwrapped_phase(list(reversed(pts)))
+    assert [round(g) for g in back] == [90, 179, 190, 350]
