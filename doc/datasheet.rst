@@ -212,6 +212,34 @@ The plots are made by ``make plots RUN=COMMIT`` (doc/plots.py, matplotlib) from 
 
    The buffer's drawn core, 125 x 107 um (layout/buffer.tcl; picture by layout/picture.py).
 
+Model parameters
+================
+
+The model bench's block runs at each corner, printed by the same run as the parameter table (model bench,
+``benches/model.py``; every select open unless said; fast mode unless said; simulated on the extracted
+buffer among the other cells' schematics). These are the figures the model's equations take
+(`The channel's real-number model`_).
+
+====================================================  ======================  ======================  ======================
+Parameter (model bench figure)                        tt                      ss_cold                 ff_hot
+====================================================  ======================  ======================  ======================
+internal slew, normal, rise / fall (V/us)             3.94 / 3.99             3.08 / 3.11             4.73 / 4.87
+internal slew, boosted, rise / fall (V/us)            8.97 / 10.3             7.23 / 8.08             10.7 / 12.6
+internal slew, economy, boosted, rise / fall (V/us)   4.92 / 5.57             4.01 / 4.34             5.85 / 6.86
+boost ratio, fast / economy (row model_boost_ratio)   2.28 / 2.39             2.35 / 2.50             2.27 / 2.30
+follower -3 dB at 0.3 V / mid / VDDA-0.3 V (MHz)      2.77 / 7.86 / 4.03      2.63 / 7.33 / 4.04      3.13 / 10.7 / 5.74
+slew latency after a boosted step, rise / fall (ns)   19 / 25                 25 / 28                 19 / 21
+boost decay after BOOST falls, fast / economy (ns)    51 / 82                 49 / 78                 57 / 85
+output inductance at 0.3 V / mid / VDDA-0.3 V (uH)    17.0 / 7.2 / 13.4       15.1 / 5.5 / 10.3       11.4 / 25.7 / 52.2
+gate Ron, largest over 0.3 .. VDDA-0.3 V (kOhm)       0.335                   0.333                   0.309
+output current limit, source / sink (mA)              21.5 / 15.9             19.5 / 15.0             24.1 / 16.8
+systematic offset at 0.3 V / mid / VDDA-0.3 V (mV)    -0.15 / -0.03 / -0.04   -0.07 / -0.01 / -0.01   -0.22 / -0.21 / -0.51
+wake delay, fast / economy (us)                       0.42 / 0.57             0.40 / 0.57             0.42 / 0.58
+settle, rising, transistors / model (us)              0.637 / 0.673           0.838 / 0.831           0.576 / 0.531
+settle, falling, transistors / model (us)             0.711 / 0.693           0.882 / 0.833           0.595 / 0.663
+model_agreement, rising / falling (%)                 5.68 / 2.49             0.83 / 5.47             7.74 / 11.43
+====================================================  ======================  ======================  ======================
+
 .. include:: model.rst
 
 .. include:: model_line.rst
@@ -219,4 +247,33 @@ The plots are made by ``make plots RUN=COMMIT`` (doc/plots.py, matplotlib) from 
 Sign-off status
 ===============
 
-SIGNOFF-STATUS
+The named run is CI's own: ``bash .ci/run`` on a clean clone of commit 07900c3 with an empty HOME, on
+2026-12-23, which runs ``signoff run`` (signoff 1.6c) on signoff/buffer.toml and signoff/channel.toml, the
+project's tests and ``make plots``. Both verdicts are SIGNOFF OPEN: everything that failed is on
+signoff/pending. Only SIGNOFF PASS is signed off, so this channel is not signed off. Rows not met in that run:
+
+- ref_startup: the reference settles 21.5 us (tt), 23.3 us (ss_cold) and 26.3 us (ff_hot) after a 1 us
+  VDDA ramp, against 20 us; the 1 ms ramp settles before its end. Seven attempts are recorded (notes/02,
+  notes/07).
+- model_agreement: the model meets 10 % at tt (5.68 % rising, 2.49 % falling) and ss_cold (0.83 %, 5.47 %)
+  and misses at ff_hot falling, 11.43 % (model 0.663 us against 0.595 us): at ff_hot BOOST falls in the
+  column's tail, and the model has no equation for the boost units' turn-off kick (notes/18, items 1-5).
+- buffer_pm (signoff/buffer.toml): 59.1 deg against 55 deg on the extracted buffer, which signoff holds as
+  met only on the schematic because the bench's reference, bias generator and shifters are schematics
+  there by design; it stands in pending with a reason that starts 'tool:'.
+- Stretch rows (gate nothing): settle_fast_stretch 0.88 us against 0.8, idd_fast_stretch 83.2 uA against
+  60, line_mean_err 28.8 mV against 10.
+
+What the figures are simulated on: in every channel bench the buffer is its drawn core, extracted by
+Magic from build/layout/buffer.gds; the reference, bias generator, level shifters and gates are
+schematics with the kit's junction areas and the wire estimates of spice/channel.spice. signoff marks
+such a figure "on the schematic" because some cells of its bench are schematics; the parameter table marks
+it "extracted buffer". The model's figures are marked "model"; the sequencer's bench and reset test are
+RTL simulations (Icarus); the flow's slacks are after routing (OpenROAD's parasitics from the routed
+wires, slow and fast Liberty each loaded alone).
+
+Not run for this datasheet: IMON's compliance away from VDDA/2; noise (ngspice's devices are silent in
+transient and no .noise estimate was made); the crossings (``make crossings``) were recorded at f5fbca4
+(doc/crossings.rst), and the bias and buffer netlists have not changed since (their schematics were
+redrawn with wires and netgen found the netlists equal); ``make model-line`` was run at f5ab60b with the
+model of this run (doc/model_line.rst); ``make compare`` at 7a62dbf.

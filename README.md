@@ -48,13 +48,16 @@ by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml -j 4` and `signoff run signoff/buffer.toml -j 4` (signoff 1.6c) at
-commit f5fbca4, 2026-12-23. The table is signoff's spec/table.md of those two runs, unchanged, the buffer's row
-last. In these runs the buffer is simulated from its extracted layout (build/layout/buffer.gds, Magic's
-extraction) in every bench; the reference, bias generator, level shifters and gates are schematics. signoff
-marks a figure "on the schematic" whenever any cell of its bench is a schematic, so every row below reads
-"schematic" although its buffer is the drawn, extracted core. The rows not met stand in signoff/pending; the
-stretch rows gate nothing. The crossings and power-up runs are recorded in doc/crossings.rst.
+Figures from CI's own run: `bash .ci/run` on a clean clone of commit 07900c3 with an empty HOME, 2026-12-23, which
+ran `signoff run signoff/buffer.toml` and `signoff run signoff/channel.toml` (signoff 1.6c). The table is signoff's
+spec/table.md of those two runs, unchanged, the buffer's row last. In these runs the buffer is simulated from its
+extracted layout (build/layout/buffer.gds, Magic's extraction) in every bench; the reference, bias generator, level
+shifters and gates are schematics. signoff marks a figure "on the schematic" whenever any cell of its bench is a
+schematic, so these rows read "schematic" although their buffer is the drawn, extracted core; the model's rows
+compare the model with that netlist, and the sequencer's rows are RTL simulations and the routed flow. Both verdicts
+were SIGNOFF OPEN: the rows not met stand in signoff/pending, with their attempts; the stretch rows gate nothing.
+The datasheet (doc/datasheet.rst) gives min, typ and max of the same run, and its plots are made from it. The
+crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,18 +70,18 @@ stretch rows gate nothing. The crossings and power-up runs are recorded in doc/c
 | Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.9361 | us | ss_cold eco=1 | 0.98097 | 1.9361 | met on the schematic |
 | Average VDDA current in fast mode over a line held at a constant code | at most 90 | 83.239 | uA | tt | 83.239 | 83.239 | met on the schematic |
 | Average VDDA current in fast mode, stretch goal | at most 60 | 83.239 | uA | tt | 83.239 | 83.239 | missed on the schematic (stretch) |
-| Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 |  | % |  |  |  | not measured |
+| Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 | 11.427 | % | ff_hot | 0.82607 | 11.427 | missed on the schematic |
 | Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.32944 | mV | tt | 0.029293 | 0.32944 | met on the schematic |
 | Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 0.54325 | mV | ss_cold | 0.050276 | 0.54325 | met on the schematic |
 | Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 26.283 | us | ff_hot tramp=1e-06 | 0 | 26.283 | missed on the schematic |
 | Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.88126 | uA | ss_cold tramp=1e-06 | 0.88126 | 1.0617 | met on the schematic |
-| Self-checking bench of the slot sequencer around the channel model, both speeds | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer after routing: setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer after routing: hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer after routing: setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer after routing: hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer after routing: detailed-route and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the slot sequencer around the channel model, both speeds | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Icarus reset test: outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer after routing: setup slack at the slow corner | at least 0 | 29.294 | ns | tt | 29.294 | 29.294 | met |
+| Sequencer after routing: hold slack at the slow corner | at least 0 | 0.429 | ns | tt | 0.429 | 0.429 | met |
+| Sequencer after routing: setup slack at the fast corner | at least 0 | 31.014 | ns | tt | 31.014 | 31.014 | met |
+| Sequencer after routing: hold slack at the fast corner | at least 0 | 0.188 | ns | tt | 0.188 | 0.188 | met |
+| Sequencer after routing: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Project row (R7): the code chosen at 27 C and VDDA 5.0 V lies inside 1..14, leaving a step of reach each way | at least 1, at most 14 | 12 |  | ss_cold | 6 | 12 | met on the schematic |
 | Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.4223 | uA | ss_cold eco=0 | 2.8454 | 3.4223 | met on the schematic |
 | Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 1.0454 | uA | tt sample 6 | 0.97105 | 1.0454 | met on the schematic |
@@ -86,6 +89,7 @@ stretch rows gate nothing. The crossings and power-up runs are recorded in doc/c
 | Project row (R8): level shifters of SEL1, BOOST and PD, pin to 5 V nets, both edges, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at most 10 | 1.7562 | ns | ss_cold vdd=4.5 vddd=1.62 | 0.26926 | 1.7562 | met on the schematic |
 | Project row (R8): width of a 40 ns pin pulse on the 5 V nets, less the pin's, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at least -5, at most 5 | 1.3125 | ns | ss_cold vdd=4.5 vddd=1.62 | -0.61828 | 1.3125 | met on the schematic |
 | Project row (D11, reference budget): VDDA current of the whole channel in reset (PD high) at trim code 15, over -40..85 C at the corner's supply; the rest of the channel draws under 0.1 uA in power-down (pd_current), so this bounds the reference's own current from above | at most 5 | 4.5451 | uA | ff_hot | 2.6843 | 4.5451 | met on the schematic |
+| Project row (R3, D8): boost at least doubles the buffer's internal slew rate at mid-scale, the smaller direction, fast and economy, from the model bench's block runs (every select open, a line's boost timing); the design's units are x3 and the model at ss_cold needs about 2.2 to settle a full-scale fast step in its slot | at least 2 | 2.2689 |  | ff_hot | 2.2689 | 2.5006 | met on the schematic |
 | Phase margin of the drawn buffer in unity gain, biased by the channel's own reference, bias generator and level shifters without the demultiplexer, both modes, boost on and off, output at 0.3 V, mid-supply and VDDA-0.3 V, with one column behind a demultiplexer gate and with every gate open (extracted core) | at least 55 | 59.075 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 59.075 | 88.083 | met on the schematic |
 
 ## Set up and run
