@@ -40,6 +40,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure as m  # noqa: E402
+import post_loop  # noqa: E402
 import post_settle  # noqa: E402
 
 ROOT = os.environ.get("SIGNOFF_ROOT", os.path.dirname(HERE))
@@ -222,17 +223,6 @@ def ron_from_sweep(v_plus, v_minus, current):
             raise m.MeasureError(f"Ron {r!r} Ohm: the gate is not closed or the sweep is swapped")
         out.append(r)
     return out
-
-
-def loop_gain(run_v, run_i):
-    """(freqs, T) from the loop bench's two injection runs, as benches/post_loop.py reads them."""
-    f_v, re_v = run_v["re"]
-    _, im_v = run_v["im"]
-    f_i, re_i = run_i["re"]
-    _, im_i = run_i["im"]
-    if f_v != f_i:
-        raise m.MeasureError("the two injection runs have different frequencies")
-    return f_v, [m.tian_loop_gain(complex(a, b), -complex(c, d)) for a, b, c, d in zip(re_v, im_v, re_i, im_i)]
 
 
 def closed_loop_bw(freqs, loop):
@@ -589,7 +579,7 @@ def block_runs():
                 run_deck(from_bench("loop.sp", {"cmpos": pos, "column": 0, "boost": b, "eco": e},
                                     renames=[("loop_v.dat", f"loop_v_{tag}.dat"),
                                              ("loop_i.dat", f"loop_i_{tag}.dat")]), f"loop_{tag}")
-                p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
+                p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*post_loop.loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
                                                                          dat(f"loop_i_{tag}.dat", ["re", "im"])))
     # slew: rates at the table's levels, each turned into M3's SR with the single pole at that level
     levels = [0.3 + f * span for f in SR_FRACS]
