@@ -6,6 +6,12 @@ buffer_loop: the drawn buffer alone in unity gain, loop gain at the feedback wir
 * {column}, with one column behind it) and the other eleven gates held open, plus the channel level's wire estimates.
 * Vinj (voltage) and Iinj (current) are injected where FB meets BUFOUT, one run each, as benches/loop.sp does.
 * Figures by benches/post_loop.py (pm_deg, ugf_mhz) from loop_v.dat and loop_i.dat.
+* the buffer's neighbours as schematics (the configuration lists the drawn buffer alone)
+.include build/netlist/iref.spice
+.include build/netlist/bias.spice
+.include build/netlist/ls.spice
+.include build/netlist/ls_hi.spice
+.include build/netlist/tgate.spice
 .include benches/inc/column.spice
 .include benches/inc/tap.spice
 .include benches/inc/static_pins.spice
@@ -33,10 +39,10 @@ Xlst3 VDDA VDDD VSS TRIM3 t3_h  t3b_h  ls
 
 * reference and bias generator
 Xiref VDDA VSS t0_h t1_h t2_h t3_h iref_out IMON iref
-Xbias VDDA VSS iref_out pdb_h ecob_h vb_n vb_p vb_nc vb_pc bias
+Xbias VDDA VSS iref_out pdb_h ecob_h vb_n vb_p vb_nc vb_pc bst_h bstb_h gsn gsp gan gap bias
 
 * the buffer under test: unity-gain follower once FB meets BUFOUT
-Xbuf VDDA VSS VIN FB BUFOUT pd_h pdb_h bst_h bstb_h vb_n vb_p vb_nc vb_pc buffer
+Xbuf VDDA VSS VIN FB BUFOUT pd_h pdb_h gan gap gsn gsp vb_n vb_p vb_nc vb_pc buffer
 
 * its load: demultiplexer gate 1 with one column, gates 2-12 held open (select low, its complement high)
 Xtg1  BUFOUT COL1  s1  sb1  VDDA VSS tgate

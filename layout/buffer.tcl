@@ -419,11 +419,12 @@ rect nwell [expr {$xL - 0.475}] [expr {$sP7 - 0.475}] [expr {$xR + 0.475}] [expr
 # metal-3 runs between rows, by x (one net each):
 #   dp1 1.935 | INN 3.4 | INP 4.4 | vb_p 5.4 | tn 25 | tp 30 | sf1b 35 | sf2b 40 | gnl 42 | gpl 44 |
 #   PDBH 45 | a1 46.5 | a2 47.5 | sb 53.8 | b1 55.285 | gp 57 | b2 58.555 | gn 60.8 | vb_abp 62.5 |
-#   vb_abn 64 | sf 65 | PDH 67 | BSTBH 72.5 | gnl 74.8 | BSTH 78.8 | dn1 81
+#   vb_abn 64 | sf 65 | PDH 67 | GSP 70 | BSTBH 72.5 | gnl 74.8 | GSN 76.8 | BSTH 78.8 | dn1 81
+#   (GSN, GSP: the boost units' switch gates; BSTH, BSTBH: the auxiliary pair's switch gates)
 proc at {y d} { return [expr {$y + $d}] }
 
 # ---- N3: tail units (vb_n), class-AB bias units, their switches ----
-# tracks over the row: tn, vb_abp (+1.4) | stnb (+0.6) | stn (-0.2) | ssn1b (-1.0) | ssn1 (-1.8); gates vb_n, BSTH, PDBH
+# tracks over the row: tn, vb_abp (+1.4) | stnb (+0.6) | stn (-0.2) | ssn1b (-1.0) | ssn1 (-1.8); gates vb_n, GSN, PDBH
 dummy {DN3a DN3b} $sN3 $sN2
 tie {STN SSN1} d $sN3
 gbar {MTNB_1 MTNB_2 MTN_1 MTN_2 MTNB_3 MTNB_4 MSN1B MSN1}
@@ -434,7 +435,7 @@ track [at $yN3 -0.2] {MTN_1 s MTN_2 s STNB s STN s}
 track [at $yN3 -1.0] {MSN1B s SSN1B d}
 track [at $yN3 -1.8] {MSN1 s SSN1B s SSN1 s}
 gtrack 5.32 {MTN_1} {20} l
-gtrack 5.92 {STNB SSN1B} {78.8}
+gtrack 5.92 {STNB SSN1B} {76.8}
 gtrack 6.52 {STN SSN1} {45}
 
 # ---- N2: SB, cascodes MNC1/MNC2, power-down pulls, MDN2, output sinks ----
@@ -551,7 +552,7 @@ gbar {MF1_2 MF2_3 MF1_3}
 gtrack 85.065 {MF1_2} {5.4} l
 
 # ---- P3, P2: boost folding units MF1B/MF2B and their switches ----
-# tracks: a1 (+1.4) | a2 (+0.6) | sf1b (-0.2) | sf2b (-1.0) | sf (-1.8); gates vb_p, PDH (SF), BSTBH (SF1B, SF2B)
+# tracks: a1 (+1.4) | a2 (+0.6) | sf1b (-0.2) | sf2b (-1.0) | sf (-1.8); gates vb_p, PDH (SF), GSP (SF1B, SF2B)
 dummy {DP3a DP3b} $sP3 $sP2
 dummy {DP2a DP2b} $sP2 $sP1
 tie SF d $sP3
@@ -571,10 +572,10 @@ track [at $yP2 -1.8] {SF1B d SF2B d} {65}
 gbar {MF1B_4 MF2B_4 MF1B_5 MF2B_5 MF1B_6 MF2B_6}
 gbar {SF1B SF2B}
 gtrack 97.895 {MF1B_4} {5.4} l
-gtrack 98.495 {SF1B} {72.5}
+gtrack 98.495 {SF1B} {70}
 
 # ---- P1: tail units (vb_p), class-AB bias units, their switches ----
-# tracks: tp, vb_abn (+1.4) | stpb (+0.6) | stp (-0.2) | ssp1b (-1.0) | ssp1 (-1.8); gates vb_p, PDH, BSTBH
+# tracks: tp, vb_abn (+1.4) | stpb (+0.6) | stp (-0.2) | ssp1b (-1.0) | ssp1 (-1.8); gates vb_p, PDH, GSP
 dummy {DP1a DP1b} $sP1 $sPtop
 tie {STP SSP1} d $sP1
 gbar {MTPB_1 MTPB_2 MTP_1 MTP_2 MTPB_3 MTPB_4 MSP1B MSP1}
@@ -586,7 +587,7 @@ track [at $yP1 -1.0] {MSP1B s SSP1B d}
 track [at $yP1 -1.8] {MSP1 s SSP1B s SSP1 s}
 gtrack 104.91 {MTPB_1} {5.4} l
 gtrack 105.51 {STP SSP1} {67}
-gtrack 106.11 {STPB SSP1B} {72.5}
+gtrack 106.11 {STPB SSP1B} {70}
 
 # ---- metal-3 runs ----
 up 1.935 [list $sMtop [at $yP6 -1.8]]
@@ -611,9 +612,14 @@ up 62.5 [list [at $yN3 1.4] 37.475 [at $yP6 -1.8]]
 up 64 [list [at $yN2 -1.8] 36.73 [at $yP1 1.4]]
 up 65 [list [at $yP5 -0.4] [at $yP4 -0.4] [at $yP3 -1.8] [at $yP2 -1.8]]
 up 67 {12.89 91.48 105.51}
-up 72.5 {64.835 98.495 106.11}
+up 70 {98.495 106.11}
+up 72.5 {64.835}
+vw m3 72.5 64.635 65.435 0.4
 up 74.8 [list 25.0 $sD]
-up 78.8 {5.92 12.89}
+up 76.8 {5.92}
+vw m3 76.8 5.72 6.52 0.4
+up 78.8 {12.89}
+vw m3 78.8 12.69 13.49 0.4
 up 81.0 [list [at $yN2 -1.8] $sD]
 
 
@@ -676,8 +682,10 @@ pin INN m3 3.4 40
 pin OUT m3 102 39.5
 pin PDH m3 67 50
 pin PDBH m3 45 40
-pin BSTH m3 78.8 9
-pin BSTBH m3 72.5 80
+pin BSTH m3 78.8 12.89
+pin BSTBH m3 72.5 64.835
+pin GSN m3 76.8 5.92
+pin GSP m3 70 100
 pin vb_n m2 20 5.32
 pin vb_p m3 5.4 80
 pin vb_nc m2 [expr {($T(MNC1,gx1) + $T(MNC1,gx2)) / 2.0}] 12.29

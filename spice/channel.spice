@@ -29,11 +29,12 @@ Xlst3 VDDA VDDD VSS TRIM3 t3_h  t3b_h  ls
 * reference (stays on in power-down): IOUT into the bias generator's diode, IMON to the pin
 Xiref VDDA VSS t0_h t1_h t2_h t3_h iref_out IMON iref
 
-* bias generator: ECO halves, BOOST adds parallel devices in one ratio, PD opens the branches
-Xbias VDDA VSS iref_out pdb_h ecob_h vb_n vb_p vb_nc vb_pc bias
+* bias generator: ECO halves, PD opens the branches; its boost drivers turn BOOST into the buffer's switch gates:
+* gsn, gsp (units, clamped and ramped off) and gan, gap (auxiliary pair, slowed off), a quiet release (notes/19)
+Xbias VDDA VSS iref_out pdb_h ecob_h vb_n vb_p vb_nc vb_pc bst_h bstb_h gsn gsp gan gap bias
 
 * buffer: unity-gain follower when FB is tied to BUFOUT
-Xbuf VDDA VSS VIN FB BUFOUT pd_h pdb_h bst_h bstb_h vb_n vb_p vb_nc vb_pc buffer
+Xbuf VDDA VSS VIN FB BUFOUT pd_h pdb_h gan gap gsn gsp vb_n vb_p vb_nc vb_pc buffer
 
 * demultiplexer: one gate a column
 Xdmx BUFOUT COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12

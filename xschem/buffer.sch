@@ -7,8 +7,8 @@ E {}
 T {buffer: rail-to-rail class-AB unity-gain buffer. Complementary pairs fold into one summing circuit (PMOS cascodes above,} -600 -1620 0 0 0.3 0.3 {}
 T {NMOS cascodes and a mirror below), a floating current source MFP/MFN and a floating class-AB control MABP/MABN set the} -600 -1580 0 0 0.3 0.3 {}
 T {push-pull output MOP/MON; MIM Miller caps from OUT to the cascodes' sources. INN drives the mirror side (a1, b1), INP the output side.} -600 -1540 0 0 0.3 0.3 {}
-T {BOOST (BSTH): parallel tail, folding and class-AB bias units join in one ratio, x3 (R3), and the auxiliary pair MOPA/MONA} -600 -1500 0 0 0.3 0.3 {}
-T {joins the output through its switches. Units: every PMOS source a W/L 4/4 unit on vb_p (2 uA), every NMOS one on vb_n (2 uA).} -600 -1460 0 0 0.3 0.3 {}
+T {BOOST: parallel tail, folding and class-AB bias units join in one ratio, x3 (R3), through switches on GSN and GSP, and the auxiliary pair MOPA/MONA} -600 -1500 0 0 0.3 0.3 {}
+T {joins the output through its switches on BSTH and BSTBH. The bias generator drives all four: GSN, GSP clamped near threshold and ramped off, BSTH, BSTBH rail to rail and slowed off (a quiet release, notes/19). Units: every PMOS source a W/L 4/4 unit on vb_p (2 uA), every NMOS one on vb_n (2 uA).} -600 -1460 0 0 0.3 0.3 {}
 T {PD (PDH): series switches cut every branch, the class-AB nets and the output gates go to their off rails: OUT is high impedance.} -600 -1420 0 0 0.3 0.3 {}
 T {Fast, at rest: tails 8 uA each, folding sources 12 uA each, class-AB stacks 2 uA each, output near 16 uA on this schematic and near 19 uA on the drawn core (replicas at 1/8, notes/13 item 5); economy halves all.} -600 -1380 0 0 0.3 0.3 {}
 T {Sheet, left to right: the input pairs with their tails, the summing circuit with the floating source and the class-AB control, the output stage and the Miller caps, OUT;
@@ -22,6 +22,8 @@ C {ipin.sym} -600 100 0 0 {name=p6 lab=PDH}
 C {ipin.sym} -600 140 0 0 {name=p7 lab=PDBH}
 C {ipin.sym} -600 180 0 0 {name=p8 lab=BSTH}
 C {ipin.sym} -600 220 0 0 {name=p9 lab=BSTBH}
+C {ipin.sym} -600 440 0 0 {name=p20 lab=GSN}
+C {ipin.sym} -600 480 0 0 {name=p21 lab=GSP}
 C {ipin.sym} -600 280 0 0 {name=p10 lab=vb_n}
 C {ipin.sym} -600 320 0 0 {name=p11 lab=vb_p}
 C {ipin.sym} -600 360 0 0 {name=p12 lab=vb_nc}
@@ -327,11 +329,11 @@ C {lab_pin.sym} 5380 400 0 0 {name=l_SSN1_g lab=PDBH}
 C {lab_pin.sym} 5420 400 0 1 {name=l_SSN1_k lab=VSS}
 T {SSN1: PD series switch} 5520 390 0 0 0.2 0.2 {}
 N 5420 430 5420 900 {lab=VSS}
-T {boost units (BSTH, BSTBH): parallel tail, folding and class-AB bias units, one ratio (R3)} 6050 -1240 0 0 0.35 0.35 {}
+T {boost units (GSN, GSP from the bias generator's boost drivers): parallel tail, folding and class-AB bias units, one ratio (R3)} 6050 -1240 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 -900 0 0 {name=STPB L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 6080 -900 0 0 {name=l_STPB_g lab=BSTBH}
+C {lab_pin.sym} 6080 -900 0 0 {name=l_STPB_g lab=GSP}
 C {lab_pin.sym} 6120 -900 0 1 {name=l_STPB_k lab=VDDA}
-T {STPB: boost switch} 6220 -910 0 0 0.2 0.2 {}
+T {STPB: boost switch; its gate GSP ramps off over some 100 ns} 6220 -910 0 0 0.2 0.2 {}
 N 6120 -1000 6120 -930 {lab=stp}
 C {lab_pin.sym} 6120 -1000 0 1 {name=l_stp_b lab=stp}
 N 6120 -870 6120 -800 {lab=stpb}
@@ -353,9 +355,9 @@ N 6120 230 6120 300 {lab=stnb}
 N 6120 300 6120 370 {lab=stnb}
 C {lab_pin.sym} 6120 300 0 1 {name=l_stnb lab=stnb}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6100 400 0 0 {name=STNB L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 6080 400 0 0 {name=l_STNB_g lab=BSTH}
+C {lab_pin.sym} 6080 400 0 0 {name=l_STNB_g lab=GSN}
 C {lab_pin.sym} 6120 400 0 1 {name=l_STNB_k lab=VSS}
-T {STNB: boost switch} 6220 390 0 0 0.2 0.2 {}
+T {STNB: boost switch; its gate GSN ramps off over some 100 ns} 6220 390 0 0 0.2 0.2 {}
 N 6120 430 6120 500 {lab=stn}
 C {lab_pin.sym} 6120 500 0 1 {name=l_stn_b lab=stn}
 N 6720 -1000 7320 -1000 {lab=sf}
@@ -363,7 +365,7 @@ C {lab_pin.sym} 6720 -1000 0 0 {name=l_sf_b lab=sf}
 N 6720 -1000 6720 -930 {lab=sf}
 N 7320 -1000 7320 -930 {lab=sf}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6700 -900 0 0 {name=SF1B L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 6680 -900 0 0 {name=l_SF1B_g lab=BSTBH}
+C {lab_pin.sym} 6680 -900 0 0 {name=l_SF1B_g lab=GSP}
 C {lab_pin.sym} 6720 -900 0 1 {name=l_SF1B_k lab=VDDA}
 T {SF1B: boost switch} 6820 -910 0 0 0.2 0.2 {}
 N 6720 -870 6720 -800 {lab=sf1b}
@@ -376,7 +378,7 @@ T {MF1B: boost, twelve units: +24 uA} 6820 -710 0 0 0.2 0.2 {}
 N 6720 -670 6720 -600 {lab=a1}
 C {lab_pin.sym} 6720 -600 0 1 {name=l_a1_b lab=a1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7300 -900 0 0 {name=SF2B L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 7280 -900 0 0 {name=l_SF2B_g lab=BSTBH}
+C {lab_pin.sym} 7280 -900 0 0 {name=l_SF2B_g lab=GSP}
 C {lab_pin.sym} 7320 -900 0 1 {name=l_SF2B_k lab=VDDA}
 T {SF2B: boost switch} 7420 -910 0 0 0.2 0.2 {}
 N 7320 -870 7320 -800 {lab=sf2b}
@@ -398,13 +400,13 @@ N 6720 230 6720 300 {lab=ssn1b}
 N 6720 300 6720 370 {lab=ssn1b}
 C {lab_pin.sym} 6720 300 0 1 {name=l_ssn1b lab=ssn1b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6700 400 0 0 {name=SSN1B L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 6680 400 0 0 {name=l_SSN1B_g lab=BSTH}
+C {lab_pin.sym} 6680 400 0 0 {name=l_SSN1B_g lab=GSN}
 C {lab_pin.sym} 6720 400 0 1 {name=l_SSN1B_k lab=VSS}
 T {SSN1B: boost switch} 6820 390 0 0 0.2 0.2 {}
 N 6720 430 6720 500 {lab=ssn1}
 C {lab_pin.sym} 6720 500 0 1 {name=l_ssn1_b lab=ssn1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7900 -900 0 0 {name=SSP1B L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 7880 -900 0 0 {name=l_SSP1B_g lab=BSTBH}
+C {lab_pin.sym} 7880 -900 0 0 {name=l_SSP1B_g lab=GSP}
 C {lab_pin.sym} 7920 -900 0 1 {name=l_SSP1B_k lab=VDDA}
 T {SSP1B: boost switch} 8020 -910 0 0 0.2 0.2 {}
 N 7920 -1000 7920 -930 {lab=ssp1}
@@ -418,7 +420,7 @@ C {lab_pin.sym} 7920 -700 0 1 {name=l_MSP1B_k lab=VDDA}
 T {MSP1B: boost, two units: +4 uA (x3)} 8020 -710 0 0 0.2 0.2 {}
 N 7920 -670 7920 -600 {lab=vb_abn}
 C {lab_pin.sym} 7920 -600 0 1 {name=l_vbabn_b lab=vb_abn}
-T {auxiliary pair: joins OUT through SOPA and SONA in boost} 8450 -1240 0 0 0.35 0.35 {}
+T {auxiliary pair: joins OUT through SOPA and SONA in boost; their gates BSTH, BSTBH turn off slowly (charge onto OUT spread)} 8450 -1240 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8500 -900 0 0 {name=MOPA L=0.5 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 8480 -900 0 0 {name=l_MOPA_g lab=gp}
 C {lab_pin.sym} 8520 -900 0 1 {name=l_MOPA_k lab=VDDA}
