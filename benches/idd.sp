@@ -1,13 +1,17 @@
 idd: whole channel, average VDDA current over a fast line held at a constant mid-scale code; avg_ua
-* Stimulus: slot sequencer (d_cosim), fast mode, two lines 520 clocks (20.8 us) apart; the tap holds mid-scale.
+* Stimulus: slot sequencer (d_cosim), fast mode, two lines 520 clocks (20.8 us) apart, as a WXGA panel at 60 Hz:
+* each line is 17.64 us of activity (wake and 12 slots, line_start's clock to PD's rise) and 3.16 us of blanking
+* in power-down. The tap holds mid-scale; the trim is at the code a tester chooses at tt (benches/inc/trim_chosen.spice).
 * Load: twelve 5 x (3 kOhm, 4 pF) columns precharged to mid-scale, so no load charge is drawn.
-* Figure: avg_ua, the VDDA current averaged over the second line, from its line_start clock to the next one.
+* Figures by benches/post_idd.py, over the second line (its line_start clock at 21.02 us to the next, 41.82 us):
+* avg_ua, the VDDA current averaged over the line; active_ua over its activity alone (lines back to back, no
+* blanking); blank_ua over its blanking; line_us and blank_us, the line period and the blanking measured on PD.
 .include spice/demux12.spice
 .include spice/channel.spice
 .include benches/inc/column.spice
 .include benches/inc/tap.spice
 .include benches/inc/seq_pins.spice
-.include benches/inc/trim8.spice
+.include benches/inc/trim_chosen.spice
 
 .param vmid={0.3+128*(vdd-0.6)/255}
 Vdda VDDA 0 {vdd}
@@ -49,10 +53,10 @@ Xc12 COL12 VSS panel_column
 
 .control
 set num_threads=1
-save i(Vdda)
+set wr_singlescale=0
+save i(Vdda) v(PD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3)
 tran 5n 41.9u
-meas tran iavg avg i(Vdda) from=21.02u to=41.82u
-let avg = -1e6*iavg
-echo "avg_ua = $&avg"
+let idda = -i(Vdda)
+wrdata idd.dat idda v(PD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3)
 .endc
 .end

@@ -13,6 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import measure as m  # noqa: E402
 import post_line  # noqa: E402
+import post_idd  # noqa: E402
 import post_loop  # noqa: E402
 import post_settle  # noqa: E402
 import post_startup  # noqa: E402
@@ -175,6 +176,103 @@ def test_line_wrong_supply_fails():
         post_line.line_figures(line_waves(5.0, 1.8, 3, errs), 4.5, 3, 1.8)
 
 
+def held_waves(vdda, vddd, rel_mv, held_mv, d_s=3e-9, d_sb=12e-9, slope=1e6, t_end=None,
+               swap_pair=False, slots=12):
+    """Synthetic line with its 5 V select pairs, as breakpoints: slot k from 1 us + (k-1) 1.2 us, SELk high
+    over its first 1.16 us (1 ns edges); S_k follows SELk's fall d_s later, SB_k rises d_sb later (2 ns
+    edges). The ladder's mean sits at target + rel_mv as SELk falls, moves to target + held_mv 5 ns after
+    the later edge, then drifts at `slope` V/s, so a reading at the wrong moment misses."""
+    t0, ts_ = 1e-6, 1.2e-6
+    last_fall = t0 + 11 * ts_ + 1.16e-6
+    t_end = t_end if t_end is not None else last_fall + 0.6e-6
+    waves = {}
+    lt, lv = [0.0], [m.code_level(post_line.PATTERN[0], vdda)]
+    for k in range(12):
+        s0 = t0 + k * ts_
+        lvl = m.code_level(post_line.PATTERN[k], vdda)
+        lt += [s0 + 10e-9, s0 + 30e-9]
+        lv += [lv[-1], lvl]
+    lt.append(t_end)
+    lv.append(lv[-1])
+    waves["lvl"] = (lt, lv)
+    for k in range(1, slots + 1):
+        s0 = t0 + (k - 1) * ts_
+        fall = s0 + 1.16e-6
+        target = m.code_level(post_line.PATTERN[k - 1], vdda)
+        waves[f"sel{k}"] = ([0.0, s0, s0 + 1e-9, fall - 0.5e-9, fall + 0.5e-9, t_end],
+                            [0.0, 0.0, vddd, vddd, 0.0, 0.0])
+        on, off = (vdda, 0.0) if not swap_pair else (0.0, vdda)
+        waves[f"s{k}"] = ([0.0, s0 + 2e-9, s0 + 4e-9, fall + d_s - 1e-9, fall + d_s + 1e-9, t_end],
+                          [off, off, on, on, off, off])
+        waves[f"sb{k}"] = ([0.0, s0 + 2e-9, s0 + 4e-9, fall + d_sb - 1e-9, fall + d_sb + 1e-9, t_end],
+                           [on, on, off, off, on, on])
+        # the later edge's crossing: S through 10 % (0.8 ns before its mid-point), SB through 90 % (0.8 ns after)
+        t_off = max(fall + d_s + 0.8e-9, fall + d_sb + 0.8e-9)
+        pre = vdda - target
+        waves[f"col{k}"] = ([0.0, s0 + 100e-9, s0 + 101e-9, t_end], [pre, pre, target, target])
+        a = target + 1e-3 * rel_mv
+        b = target + 1e-3 * held_mv
+        waves[f"mean{k}"] = ([0.0, s0 + 100e-9, s0 + 101e-9, t_off, t_off + 5e-9, t_end],
+                             [pre, pre, a, a, b, b + slope * (t_end - t_off - 5e-9)])
+    return waves
+
+
+def held_expected(held_mv, d_s, d_sb, slope=1e6):
+    """The held reading of held_waves: held_mv plus the drift from 5 ns after the gate is off to 0.3 us after."""
+    return held_mv + 1e3 * slope * (0.3e-6 - 5e-9)
+
+
+@pytest.mark.parametrize("d_s,d_sb", [(3e-9, 12e-9), (12e-9, 3e-9)])
+def test_held_column_known_both_orders(d_s, d_sb):
+    w = held_waves(5.0, 1.8, rel_mv=-14.0, held_mv=-20.0, d_s=d_s, d_sb=d_sb)
+    rows = post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+    for k, err, rel, hold in rows:
+        assert err == pytest.approx(0.0, abs=1e-6)
+        assert rel == pytest.approx(-14.0, abs=1e-3)        # the mean as SELk falls
+        # read 0.3 us after the later of the pair's edges: an earlier edge would read 9 mV less drift
+        assert hold == pytest.approx(held_expected(-20.0, d_s, d_sb), abs=0.05)
+
+
+def test_held_column_sign_and_size():
+    w = held_waves(5.0, 1.8, rel_mv=3.0, held_mv=7.5, slope=0.0)
+    rows = post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+    assert [r[3] for r in rows] == pytest.approx([7.5] * 12, abs=1e-6)
+    w = held_waves(5.0, 1.8, rel_mv=3.0, held_mv=-15.0, slope=0.0)
+    assert post_line.line_figures(w, 5.0, 12, 1.8, held=True)[4][3] == pytest.approx(-15.0, abs=1e-6)
+
+
+def test_held_column_not_read_without_held():
+    w = held_waves(5.0, 1.8, rel_mv=3.0, held_mv=7.5, slope=0.0)
+    rows = post_line.line_figures(w, 5.0, 3, 1.8)
+    assert [r[3] for r in rows] == [None] * 3 and rows[0][2] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_held_column_record_too_short_fails():
+    # the record ends 0.2 us after column 12's select falls: no held reading for it
+    w = held_waves(5.0, 1.8, -14.0, -20.0, t_end=1e-6 + 11 * 1.2e-6 + 1.16e-6 + 0.2e-6)
+    with pytest.raises(m.MeasureError):
+        post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+
+
+def test_held_column_inverted_pair_fails():
+    w = held_waves(5.0, 1.8, -14.0, -20.0, swap_pair=True)
+    with pytest.raises(m.MeasureError):
+        post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+
+
+def test_held_column_gate_off_late_fails():
+    w = held_waves(5.0, 1.8, -14.0, -20.0, d_sb=150e-9)
+    with pytest.raises(m.MeasureError):
+        post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+
+
+def test_held_column_missing_pair_fails():
+    w = held_waves(5.0, 1.8, -14.0, -20.0)
+    del w["sb7"]
+    with pytest.raises(KeyError):
+        post_line.line_figures(w, 5.0, 12, 1.8, held=True)
+
+
 def settle_waves(vdda, vddd, tau2, tau3):
     n = 6000
     t_end = 5e-6
@@ -204,6 +302,85 @@ def test_settle_both_orders(tau2, tau3):
 def test_settle_unsettled_fails():
     with pytest.raises(m.MeasureError):
         post_settle.settle_figures(settle_waves(5.0, 1.8, 100e-9, 400e-9), 5.0, 1.8)
+
+
+# ---- idd: the line's current, its activity and its blanking ------------------------------------
+
+def idd_waves(vddd=1.8, i_act=100e-6, i_blank=5e-6, pd_fall=21.06e-6, pd_rise=38.66e-6, code=9, pd_again=None):
+    """Two lines as benches/idd.sp runs them: PD high until pd_fall, low until pd_rise, then high (and low
+    again at pd_again, if given); VDDA current i_act while PD is low and one clock before, i_blank after."""
+    t_end = 41.9e-6
+    start = post_idd.LINE_START
+    pd_t = [0.0, pd_fall - 0.5e-9, pd_fall + 0.5e-9, pd_rise - 0.5e-9, pd_rise + 0.5e-9]
+    pd_v = [vddd, vddd, 0.0, 0.0, vddd]
+    if pd_again is not None:
+        pd_t += [pd_again - 0.5e-9, pd_again + 0.5e-9]
+        pd_v += [vddd, 0.0]
+    pd_t.append(t_end)
+    pd_v.append(pd_v[-1])
+    i_t = [0.0, start, pd_rise - 1e-12, pd_rise + 1e-12, t_end]
+    i_v = [i_blank, i_act, i_act, i_blank, i_blank]
+    waves = {"idda": (i_t, i_v), "pd": (pd_t, pd_v)}
+    for k in range(4):
+        waves[f"trim{k}"] = ([0.0, t_end], [vddd * ((code >> k) & 1)] * 2)
+    return waves
+
+
+def test_idd_known_line():
+    f = post_idd.idd_figures(idd_waves(), 1.8)
+    assert f["line_us"] == pytest.approx(20.8, abs=1e-9)
+    assert f["blank_us"] == pytest.approx(3.16, abs=1e-6)
+    assert f["active_ua"] == pytest.approx(100.0, rel=1e-4)
+    assert f["blank_ua"] == pytest.approx(5.0, rel=1e-4)
+    assert f["avg_ua"] == pytest.approx((100.0 * 17.64 + 5.0 * 3.16) / 20.8, rel=1e-4)
+    assert f["code"] == 9
+
+
+def test_idd_blanking_moves_with_pd():
+    # PD rising 1.2 us earlier: 1.2 us more blanking at the blanking's current
+    f = post_idd.idd_figures(idd_waves(pd_rise=37.46e-6), 1.8)
+    assert f["blank_us"] == pytest.approx(4.36, abs=1e-6)
+    assert f["avg_ua"] == pytest.approx((100.0 * 16.44 + 5.0 * 4.36) / 20.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("code", [1, 8, 9, 14])
+def test_idd_trim_code_bits(code):
+    assert post_idd.idd_figures(idd_waves(code=code), 1.8)["code"] == code
+
+
+def test_current_at_blanking_known():
+    assert post_idd.at_blanking(100.0, 5.0, 17.64, 0.0) == pytest.approx(100.0)
+    assert post_idd.at_blanking(100.0, 5.0, 17.64, 3.16) == pytest.approx((1764 + 15.8) / 20.8)
+    assert post_idd.at_blanking(100.0, 5.0, 17.64, 17.64) == pytest.approx(52.5)
+    with pytest.raises(m.MeasureError):
+        post_idd.at_blanking(100.0, 5.0, 0.0, 3.16)
+    with pytest.raises(m.MeasureError):
+        post_idd.at_blanking(100.0, 5.0, 17.64, -1.0)
+
+
+def test_idd_pd_wrong_fails():
+    with pytest.raises(m.MeasureError):       # PD never rises: no blanking
+        post_idd.idd_figures(idd_waves(pd_rise=45e-6), 1.8)
+    with pytest.raises(m.MeasureError):       # PD falls late: the line is not where the bench put it
+        post_idd.idd_figures(idd_waves(pd_fall=21.5e-6), 1.8)
+    with pytest.raises(m.MeasureError):       # PD falls again inside the blanking
+        post_idd.idd_figures(idd_waves(pd_again=40e-6), 1.8)
+
+
+def test_idd_trim_pin_between_levels_fails():
+    w = idd_waves()
+    w["trim2"] = ([0.0, 41.9e-6], [0.9, 0.9])
+    with pytest.raises(m.MeasureError):
+        post_idd.idd_figures(w, 1.8)
+
+
+def test_idd_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(tmp_path / "idd.dat"), post_idd.NAMES)
+    bad = tmp_path / "idd.dat"
+    bad.write_text("0 1e-5 0 1.8 0 1.8 0 0 0 0\n")        # a column short
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(bad), post_idd.NAMES)
 
 
 # ---- wake and start-up -------------------------------------------------------------------------
