@@ -8,7 +8,10 @@ slots, fast and economy: slot s of the run (line s // 12, column s % 12 + 1) tak
 (107 is odd, so the first 256 slots take every code once and the tap jumps 107 codes, about 1.8 V, from
 slot to slot); the 8 slots past 256 take codes 0 and 255 in turn. Each column is precharged as its line
 starts to the far end of the code range from its target (0.3 V for codes 128 and above, VDDA-0.3 V
-below): the longest step a column can take. The error at release is |COLk - target| as SELk falls.
+below): the longest step a column can take. The error at release is |COLk - target| as SELk falls (the
+near end); the held column is the ladder's mean less the target as SELk falls: the model's gate opens
+with no charge injection and no current enters an open column, so that mean is what the column holds
+(the line bench's mean_err_mv, on transistors, also carries the gate's injection).
 Writes doc/model_line.rst (generated). Runs by count: WORKERS at a time.
 
     python3 model/line.py --workers 2
@@ -36,6 +39,7 @@ NCOL = 12
 STRIDE = 107                      # codes from one slot to the next
 NSLOTS = 22 * NCOL                # 22 lines: every code once, then 8 more slots
 LIMIT_MV = 10.0                   # the line rows' bar at the demultiplexer output
+HELD_MV = 10.0                    # the stretch row line_mean_err's bar on the held column
 AGREEMENT_PCT = 10.0              # model_agreement's bar
 OUT = os.path.join(ROOT, "build", "model_line")
 DOC = os.path.join(ROOT, "doc", "model_line.rst")
@@ -64,7 +68,8 @@ def stimulus(vdda, vddd, eco):
 
 
 def read_result(path, nslots=NSLOTS):
-    """[(line, column, code, err_mv)] from the bench's result file; every slot must be there once."""
+    """[(line, column, code, err_mv, held_mv)] from the bench's result file; every slot must be there once.
+    err_mv = |COLk - target| as SELk falls; held_mv = the ladder's mean less the target then (signed)."""
     rows = []
     try:
         with open(path) as f:
@@ -77,16 +82,25 @@ def read_result(path, nslots=NSLOTS):
             raise m.MeasureError(f"{path}:{n}: garbled line {ln!r}")
         try:
             line, col, code = int(parts[0]), int(parts[1]), int(parts[2])
-            target, v, _ = float(parts[3]), float(parts[4]), float(parts[5])
+            target, v, mean = float(parts[3]), float(parts[4]), float(parts[5])
         except ValueError as e:
             raise m.MeasureError(f"{path}:{n}: {e}") from e
         if v != v:
             raise m.MeasureError(f"{path}:{n}: the column's level is not a number")
-        rows.append((line, col, code, 1e3 * abs(v - target)))
+        if mean != mean:
+            raise m.MeasureError(f"{path}:{n}: the ladder's mean is not a number")
+        rows.append((line, col, code, 1e3 * abs(v - target), 1e3 * (mean - target)))
     seen = {(r[0], r[1]) for r in rows}
     if len(rows) != nslots or len(seen) != nslots:
         raise m.MeasureError(f"{path}: {len(rows)} releases ({len(seen)} distinct), expected {nslots}")
     return rows
+
+
+def worst_held(rows):
+    """The row whose held column is furthest from its target (either sign)."""
+    if not rows:
+        raise m.MeasureError("no release to judge")
+    return max(rows, key=lambda r: abs(r[4]))
 
 
 def worst_by(rows, key):
@@ -165,7 +179,11 @@ def write_doc(results, benches, failures, started, minutes, workers):
              "buffer); the model then runs 22 lines of 12 slots in each speed. Slot *s* takes code 107 *s* "
              "mod 256 (every code once, then codes 0 and 255), the tap jumping about 1.8 V from slot to slot; "
              "each column is precharged to the far end of the code range from its target. Error: "
-             f"\\|COLk - target\\| as SELk falls, in mV, against the line rows' {LIMIT_MV:g} mV.")
+             f"\\|COLk - target\\| as SELk falls (the near end), in mV, against the line rows' {LIMIT_MV:g} mV. "
+             "Held column: the ladder's mean (its five nodes) less the target as SELk falls, signed, in mV, "
+             f"against the stretch row line_mean_err's {HELD_MV:g} mV; the model's gate opens with no charge "
+             "injection and no current enters an open column, so this is the level the column holds (on "
+             "transistors, the line bench reads it 0.3 us after the gate is off, its injection included).")
     L.append("")
     L.append("Model against transistors (the bench's settle stimulus, fast mode)")
     L.append("-" * len(L[-1]))
@@ -197,19 +215,23 @@ def write_doc(results, benches, failures, started, minutes, workers):
     L.append("Worst error at release")
     L.append("-" * len(L[-1]))
     L.append("")
-    L.append("=========  ========  ==========  ======================  =========")
-    L.append("corner     speed     worst (mV)  line, column, code      run (s)")
-    L.append("=========  ========  ==========  ======================  =========")
+    rule = "=========  ========  ==========  ======================  ===========  ======================  ========="
+    L.append(rule)
+    L.append("corner     speed     near end    line, column, code      held column  line, column, code      run (s)")
+    L.append("                     worst (mV)                          worst (mV)")
+    L.append(rule)
     for c in CORNERS:
         for s in SPEEDS:
             if (c, s) in results:
                 rows, secs = results[(c, s)]
                 w = max(rows, key=lambda r: r[3])
+                h = worst_held(rows)
                 where = f"{w[0]}, {w[1]}, {w[2]}"
-                L.append(f"{c:<9}  {s:<8}  {w[3]:<10.3f}  {where:<22}  {secs:<9.0f}")
+                hwhere = f"{h[0]}, {h[1]}, {h[2]}"
+                L.append(f"{c:<9}  {s:<8}  {w[3]:<10.3f}  {where:<22}  {h[4]:<+11.3f}  {hwhere:<22}  {secs:<9.0f}")
             else:
-                L.append(f"{c:<9}  {s:<8}  {'failed':<10}  {'':<22}  {'':<9}")
-    L.append("=========  ========  ==========  ======================  =========")
+                L.append(f"{c:<9}  {s:<8}  {'failed':<10}  {'':<22}  {'failed':<11}  {'':<22}  {'':<9}")
+    L.append(rule)
     L.append("")
     keys = [(c, s) for c in CORNERS for s in SPEEDS if (c, s) in results]
     head = "  ".join(f"{c + ' ' + s[:4]:<12}" for c, s in keys)
@@ -245,6 +267,15 @@ def write_doc(results, benches, failures, started, minutes, workers):
         L.append(f"- {f}")
     for (c, s), r in over:
         L.append(f"- {c} {s}: line {r[0]}, column {r[1]}, code {r[2]}: {r[3]:.3f} mV")
+    L.append("")
+    L.append("Held column beyond the stretch bar")
+    L.append("-" * len(L[-1]))
+    L.append("")
+    L.append(f"The stretch row line_mean_err (printed, gates nothing) asks {HELD_MV:g} mV of the held column.")
+    L.append("")
+    for k in keys:
+        n = sum(1 for r in results[k][0] if abs(r[4]) >= HELD_MV)
+        L.append(f"- {k[0]} {k[1]}: {n} of {len(results[k][0])} releases at {HELD_MV:g} mV or more")
     L.append("")
     with open(DOC, "w") as f:
         f.write("\n".join(L))
@@ -283,7 +314,9 @@ def main():
             try:
                 results[k] = fu.result()
                 w = max(results[k][0], key=lambda r: r[3])
-                print(f"* {k[0]} {k[1]}: worst {w[3]:.3f} mV ({results[k][1]:.0f} s)", flush=True)
+                h = worst_held(results[k][0])
+                print(f"* {k[0]} {k[1]}: worst {w[3]:.3f} mV, held column {h[4]:+.3f} mV "
+                      f"({results[k][1]:.0f} s)", flush=True)
             except m.MeasureError as e:
                 failures.append(f"{k[0]} {k[1]}: {e}")
                 print(f"* {k[0]} {k[1]}: {e}", flush=True)

@@ -563,10 +563,12 @@ def test_precharge_is_the_far_end():
     assert line.precharge_level(0, 5.0) == pytest.approx(4.7)
 
 
-def write_result(path, rows):
+def write_result(path, rows, means=None):
+    """The model bench's result file: line column code target COLk mean, the mean equal to COLk unless given."""
     with open(path, "w") as f:
-        for ln, col, code, target, v in rows:
-            f.write(f"{ln} {col} {code} {target:.6e} {v:.6e} {v:.6e}\n")
+        for i, (ln, col, code, target, v) in enumerate(rows):
+            mean = v if means is None else means[i]
+            f.write(f"{ln} {col} {code} {target:.6e} {v:.6e} {mean:.6e}\n")
 
 
 def test_read_result_error_and_worst_both_orders(tmp_path):
@@ -597,3 +599,50 @@ def test_read_result_garbled_or_missing_fails(tmp_path):
         line.read_result(path, nslots=1)
     with pytest.raises(m.MeasureError):
         line.read_result(tmp_path / "none.txt", nslots=1)
+
+
+def test_read_result_held_column_known_both_orders(tmp_path):
+    rows = [(0, 1, 10, 0.4725, 0.4726), (0, 2, 20, 0.645, 0.6451), (1, 1, 20, 0.645, 0.6449)]
+    means = [0.4725 - 0.0122, 0.645 + 0.0031, 0.645 - 0.0007]   # held: -12.2, +3.1, -0.7 mV
+    for order in ((rows, means), (rows[::-1], means[::-1])):
+        path = tmp_path / "r.txt"
+        write_result(path, *order)
+        got = line.read_result(path, nslots=3)
+        held = {(r[0], r[1]): r[4] for r in got}
+        assert held[(0, 1)] == pytest.approx(-12.2, abs=1e-3)      # signed, in mV, against the target
+        assert held[(0, 2)] == pytest.approx(3.1, abs=1e-3)
+        w = line.worst_held(got)
+        assert (w[0], w[1]) == (0, 1) and w[4] == pytest.approx(-12.2, abs=1e-3)
+        # the near end is still |COLk - target|, read apart from the mean
+        assert {(r[0], r[1]): r[3] for r in got}[(0, 1)] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_read_result_held_column_nan_or_missing_fails(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("0 1 10 0.4725 0.4726 nan\n")
+    with pytest.raises(m.MeasureError):
+        line.read_result(path, nslots=1)
+    path.write_text("0 1 10 0.4725 0.4726\n")                  # the mean's field missing
+    with pytest.raises(m.MeasureError):
+        line.read_result(path, nslots=1)
+    with pytest.raises(m.MeasureError):
+        line.worst_held([])
+
+
+def test_model_line_page_reports_the_held_column(tmp_path, monkeypatch):
+    # one corner's results (the others failed): near end and held column side by side, each worst at its
+    # own release (near end: line 0 column 6; held column: line 2 column 7, negative)
+    full = [(i // 12, i % 12 + 1, code, 0.1 + 0.001 * (code % 7), -0.2) for i, code in enumerate(range(256))]
+    full[5] = (0, 6, 5, 0.25, -0.2)
+    full[30] = (2, 7, 30, 0.1, -14.5)
+    results = {("tt", "fast"): (full, 60.0), ("tt", "economy"): (full, 120.0)}
+    bench = "settle_err_pct = 5.0\nsettle_err_pct = 2.0\n"
+    monkeypatch.setattr(line, "DOC", str(tmp_path / "page.rst"))
+    monkeypatch.setattr(line, "commit", lambda: "abc1234")
+    import datetime
+    line.write_doc(results, {"tt": bench}, [], datetime.datetime(2026, 1, 1), 1.0, 1)
+    text = (tmp_path / "page.rst").read_text()
+    summary = [ln for ln in text.splitlines() if ln.startswith("tt         fast")][0]
+    assert summary.split()[2:11] == ["0.250", "0,", "6,", "5", "-14.500", "2,", "7,", "30", "60"]
+    assert "tt fast: 1 of 256 releases at 10 mV or more" in text
+    assert "ss_cold    fast      failed" in text
