@@ -3,7 +3,10 @@ metslew: 5 V output channel of a mobile LCD source driver (SKY130)
 =====================================================================
 
 Reference manual of the IP. Every figure in it names the run that made it; the parameter table and the
-plots are generated from one whole run (`Parameter table`_).
+plots are generated from one whole run (`Parameter table`_), and the sections on the column's charge, the
+supply current over a line and the comparison with the source paper are filled by ``python3 doc/tables.py
+fill`` from the run each of them names (doc/\*.rst.in, the templates; a figure the run does not hold fails
+the fill).
 
 What it is
 ==========
@@ -141,42 +144,20 @@ Parameter table
 
 .. include:: parameters.rst
 
+Column charge: the near end and the held column
+===============================================
+
+.. include:: held_column.rst
+
+Supply current over a line
+==========================
+
+.. include:: line_current.rst
+
 Comparison with the source paper
 ================================
 
-The source paper ("A 1280-RGB x 800-Dot Driver based on 1:12 MUX for 16M-Color LTPS TFT-LCD Displays", in
-translation, section III.4 and its Table 1) simulated its class-AB buffer into the same column (15 kOhm,
-20 pF) with and without its slew enhancement. Its figures are typed in below beside this channel's, from the
-runs named in the table.
-
-==================================  ==================  ==================  ==================  ====================  ====================
-Figure                              Paper: plain        Paper: enhanced,    Paper: enhanced,    This channel: BOOST   This channel:
-                                    class-AB            equal settling      equal current       held low              enhanced
-==================================  ==================  ==================  ==================  ====================  ====================
-Settling time                       1.0 us              1.0 us              0.6 us              1.369 us rising,      RISE_TT us rising,
-                                                                                                1.333 us falling      FALL_TT us falling
-Supply current                      13.2 uA             10.0 uA             13.2 uA             53.9 uA               IDD_TT uA
-Devices of the buffer               32 MOS, 2 caps      36 MOS, 2 caps      36 MOS, 2 caps      54 MOS, 2 MIM caps    54 MOS, 2 MIM caps
-Load                                15 kOhm, 20 pF      15 kOhm, 20 pF      15 kOhm, 20 pF      5 x (3 kOhm, 4 pF)    5 x (3 kOhm, 4 pF)
-==================================  ==================  ==================  ==================  ====================  ====================
-
-What the columns are:
-
-- The paper's figures are its simulations (its Table 1); it does not state its settling band, supply or
-  corner, and its current is the amplifier's own.
-- This channel's figures are at tt (5.0 V, 27 C), fast bias, on the drawn buffer's extracted netlist among
-  the other cells' schematics. Settling is to 10 mV at the demultiplexer output for the 0.3 V to 4.7 V step
-  and back (the settle bench); the current is the whole channel's average VDDA current over a line at a
-  constant code (the idd bench: reference, bias generator and buffer). The enhanced column is from the run
-  named under `Parameter table`_. The BOOST-held-low column is from `make compare` (the settle bench with BOOST
-  held low and 2.4 us slots at fast bias, so that the plain settling time is measured rather than cut off by
-  the 1.2 us slot; the idd bench with BOOST held low) on the same netlists, run at commit 7a62dbf on
-  2026-12-23.
-- Same sizes, boost off: the plain buffer misses the 1.2 us slot (1.37 us); boost brings it to about half,
-  for 29 uA more average current (the parallel units run at three times the current for 0.4 of each slot).
-  A plain buffer redesigned to the enhanced one's average current, the paper's equal-current column, was not
-  simulated here, so this channel shows no equal-current figure. Our device count includes the power-down
-  switches (12 of the 54), which the paper's count may leave out.
+.. include:: comparison.rst
 
 Curves
 ======
@@ -263,6 +244,11 @@ signoff/pending. Only SIGNOFF PASS is signed off, so this channel is not signed 
   there by design; it stands in pending with a reason that starts 'tool:'.
 - Stretch rows (gate nothing): settle_fast_stretch 0.88 us against 0.8, idd_fast_stretch 83.2 uA against
   60, line_mean_err 28.8 mV against 10.
+
+In that run the idd bench ran at trim code 8 and line_mean_err read the ladder's mean as the select pin
+fell; both benches have changed since: idd runs at the code the trim bench chooses at tt and prints its
+activity and blanking apart (`Supply current over a line`_), and line_mean_err reads the held column
+(`Column charge: the near end and the held column`_), whose figures are from the runs named there.
 
 What the figures are simulated on: in every channel bench the buffer is its drawn core, extracted by
 Magic from build/layout/buffer.gds; the reference, bias generator, level shifters and gates are

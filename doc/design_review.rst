@@ -2,10 +2,12 @@ Design review findings and their state
 ======================================
 
 One table for every finding of the channel's reviews: R1-R12 (the plan, read before any circuit), S1-S3
-(the second reading of the plan) and D1-D11 (the review of the first whole channel). Severity: *binding*,
+(the second reading of the plan), D1-D11 (the review of the first whole channel) and D12-D22 (the review
+of the drawn core, the model and the datasheet). Severity: *binding*,
 a binding row of the specification would fail; *major*, a row or budget of the plan would fail or a
 figure could not be trusted; *minor*, form or cost. Each names the row, bench or run that covers it. The
-figures are in README.md's results table (the whole run named there); the status column is from that run.
+figures are in README.md's results table (the whole run named there); the status column is from that run,
+but for D12-D22, whose statuses name their own runs; *open* is not done yet.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +175,69 @@ figures are in README.md's results table (the whole run named there); the status
      - the sensed start-up release switches its pull-ups off; a row on the reference's supply current
      - project row ref_idd
      - met (ref_idd)
+   * - D12
+     - minor
+     - buffer_pm stood as a 'tool:' row, but signoff rightly called it schematic: signoff/buffer.toml listed the reference, bias generator, shifters and gate as cells with no layout
+     - only the buffer listed in signoff/buffer.toml; benches/buffer_loop.sp includes the other cells' netlists; the pending row removed
+     - row buffer_pm (signoff/buffer.toml), judged extracted
+     - open
+   * - D13
+     - major
+     - BOOST's fall throws a settled column 28-41 mV off for about 80 ns (spikes of about +-40 mV), at tt, ss_cold and ff_hot, both directions: no step settles before 0.55-0.63 us
+     - a quiet release in the circuit (boost units, the class-AB bias's boost share and the auxiliary pair let go without a step on the output gates)
+     - a project row: a column within 2 mV before BOOST falls moves at most 5 mV after, every corner
+     - open
+   * - D14
+     - major
+     - the model was compared on the full-scale pair only; on partial steps it settles 10-35 % early, on small steps 82-84 %
+     - the model compared on a set of steps (small, partial, full scale, both directions, every corner), each figure printed, misses listed
+     - row model_agreement; the model bench
+     - open
+   * - D15
+     - binding
+     - the trim is chosen and judged on IMON, yet IOUT biases the channel: two DACs and a 1/5 mirror apart (about 3 % sigma between them, estimated, not simulated)
+     - the trim bench reads IOUT too; iref_trimmed and trim_reach judge IOUT after the code is chosen on IMON; IMON shares IOUT's leg, or its mirror and DAC are large and common-centroid with IOUT's
+     - rows iref_trimmed, trim_reach
+     - open
+   * - D16
+     - binding
+     - trim_reach ran 8 samples at tt only; untrimmed sigma about 6 % against 3 %; at ss the nominal code is 12, so a die 1.6 sigma low cannot reach 0.94 uA at -40 C
+     - trim_reach over 30 samples at all three corners, on IOUT; the reference's mismatch brought back to its budget where the reach misses
+     - project row trim_reach
+     - open
+   * - D17
+     - major
+     - the stretch row read the ladder's mean as the select pin crossed VDDD/2, before the gate was off: the gate's charge injection was in no figure, and the column holds what follows
+     - the row reads the held column: the ladder's mean 0.3 us after the gate is off (its 5 V select pair at the rails), injection included; the datasheet and the model line report it beside the near end; meeting it needs the near end about 0.9 us before the gate opens
+     - stretch row line_mean_err (benches/line.sp, benches/post_line.py, tests/test_measure.py); model/line.py (tests/test_model.py); the datasheet's column-charge table (doc/tables.py fill)
+     - built: the row reads the held column, 16.8 mV at tt, 27.5 mV at ss_cold, 13.9 mV at ff_hot (line bench, one-bench runs at 2c2aedc; stretch, missed); the model line's report carries it (``make model-line`` not run since); meeting it open
+   * - D18
+     - major
+     - the output stage's current runs on 0.29 um metal-1 tap strips; VDDA and VSS on metal 1 with no strap, OUT on 0.32 um metal 2 with one via2 a side (about 28 and 19 Ohm to the output devices' sources, estimated)
+     - rails strapped on metal 3 or 4 over the output rows, OUT a wide bus, two or more vias a stripe; the width rule and the IR drop worked in a note
+     - layout/buffer.tcl; DRC and LVS of signoff/buffer.toml; a note
+     - open
+   * - D19
+     - minor
+     - idd averaged a 20.8 us line with 3.16 us of blanking in power-down, which the datasheet did not name (97.6 uA over the activity alone); the bench ran at code 8 where a trimmed part runs near 9
+     - the bench states its line period and blanking and prints the current of its activity and of its blanking; the datasheet gives the current as a function of blanking; idd runs at the code the trim bench chooses at tt (benches/inc/trim_chosen.spice)
+     - rows idd_fast, idd_fast_stretch (benches/idd.sp, benches/post_idd.py, tests/test_measure.py); the datasheet's line-current table
+     - built: idd at code 9, 84.9 uA over the 20.8 us line, 99.3 uA back to back, 4.31 uA in its blanking (one-bench run at 2c2aedc, tt); the datasheet's table of current against blanking
+   * - D20
+     - major
+     - every channel row reads "on the schematic": five of six cells, the demultiplexer gate in the signal path among them, have no layout
+     - every block drawn, each with its configuration of kind analog and one row on it alone
+     - signoff/\*.toml, one configuration a drawn block
+     - open
+   * - D21
+     - minor
+     - the datasheet's comparison with the source paper printed RISE_TT, FALL_TT and IDD_TT where figures belong
+     - the generator fills the comparison from the named run or fails; a placeholder left in a page fails a test
+     - doc/tables.py fill, tests/test_tables.py
+     - built: the comparison filled from the named runs (settle 0.6373 / 0.7111 us, idd 84.9 uA at tt; one-bench runs at 2c2aedc)
+   * - D22
+     - major
+     - CI took 29.4 min on a quiet machine, 603 s of it the faults (the model fault reruns the whole model bench at every corner); thirty trim samples at three corners will add to it
+     - each fault aimed at the shortest bench that catches it; CI within 30 min on 8 cores, measured on a clean clone and stated in the README
+     - .ci/run; README.md
+     - open

@@ -12,14 +12,31 @@ What a figure is simulated on follows the benches, not signoff's netlist column 
 whenever any cell of a bench is a schematic): rows of the model bench are "model" or "model vs extracted",
 rows of the sequencer's benches are "RTL" (logic simulation) or "routed" (after the flow), and every other
 row's bench holds the drawn buffer's extracted netlist among schematic cells ("extracted buffer").
+
+`fill` writes the datasheet's sections whose text carries figures (the comparison with the source paper,
+the held column, the line's current) from a template, doc/NAME.rst.in, into doc/NAME.rst:
+
+    python3 doc/tables.py fill --run "signoff run at COMMIT, DATE" --from build/signoff/channel \
+        doc/comparison.rst.in=doc/comparison.rst doc/held_column.rst.in=doc/held_column.rst \
+        doc/line_current.rst.in=doc/line_current.rst
+
+Each {{NAME}} in a template is a figure of the named run: its spec/values.csv and the logs of its benches'
+runs (spec/BENCH/POINT/run.log); several --from folders may make up one run (each bench's run in one of
+them). A figure the run does not hold, or a log that disagrees with values.csv, fails the fill; so does
+a placeholder left in the page ({{NAME}}, or a bare NAME_TT).
 """
 
 import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import post_idd  # noqa: E402  (the line's current at any blanking)
 
 
 class TableError(Exception):
@@ -141,7 +158,272 @@ def rst(lines, run):
     return "\n".join(text) + "\n"
 
 
+# ---- figures in the datasheet's text: `tables.py fill` ------------------------------------------
+
+PLACEHOLDER = re.compile(r"\{\{([A-Z][A-Z0-9_]*)\}\}")
+# what a placeholder looks like once its braces are lost: NAME_TT, NAME_SS_COLD, NAME_FF_HOT
+LEFTOVER = re.compile(r"\{\{|\}\}|\b[A-Z][A-Z0-9]*(?:_[A-Z0-9]+)*_(?:TT|SS_COLD|FF_HOT)\b")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+# benches/post_line.py's line for each column of the line bench
+COLUMN = re.compile(r"^\* column (\d+): near end as SEL\d+ falls (\S+) mV, ladder mean then (\S+) mV, "
+                    r"held column (\S+) mV", re.M)
+# benches/post_settle.py's line for each slot, followed by its t_us
+SLOT = re.compile(r"^\* slot \d+ \((rising|falling)\): settled in ")
+BLANKINGS_US = [0.0, 1.0, None, 5.0, 9.6, 20.0]   # None: the bench's own blanking
+AGREE = 2e-3                                      # relative: a log's figure against values.csv's
+
+
+def read_corners(config):
+    """Names of the [[corner]] entries of `config` and the files it includes, in file order."""
+    try:
+        with open(config, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise TableError(f"cannot read {config}: {e}") from e
+    names = []
+    inc = data.get("include", [])
+    for path in [inc] if isinstance(inc, str) else inc:
+        names += read_corners(path)
+    return names + [c["name"] for c in data.get("corner", [])]
+
+
+def parse_where(where):
+    """values.csv's 'tt eco=0.0' -> ('tt', {'eco': 0.0}); a part that is no key=number is kept as text."""
+    words = where.replace(",", " ").split()
+    cond = {}
+    for w in words[1:]:
+        k, _, v = w.partition("=")
+        try:
+            cond[k] = float(v)
+        except ValueError:
+            cond[w] = None
+    return (words[0] if words else ""), cond
+
+
+def parse_folder(name, corner):
+    """A point's folder, 'tt_eco_0.0' (CORNER then KEY_NUMBER pairs) -> ('tt', {'eco': 0.0}); a folder of
+    another corner -> ('', {})."""
+    if name != corner and not name.startswith(corner + "_"):
+        return "", {}
+    rest = name[len(corner):].lstrip("_")
+    pairs = re.findall(r"([a-z][a-z0-9]*)_([-+0-9.eE]+)(?:_|$)", rest)
+    if "_".join(f"{k}_{v}" for k, v in pairs) != rest:
+        return "", {}
+    return corner, {k: float(v) for k, v in pairs}
+
+
+def same_point(parsed, corner, cond):
+    """Whether a parsed point is `corner` with exactly the conditions `cond`, numerically."""
+    c, got = parsed
+    return c == corner and set(got) == set(cond) and all(got[k] == float(v) for k, v in cond.items())
+
+
+class Run:
+    """One named run, from one or more run folders: its values.csv rows and its benches' logs."""
+
+    def __init__(self, folders):
+        if not folders:
+            raise TableError("no run folder")
+        self.folders = folders
+        self.values = {}
+        for i, f in enumerate(folders):
+            for row, items in read_values(os.path.join(f, "spec", "values.csv")).items():
+                for where, v, unit in items:
+                    if any(w == where and j != i for w, _, _, j in self.values.get(row, [])):
+                        raise TableError(f"row {row} at {where!r} is in two of the run's folders")
+                    self.values.setdefault(row, []).append((where, v, unit, i))
+
+    def at(self, row, corner, **cond):
+        """The figures of `row` at `corner` and the conditions `cond` (values.csv's second field, such
+        as 'tt eco=0', whose conditions signoff may print as 'eco=0.0')."""
+        return [v for w, v, _, _ in self.values.get(row, []) if same_point(parse_where(w), corner, cond)]
+
+    def log(self, bench, corner, **cond):
+        """What the bench printed at one point: spec/BENCH/POINT/run.log (the deck's output) and, where its
+        post script ran, post.log after it. Exactly one folder of the run must hold the point."""
+        found = []
+        for f in self.folders:
+            base = os.path.join(f, "spec", bench)
+            names = sorted(os.listdir(base)) if os.path.isdir(base) else []
+            found += [os.path.join(base, n) for n in names
+                      if same_point(parse_folder(n, corner), corner, cond)
+                      and os.path.isfile(os.path.join(base, n, "run.log"))]
+        if len(found) != 1:
+            point = " ".join([corner] + [f"{k}={v:g}" for k, v in cond.items()])
+            raise TableError(f"{len(found)} runs of {bench} at {point} in the run (spec/{bench}/...)")
+        text = ""
+        for name in ("run.log", "post.log"):
+            path = os.path.join(found[0], name)
+            if os.path.isfile(path):
+                with open(path) as f:
+                    text += f.read()
+        return text
+
+
+def number(text):
+    """A figure from a log: a finite number, or the fill fails."""
+    try:
+        v = float(text)
+    except ValueError as e:
+        raise TableError(f"{text!r} is not a number") from e
+    if math.isnan(v) or math.isinf(v):
+        raise TableError(f"{text!r} is not a finite number")
+    return v
+
+
+def figures_of(text, name):
+    """Every figure `name = value` in a log, in order."""
+    return [number(v) for n, v in FIGURE.findall(text) if n == name]
+
+
+def agree(got, want, what, printed=0.0):
+    """The log's figures `got` against `want` (as multisets), to AGREE relative or to `printed`, the
+    rounding of figures that the log prints to fewer digits."""
+    if len(got) != len(want) or any(abs(a - b) > max(AGREE * abs(b), printed)
+                                    for a, b in zip(sorted(got), sorted(want))):
+        raise TableError(f"{what}: the log gives {got}, values.csv {want}")
+
+
+def settle_tt(run):
+    """RISE_TT and FALL_TT: fast settling at tt, rising and falling (settle bench, eco 0)."""
+    text = run.log("settle", "tt", eco=0)
+    by_dir, pending = {}, None
+    for ln in text.splitlines():
+        mt = SLOT.match(ln)
+        if mt:
+            pending = mt.group(1)
+            continue
+        mf = FIGURE.match(ln)
+        if mf and mf.group(1) == "t_us" and pending:
+            if pending in by_dir:
+                raise TableError(f"settle at tt: two {pending} figures")
+            by_dir[pending] = number(mf.group(2))
+            pending = None
+    if set(by_dir) != {"rising", "falling"}:
+        raise TableError(f"settle at tt: figures for {sorted(by_dir)}, not rising and falling")
+    agree(list(by_dir.values()), run.at("settle_fast", "tt", eco=0), "settle_fast at tt")
+    return {"RISE_TT": f"{by_dir['rising']:.4g}", "FALL_TT": f"{by_dir['falling']:.4g}"}
+
+
+def idd_tt(run):
+    """The line's current at tt: the idd bench's figures and its current at other blankings."""
+    text = run.log("idd", "tt")
+    f = {}
+    for name in ("avg_ua", "active_ua", "blank_ua", "line_us", "blank_us", "code"):
+        got = figures_of(text, name)
+        if len(got) != 1:
+            raise TableError(f"idd at tt: {len(got)} figures {name}")
+        f[name] = got[0]
+    agree([f["avg_ua"]], run.at("idd_fast", "tt"), "idd_fast at tt")
+    active_us = f["line_us"] - f["blank_us"]
+    if not abs(post_idd.at_blanking(f["active_ua"], f["blank_ua"], active_us, f["blank_us"]) - f["avg_ua"]) \
+            <= AGREE * f["avg_ua"]:
+        raise TableError("idd at tt: activity and blanking do not add up to the line's average")
+    rows = []
+    for b in BLANKINGS_US:
+        blank = f["blank_us"] if b is None else b
+        what = ("back to back" if blank == 0 else "this bench (WXGA, 60 Hz)" if b is None else "")
+        rows.append((f"{blank:.2f}", f"{active_us + blank:.2f}",
+                     f"{post_idd.at_blanking(f['active_ua'], f['blank_ua'], active_us, blank):.1f}", what))
+    table = ["==============  ==============  ==============  ==============================",
+             "blanking (us)   line (us)       VDDA (uA)       note",
+             "==============  ==============  ==============  =============================="]
+    table += [f"{a:<14}  {b:<14}  {c:<14}  {d}".rstrip() for a, b, c, d in rows]
+    table.append(table[0])
+    return {"IDD_TT": f"{f['avg_ua']:.1f}", "ACTIVE_TT": f"{f['active_ua']:.1f}",
+            "BLANK_TT": f"{f['blank_ua']:.2f}", "LINE_US_TT": f"{f['line_us']:.2f}",
+            "ACTIVE_US_TT": f"{active_us:.2f}", "BLANK_US_TT": f"{f['blank_us']:.2f}",
+            "CODE_TT": f"{f['code']:.0f}", "BLANKING_TABLE_TT": "\n".join(table)}
+
+
+def held_column(run, corners):
+    """The line bench at each corner: the near end's worst and the held column's worst, with the
+    ladder's mean as the select fell on that column."""
+    lines = ["=========  =============  =============  ======  ================  ================",
+             "corner     near end,      held column,   column  ladder mean as    injection and",
+             "           worst (mV)     worst (mV)             SELk falls (mV)   sharing (mV)",
+             "=========  =============  =============  ======  ================  ================"]
+    out = {}
+    for c in corners:
+        text = run.log("line", c)
+        cols = [(int(k), number(e), number(r), number(h)) for k, e, r, h in COLUMN.findall(text)]
+        if sorted(k for k, *_ in cols) != list(range(1, 13)):
+            raise TableError(f"line at {c}: columns {sorted(k for k, *_ in cols)}, not 1..12")
+        # the columns' lines print mV to three decimals
+        agree([e for _, e, _, _ in cols], figures_of(text, "err_mv"), f"line at {c}: err_mv", 0.0005)
+        agree([abs(h) for *_, h in cols], figures_of(text, "mean_err_mv"), f"line at {c}: mean_err_mv", 0.0005)
+        row = run.at("line_mean_err", c)
+        if not row:
+            raise TableError(f"line_mean_err at {c}: not in values.csv")
+        agree([max(abs(h) for *_, h in cols)], [max(row)], f"line_mean_err at {c}", 0.0005)
+        near = max(e for _, e, _, _ in cols)
+        k, _, rel, held = max(cols, key=lambda x: abs(x[3]))
+        lines.append(f"{c:<9}  {near:<13.2f}  {held:<+13.2f}  {k:<6}  {rel:<+16.2f}  {held - rel:+.2f}")
+        out[f"HELD_{c.upper()}"] = f"{abs(held):.1f}"
+        out[f"NEAR_{c.upper()}"] = f"{near:.2f}"
+    lines.append(lines[0])
+    out["HELD_TABLE"] = "\n".join(lines)
+    return out
+
+
+def fields(run, corners, run_text):
+    """Every figure a template may name: {NAME: text}. A group the run cannot give is left out, and
+    a template that names one of its figures fails with that group's reason."""
+    out, why = {"RUN": run_text}, []
+    for group in (lambda: settle_tt(run), lambda: idd_tt(run), lambda: held_column(run, corners)):
+        try:
+            out.update(group())
+        except TableError as e:
+            why.append(str(e))
+    return out, why
+
+
+def fill(template, values, reasons=()):
+    """The template's text with each {{NAME}} replaced; a name without a figure, or a placeholder
+    left in the result, fails."""
+    missing = sorted({n for n in PLACEHOLDER.findall(template) if n not in values})
+    if missing:
+        raise TableError(f"no figure for {', '.join(missing)}" + (f" ({'; '.join(reasons)})" if reasons else ""))
+    text = PLACEHOLDER.sub(lambda mt: values[mt.group(1)], template)
+    left = LEFTOVER.search(text)
+    if left:
+        raise TableError(f"a placeholder is left in the page: {left.group(0)!r}")
+    return text
+
+
+def fill_main(argv):
+    ap = argparse.ArgumentParser(prog="tables.py fill", description="the datasheet's sections with figures")
+    ap.add_argument("--run", required=True, help="which run, e.g. 'signoff run at 1234abc, 2026-12-23'")
+    ap.add_argument("--config", default="signoff/channel.toml", help="its configuration (for the corners)")
+    ap.add_argument("--from", dest="folders", action="append", required=True, help="a run folder (repeat)")
+    ap.add_argument("pairs", nargs="+", help="TEMPLATE=OUT")
+    a = ap.parse_args(argv)
+    try:
+        values, reasons = fields(Run(a.folders), read_corners(a.config), a.run)
+        pages = []
+        for p in a.pairs:
+            if "=" not in p:
+                raise TableError(f"{p!r} is not TEMPLATE=OUT")
+            src, dst = p.split("=", 1)
+            try:
+                with open(src) as f:
+                    template = f.read()
+            except OSError as e:
+                raise TableError(f"cannot read {src}: {e}") from e
+            pages.append((dst, fill(template, values, reasons)))
+    except TableError as e:
+        print(f"tables.py fill: {e}", file=sys.stderr)
+        return 1
+    for dst, text in pages:
+        with open(dst, "w") as f:
+            f.write(text)
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["fill"]:
+        return fill_main(argv[1:])
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", required=True, help="which run, e.g. 'signoff run at 1234abc, 2026-12-23'")
     ap.add_argument("--out", required=True)

@@ -65,3 +65,198 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(tb.TableError):
         tb.read_rows(os.path.join(CASES, "no_such.toml"))
     assert tb.main(["--run", "x", "--out", str(tmp_path / "p.rst"), f"{CONFIG}={tmp_path}"]) == 1
+
+
+# ---- the datasheet's sections with figures: tables.py fill -----------------------------------------
+
+import glob  # noqa: E402
+import re  # noqa: E402
+
+DOC = os.path.join(ROOT, "doc")
+FILL_RUN = os.path.join(CASES, "fill_run")
+FILL_CORNERS = os.path.join(CASES, "fill_corners.toml")
+
+
+def fields(folders=(FILL_RUN,)):
+    values, reasons = tb.fields(tb.Run(list(folders)), tb.read_corners(FILL_CORNERS), "the run at abc1234")
+    return values, reasons
+
+
+def copy_run(tmp_path):
+    dst = tmp_path / "run"
+    shutil.copytree(FILL_RUN, dst)
+    return dst
+
+
+def test_fill_known_figures():
+    v, reasons = fields()
+    assert reasons == []
+    assert (v["RISE_TT"], v["FALL_TT"]) == ("0.6373", "0.7111")
+    assert v["IDD_TT"] == "85.6" and v["ACTIVE_TT"] == "100.0" and v["BLANK_TT"] == "5.00"
+    assert (v["LINE_US_TT"], v["ACTIVE_US_TT"], v["BLANK_US_TT"], v["CODE_TT"]) == ("20.80", "17.64", "3.16", "9")
+    text = tb.fill("{{RISE_TT}} us rising, {{FALL_TT}} us falling; {{IDD_TT}} uA at code {{CODE_TT}}, {{RUN}}",
+                   v)
+    assert text == "0.6373 us rising, 0.7111 us falling; 85.6 uA at code 9, the run at abc1234"
+
+
+def test_fill_rising_and_falling_not_swapped(tmp_path):
+    # the log's slots in the other order: each figure follows its own label, not its place
+    run = copy_run(tmp_path)
+    post = run / "spec" / "settle" / "tt_eco_0" / "post.log"
+    post.write_text("* slot 3 (falling): settled in 0.7111 us, ladder mean -14.10 mV\nt_us = 0.7111\n"
+                    "* slot 2 (rising): settled in 0.6373 us, ladder mean +12.60 mV\nt_us = 0.637262\n")
+    v, _ = fields([run])
+    assert (v["RISE_TT"], v["FALL_TT"]) == ("0.6373", "0.7111")
+
+
+def test_fill_blanking_table_known():
+    v, _ = fields()
+    rows = {ln.split()[0]: ln.split()[1:3] for ln in v["BLANKING_TABLE_TT"].splitlines()
+            if re.match(r"^\d", ln)}
+    assert rows["0.00"] == ["17.64", "100.0"]                  # back to back: the activity's current
+    assert rows["3.16"] == ["20.80", "85.6"]                   # the bench's own line: its average
+    assert rows["20.00"] == ["37.64", f"{(100 * 17.64 + 5 * 20) / 37.64:.1f}"]
+
+
+def test_fill_held_column_worst_either_sign():
+    v, _ = fields()
+    table = {ln.split()[0]: ln.split()[1:] for ln in v["HELD_TABLE"].splitlines()
+             if ln.split() and ln.split()[0] in ("tt", "ss_cold", "ff_hot")}
+    # tt: near end 0.35 (column 12); held +16.8 on column 12 beats -14.3
+    assert table["tt"] == ["0.35", "+16.80", "12", "+16.30", "+0.50"]
+    # ss_cold: held -28.8 (column 1) beats +21.0; ff_hot: -12.25 (column 2) beats +9.5
+    assert table["ss_cold"][1:3] == ["-28.80", "1"] and table["ff_hot"][1:3] == ["-12.25", "2"]
+    assert table["ff_hot"][0] == "0.60"
+    assert (v["HELD_TT"], v["HELD_SS_COLD"], v["HELD_FF_HOT"]) == ("16.8", "28.8", "12.2")
+
+
+def test_fill_held_column_both_orders(tmp_path):
+    # the columns' lines in reverse: the same worst
+    run = copy_run(tmp_path)
+    post = run / "spec" / "line" / "ss_cold" / "post.log"
+    lines = post.read_text().splitlines()
+    cols = [ln for ln in lines if ln.startswith("* column") or ln.startswith("err_mv")]
+    pairs = [cols[i:i + 2] for i in range(0, len(cols), 2)][::-1]
+    post.write_text("\n".join([x for p in pairs for x in p] + [ln for ln in lines if ln.startswith("mean_err")])
+                    + "\n")
+    v, _ = fields([run])
+    assert v["HELD_SS_COLD"] == "28.8"
+
+
+def test_fill_missing_figure_fails(tmp_path):
+    run = copy_run(tmp_path)
+    shutil.rmtree(run / "spec" / "idd")
+    v, reasons = fields([run])
+    assert "IDD_TT" not in v and any("idd" in r for r in reasons)
+    with pytest.raises(tb.TableError):
+        tb.fill("Supply current {{IDD_TT}} uA", v, reasons)
+    assert tb.fill("{{RISE_TT}} us", v) == "0.6373 us"       # what the run holds still fills
+
+
+def test_fill_missing_corner_fails(tmp_path):
+    run = copy_run(tmp_path)
+    shutil.rmtree(run / "spec" / "line" / "ff_hot")
+    v, _ = fields([run])
+    assert "HELD_TABLE" not in v
+
+
+def test_fill_log_against_values_csv_fails(tmp_path):
+    run = copy_run(tmp_path)
+    csv_path = run / "spec" / "values.csv"
+    csv_path.write_text(csv_path.read_text().replace("idd_fast,tt,85.5577", "idd_fast,tt,83.24"))
+    v, _ = fields([run])
+    assert "IDD_TT" not in v                         # the log is not of the run that values.csv records
+
+
+def test_fill_garbled_log_fails(tmp_path):
+    run = copy_run(tmp_path)
+    post = run / "spec" / "idd" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("active_ua = 100", "active_ua = 1o0"))
+    v, _ = fields([run])
+    assert "ACTIVE_TT" not in v
+
+
+def test_fill_placeholder_left_fails():
+    v, _ = fields()
+    with pytest.raises(tb.TableError):
+        tb.fill("{{NO_SUCH_FIGURE}}", v)
+    with pytest.raises(tb.TableError):
+        tb.fill("RISE_TT us rising", v)               # a placeholder that lost its braces
+    with pytest.raises(tb.TableError):
+        tb.fill("{{RISE_TT} us", v)                   # a broken one
+
+
+def test_fill_run_folders_one_each():
+    with pytest.raises(tb.TableError):
+        tb.Run([])
+    with pytest.raises(tb.TableError):
+        tb.Run([FILL_RUN, FILL_RUN])                   # the same rows from two folders
+
+
+def test_fill_main_writes_nothing_on_failure(tmp_path):
+    tpl = tmp_path / "t.rst.in"
+    tpl.write_text("{{IDD_TT}} uA and {{NOT_A_FIGURE}}\n")
+    out = tmp_path / "t.rst"
+    args = ["fill", "--run", "x", "--config", FILL_CORNERS, "--from", FILL_RUN, f"{tpl}={out}"]
+    assert tb.main(args) == 1 and not out.exists()
+    tpl.write_text("{{IDD_TT}} uA\n")
+    assert tb.main(args) == 0 and out.read_text() == "85.6 uA\n"
+
+
+def test_every_template_fills_from_a_whole_run(tmp_path):
+    # the datasheet's templates name only figures that a run holds
+    v, reasons = fields()
+    for tpl in glob.glob(os.path.join(DOC, "*.rst.in")):
+        with open(tpl) as f:
+            tb.fill(f.read(), v, reasons)
+
+
+def test_datasheet_pages_hold_no_placeholder():
+    # the datasheet and every page it includes, as committed: each include exists, no placeholder is left
+    with open(os.path.join(DOC, "datasheet.rst")) as f:
+        text = f.read()
+    pages = re.findall(r"^\.\. include:: (\S+)$", text, re.M)
+    assert {"comparison.rst", "held_column.rst", "line_current.rst", "parameters.rst"} <= set(pages)
+    for page in ["datasheet.rst"] + pages:
+        with open(os.path.join(DOC, page)) as f:
+            body = f.read()
+        left = tb.LEFTOVER.search(body)
+        assert left is None, f"doc/{page}: placeholder {left.group(0)!r} left in the page"
+
+
+def test_fill_points_as_signoff_sim_names_them(tmp_path):
+    # `signoff sim ... --at eco=0` writes 'tt eco=0.0' and spec/settle/tt_eco_0.0: the same point
+    run = copy_run(tmp_path)
+    os.rename(run / "spec" / "settle" / "tt_eco_0", run / "spec" / "settle" / "tt_eco_0.0")
+    csv_path = run / "spec" / "values.csv"
+    csv_path.write_text(csv_path.read_text().replace("tt eco=0,", "tt eco=0.0,"))
+    v, _ = fields([run])
+    assert (v["RISE_TT"], v["FALL_TT"]) == ("0.6373", "0.7111")
+    # an economy point is not the fast one
+    os.rename(run / "spec" / "settle" / "tt_eco_0.0", run / "spec" / "settle" / "tt_eco_1")
+    v, _ = fields([run])
+    assert "RISE_TT" not in v
+
+
+def test_points_parsed():
+    assert tb.parse_where("tt eco=0.0") == ("tt", {"eco": 0.0})
+    assert tb.parse_folder("ss_cold_eco_1", "ss_cold") == ("ss_cold", {"eco": 1.0})
+    assert tb.parse_folder("ff_hot_boost_0_cmpos_0.5_column_1_eco_0", "ff_hot") == \
+        ("ff_hot", {"boost": 0.0, "cmpos": 0.5, "column": 1.0, "eco": 0.0})
+    assert tb.parse_folder("tt_sample_3", "tt") == ("tt", {"sample": 3.0})
+    assert tb.parse_folder("ss_cold", "ss") == ("", {})
+    assert not tb.same_point(("tt", {"eco": 0.0, "sample": 1.0}), "tt", {"eco": 0})
+
+
+def test_fill_nan_or_missing_row_fails(tmp_path):
+    run = copy_run(tmp_path)
+    post = run / "spec" / "line" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("held column +16.800 mV", "held column nan mV"))
+    v, _ = fields([run])
+    assert "HELD_TABLE" not in v
+    run2 = copy_run(tmp_path / "b")
+    csv_path = run2 / "spec" / "values.csv"
+    csv_path.write_text("\n".join(ln for ln in csv_path.read_text().splitlines()
+                                  if not ln.startswith("line_mean_err,ff_hot")) + "\n")
+    v, _ = fields([run2])
+    assert "HELD_TABLE" not in v                      # the row's figures at ff_hot are not in values.csv

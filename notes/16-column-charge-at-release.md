@@ -28,3 +28,26 @@ to each inner node of the buffer (gp, gn, a1, a2, b1, b2, gpl, gnl and OUT; the 
 not kept) gave 57.8 deg unboosted and 58.2 deg boosted at that point: 2.3-2.9 deg for 40 fF a node. So the
 drawn core keeps inner wiring short, and the binding 55 deg holds with that much wiring; the 60 deg budget
 of the plan is then missed by about 2 deg at ff_hot mid-supply, which the extracted run will tell.
+
+## The held column (D17)
+
+Symptom: the row read the ladder's mean as the SELk pin crossed VDDD/2, before the gate was off, so the
+gate's charge injection was in no figure, though the pixel settles to what the column holds.
+
+Fix (commit 2c2aedc): line_mean_err reads the held column, the ladder's mean 0.3 us after gate k is off
+(its 5 V select pair, inside the channel, past 10 % and 90 % of VDDA: 1.4 ns after the pin at tt). The
+line bench runs to 18.3 us, 0.3 us and some margin past column 12's gate. No circuit changed.
+
+Figures after (`signoff sim signoff/channel.toml line --corner C -j 1`, extracted buffer among schematic
+cells; worst column, the mean as the pin fell, then held):
+
+| corner | near end, worst | mean as SELk falls | held column | gate's share |
+|---|---|---|---|---|
+| tt | 0.33 mV | +16.27 mV (column 12) | +16.75 mV | +0.48 mV |
+| ss_cold | 0.55 mV | -28.75 mV (column 1) | -27.48 mV | +1.28 mV |
+| ff_hot | 0.21 mV | +13.23 mV (column 12) | +13.86 mV | +0.63 mV |
+
+The gate adds +0.3 to +1.3 mV on every column, both directions (more on columns that end high), and the
+mean is within 0.01 mV of its held level 5 ns after the gate is off (tt), so the 0.3 us wait costs the
+figure nothing. The held column still misses 10 mV at every corner; what meets it (the near end about
+0.9 us before the gate opens, paid from rest current) is unchanged from above and not attempted here.
