@@ -217,6 +217,17 @@ def held_waves(vdda, vddd, rel_mv, held_mv, d_s=3e-9, d_sb=12e-9, slope=1e6, t_e
     return waves
 
 
+def test_held_column_old_record_fails(tmp_path):
+    # a line.dat without the select pairs (the deck before the held column): the held reading cannot be made
+    names = ["lvl"] + [f"{p}{k}" for p in ("sel", "col", "mean") for k in range(1, 13)]
+    path = tmp_path / "line.dat"
+    path.write_text("".join(" ".join(f"{t:g} 0.3" for _ in names) + "\n" for t in (0.0, 1e-9)))
+    held = names + [f"{p}{k}" for k in range(1, 13) for p in ("s", "sb")]
+    assert set(m.read_wrdata(str(path), names)) == set(names)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(path), held)
+
+
 def held_expected(held_mv, d_s, d_sb, slope=1e6):
     """The held reading of held_waves: held_mv plus the drift from 5 ns after the gate is off to 0.3 us after."""
     return held_mv + 1e3 * slope * (0.3e-6 - 5e-9)
