@@ -8,21 +8,24 @@ from kit buffers, trim pins from kit tie cells, as every bench) give the model's
           the delay before it slews (M3)
   boost   every select open, BOOST falling 100 ns (economy 200 ns) into a rising step: the time constant
   end     of the boosted rate's decay to the normal one (M3)
-  zout    every select open, the loop closed, AC current into BUFOUT at cmpos 0, 0.5, 1, both modes, boost
-          on and off: BUFOUT's closed-loop output inductance at 1 MHz (M5)
+  loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes, in one
+          deck: the follower's -3 dB frequency from the loop gain by Tian's double injection (M2), and
+          from the same current injection (1 A AC into BUFOUT, the loop closed) BUFOUT's closed-loop
+          output inductance at 1 MHz (M5)
   drive   BUFOUT held at mid-scale by the bench, VIN at either end of the code range: the current the
           output stage sources and sinks, boost on and off, both modes (M5)
-  loop    benches/loop.sp at cmpos 0, 0.5, 1, every select open, boost on and off, both modes: the loop's
-          unity-gain frequency by Tian's double injection (M2)
   ron     PD high, SEL1 on, COL1 swept over 9 levels, +-20 uA into BUFOUT: the closed gate's Ron (M6)
-  offset  benches/offset.sp at cmpos 0, 0.5, 1 (M1)
+  offset  benches/offset.sp at cmpos 0, 0.5, 1, in one deck (M1)
   wake    every select open: PD falls after 2 us of power-down with VIN at mid-scale; the time until
           BUFOUT is halfway to mid-scale, less the time the slew table takes over that half (M4)
 No parameter comes from a column's settling waveform (R6). They go to $SIGNOFF_DIR/channel_params.txt.
-Then the settle stimulus in fast mode (benches/settle.sp with eco = 0, templated) on the transistors and,
-through model/channel_tb.sv (rtl/slot_seq.sv driving model/channel_model.sv), on the model; both
-waveforms in settle.dat's layout (xtor_settle.dat, model_settle.dat), both measured by
-benches/post_settle.py's code; settle_err_pct = |t_model - t_xtor| / t_xtor in %, rising then falling.
+Then the step set in fast mode on the transistors and, through model/channel_tb.sv (rtl/slot_seq.sv driving
+model/channel_model.sv), on the model: two line-like decks (STEP_DECKS), the sequencer driving the pins as
+in benches/line.sp, each slot one step from the previous slot's code, its column precharged to that level.
+Deck A's first three slots are benches/settle.sp's stimulus: settle_err_pct = |t_model - t_xtor| / t_xtor
+in %, rising then falling, measured by benches/post_settle.py's code (model_agreement), with both records
+cut to the settle bench's length in settle.dat's layout (xtor_settle.dat, model_settle.dat) for the plots.
+Every step of the set: step_err_pct in the same way (model_steps), each step's two times in the log.
 
     python3 benches/model.py                 the whole bench (in signoff's environment)
     python3 benches/model.py --params-only   the block runs and the parameter file only (D10)
@@ -324,6 +327,41 @@ def from_bench(name, params, renames=()):
     return f"{title}\n{head(pars)}\n{inline(body)}\n"
 
 
+def sweep_bench(name, params, configs):
+    """One deck that runs a bench of benches/ once for each configuration, [(alters, renames)]: the bench's
+    circuit with `params`, then for each configuration its `alters` (ngspice alter lines on the bench's
+    sources: a new level needs no reset, so the kit's models are loaded and set up once, the longest part
+    of a short run) and the bench's .control lines with `renames` applied. Each altered source must be an
+    element of the deck."""
+    deck = from_bench(name, params)
+    if deck.count("\n.control\n") != 1 or deck.count("\n.endc") != 1:
+        raise m.MeasureError(f"benches/{name}: not one .control section")
+    top, rest = deck.split("\n.control\n", 1)
+    ctl, tail = rest.split("\n.endc", 1)
+    elements = {ln.split()[0].lower() for ln in top.splitlines() if ln.strip() and ln[0].isalpha()}
+    lines = "\n".join(ln for ln in ctl.splitlines() if ln.strip() and ln.strip() != "set num_threads=1")
+    out = ["set num_threads=1"]
+    for alters, renames in configs:
+        for a in alters:
+            words = a.split()
+            if len(words) < 3 or words[0] != "alter" or words[1].lower() not in elements:
+                raise m.MeasureError(f"benches/{name}: {a!r} alters no source of the deck")
+        out += list(alters)
+        body = lines
+        for a, b in renames:
+            if a not in body:
+                raise m.MeasureError(f"benches/{name} has no {a!r} to rename")
+            body = body.replace(a, b)
+        out.append(body)
+    return f"{top}\n.control\n" + "\n".join(out) + f"\n.endc{tail}"
+
+
+def tap_alter(cmpos):
+    """The alter line that puts the tap's ideal level at 0.3 + cmpos (VDDA - 0.6), as loop.sp and offset.sp
+    set it from their cmpos."""
+    return f"alter Vlvl dc={0.3 + cmpos * (ENV['vdd'] - 0.6):.9g}"
+
+
 def head(extra=""):
     return (f".include {ENV['header']}\n.include {ENV['netlist']}\n"
             f".param vdd={ENV['vdd']} vddd={ENV['vddd']}\n{extra}")
@@ -436,27 +474,10 @@ wrdata bend_{mode}.dat v(xdut.bufout) v(BOOST)
 
 
 ZOUT_F = 1e6   # Hz: BUFOUT's closed-loop output inductance read here, inside the loop's bandwidth
-
-
-def deck_zout(mode, boost, cmpos):
-    """Every select open, the loop closed (FB on BUFOUT), 1 A AC into BUFOUT: its closed-loop impedance."""
-    return f"""model zout: BUFOUT's closed-loop output impedance, every select open, mode {mode}, boost {boost}, cmpos {cmpos}
-{head()}
-{inline(CHANNEL_INCLUDES)}
-.param p_sel1=0 p_boost={boost} p_eco={mode}
-{SUPPLIES}Vpd a_pd 0 0
-Vlvl lvl 0 {{0.3+{cmpos}*(vdd-0.6)}}
-Xtap lvl VIN VSS tap
-XDUT VDDA VDDD VSS VIN {COLS}
-{PINS} BUFOUT BUFOUT channel_open
-Iinj 0 BUFOUT DC 0 AC 1
-.control
-set num_threads=1
-ac dec 10 {ZOUT_F / 10:.6g} {ZOUT_F * 10:.6g}
-wrdata zout_{mode}_{boost}_{cmpos}.dat real(v(BUFOUT)) imag(v(BUFOUT))
-.endc
-.end
-"""
+# benches/loop.sp's second run (Vinj 0, 1 A AC into BUFOUT) writes the current through Vinj; the model's loop
+# runs write v(BUFOUT) of the same run too: BUFOUT's closed-loop output impedance (M5)
+LOOP_I_WRITE = "wrdata loop_i.dat real(i(Vinj)) imag(i(Vinj))"
+LOOP_AC_RESTORE = ["alter Vinj acmag=1", "alter Iinj acmag=0"]   # loop.sp's first injection, before each run
 
 
 def deck_drive():
@@ -569,18 +590,34 @@ def block_runs():
     # offset and loop at the three common modes
     for cm, pos in CMS.items():
         p[f"cm_{cm}_v"] = 0.3 + pos * span
-    for cm, pos in CMS.items():
-        log = run_deck(from_bench("offset.sp", {"cmpos": pos}), f"offset_{cm}")
-        p[f"vos_{cm}_v"] = 1e-3 * parse_echo(log, "vos_mv", f"offset_{cm}")[0]
+    # offset: benches/offset.sp at the three common modes, one deck
+    log = run_deck(sweep_bench("offset.sp", {"cmpos": 0.0}, [([tap_alter(pos)], []) for pos in CMS.values()]),
+                   "offset")
+    vos = parse_echo(log, "vos_mv", "offset")
+    if len(vos) != len(CMS):
+        raise m.MeasureError(f"offset: {len(vos)} figures, expected {len(CMS)}")
+    for cm, v in zip(CMS, vos):
+        p[f"vos_{cm}_v"] = 1e-3 * v
+    # loop: benches/loop.sp at every common mode, mode and boost, one deck. Its current injection (Vinj a
+    # short in AC, 1 A into BUFOUT, every select open) is also the output-impedance test: v(BUFOUT) of that
+    # run is BUFOUT's closed-loop output impedance (M5)
+    configs, tags = [], []
     for cm, pos in CMS.items():
         for mode, e in MODES.items():
             for bo, b in BOOSTS.items():
                 tag = f"{mode}_{bo}_{cm}"
-                run_deck(from_bench("loop.sp", {"cmpos": pos, "column": 0, "boost": b, "eco": e},
-                                    renames=[("loop_v.dat", f"loop_v_{tag}.dat"),
-                                             ("loop_i.dat", f"loop_i_{tag}.dat")]), f"loop_{tag}")
-                p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*post_loop.loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
-                                                                         dat(f"loop_i_{tag}.dat", ["re", "im"])))
+                tags.append((tag, cm, mode, bo))
+                configs.append(([tap_alter(pos), f"alter Va_boost dc={b * ENV['vddd']:.9g}",
+                                 f"alter Va_eco dc={e * ENV['vddd']:.9g}"] + LOOP_AC_RESTORE,
+                                [("loop_v.dat", f"loop_v_{tag}.dat"),
+                                 (LOOP_I_WRITE, LOOP_I_WRITE.replace("loop_i.dat", f"loop_i_{tag}.dat")
+                                  + f"\nwrdata zout_{tag}.dat real(v(BUFOUT)) imag(v(BUFOUT))")]))
+    run_deck(sweep_bench("loop.sp", {"cmpos": 0.0, "column": 0, "boost": 0, "eco": 0}, configs), "loop")
+    for tag, cm, mode, bo in tags:
+        p[f"ugf_{mode}_{bo}_{cm}_hz"] = closed_loop_bw(*post_loop.loop_gain(dat(f"loop_v_{tag}.dat", ["re", "im"]),
+                                                                 dat(f"loop_i_{tag}.dat", ["re", "im"])))
+        w = dat(f"zout_{tag}.dat", ["re", "im"])
+        p[f"lout_{mode}_{bo}_{cm}_h"] = inductance_at(w["re"][0], w["re"][1], w["im"][1], ZOUT_F)
     # slew: rates at the table's levels, each turned into M3's SR with the single pole at that level
     levels = [0.3 + f * span for f in SR_FRACS]
     for k, lv in enumerate(levels):
@@ -618,13 +655,6 @@ def block_runs():
                 [p[f"sr_{mode}_boost_rise_{k}_vps"] for k in range(len(levels))])
         except m.MeasureError as err:
             UNREAD.append(f"tau_boost_{mode}_s: {err}")
-    # BUFOUT's closed-loop output inductance at the three common modes
-    for cm, pos in CMS.items():
-        for mode, e in MODES.items():
-            for bo, b in BOOSTS.items():
-                run_deck(deck_zout(e, b, pos), f"zout_{e}_{b}_{pos}")
-                w = dat(f"zout_{e}_{b}_{pos}.dat", ["re", "im"])
-                p[f"lout_{mode}_{bo}_{cm}_h"] = inductance_at(w["re"][0], w["re"][1], w["im"][1], ZOUT_F)
     # output drive
     log = run_deck(deck_drive(), "drive")
     for mode, e in MODES.items():
@@ -683,19 +713,176 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-# ---- the settle stimulus on both ----------------------------------------------------------------
+# ---- the settle stimulus: benches/settle.sp's record layout and length --------------------------
 
 SETTLE_NAMES = ["lvl", "slat", "sel2", "sel3", "col2", "col3", "mean2", "mean3"]
 SETTLE_TSTOP_NS = 3460 + 3 * 1200 + 100   # benches/settle.sp, fast mode
 
 
-def settle_stim(vdda, vddd):
-    """One fast line as benches/settle.sp: slot 1 code 0, slot 2 code 255, slot 3 code 0 (the tap then
-    stays at 0.3 V); col1, col2 precharged to 0.3 V, col3 to VDDA-0.3 V, the rest to mid-supply."""
-    codes = [0, 255, 0] + [0] * 9
-    pre = [0.3, 0.3, vdda - 0.3] + [vdda / 2] * 9
-    return (f"vdda {vdda} vddd {vddd}\neco 0 " + " ".join(map(str, codes)) + " "
-            + " ".join(f"{x:.6f}" for x in pre) + "\n")
+# ---- the step set on both ------------------------------------------------------------------------
+
+# Each deck is one fast line, the sequencer driving the pins as in benches/line.sp: slot k's tap steps
+# 10 ns after its s_latch from slot k-1's code to its own, and column k is precharged to slot k-1's level,
+# where the buffer stands as the slot starts; so each slot from the second on is one step of the set, for
+# the buffer and its column alike, with a line's boost history before it. Slot 1 holds the wake level.
+# Deck A's slots 1-3 are benches/settle.sp's stimulus (col1, col2 at 0.3 V, col3 at VDDA-0.3 V; codes 0,
+# 255, 0): model_agreement is read there. A deck stops 0.1 us after its last slot.
+SMALL_CODES = 15     # a small step: 15 codes, under 1/16 of the range
+STEP_DECKS = {
+    #     slot 1 (wake level), then one step a slot
+    "A": (0, 255, 0, 15, 0, 128, 0, 64, 192, 64, 120, 135),
+    "B": (255, 240, 255, 127, 255, 135, 120),
+}
+TSLOT1_NS = 3460     # slot 1's s_latch (benches/settle.sp, benches/line.sp)
+TSLOT_NS = 1200      # a fast slot
+NCOL = 12
+
+
+def step_names():
+    """The columns of a step deck's record (both sides): tap level, s_latch, every select, every column's
+    near end, every ladder's mean."""
+    return (["lvl", "slat"] + [f"sel{k}" for k in range(1, NCOL + 1)] + [f"col{k}" for k in range(1, NCOL + 1)]
+            + [f"mean{k}" for k in range(1, NCOL + 1)])
+
+
+def step_tstop_ns(codes):
+    return TSLOT1_NS + len(codes) * TSLOT_NS + 100
+
+
+def step_set(decks=None):
+    """[(deck, slot, from_code, to_code)] for every step of the decks (slot 2 on)."""
+    decks = STEP_DECKS if decks is None else decks
+    out = []
+    for name, codes in decks.items():
+        if not 2 <= len(codes) <= NCOL:
+            raise m.MeasureError(f"step deck {name}: {len(codes)} slots, expected 2..{NCOL}")
+        for c in codes:
+            if not (isinstance(c, int) and 0 <= c <= 255):
+                raise m.MeasureError(f"step deck {name}: code {c!r} is not 0..255")
+        for k in range(2, len(codes) + 1):
+            if codes[k - 1] == codes[k - 2]:
+                raise m.MeasureError(f"step deck {name}: slot {k} does not step")
+            out.append((name, k, codes[k - 2], codes[k - 1]))
+    return out
+
+
+def step_kind(c0, c1):
+    """Words for a step: its size (small, partial, full), direction and place in the range."""
+    d = abs(c1 - c0)
+    size = "full" if d == 255 else ("small" if d * 16 <= 255 else "partial")
+    lo, hi = min(c0, c1), max(c0, c1)
+    place = "rail to rail" if (lo == 0 and hi == 255) else (
+        "low rail" if lo == 0 else ("high rail" if hi == 255 else "mid-scale"))
+    return f"{size}, {'rising' if c1 > c0 else 'falling'}, {place}"
+
+
+def step_precharge(codes, vdda):
+    """Column k's start level: slot k-1's (column 1: the wake level); the columns after the last slot sit
+    at mid-supply."""
+    lv = [m.code_level(codes[0], vdda)] + [m.code_level(c, vdda) for c in codes[:-1]]
+    return lv + [vdda / 2] * (NCOL - len(codes))
+
+
+def deck_steps(name, codes):
+    """The transistor deck of one line of the step set (benches/line.sp's pins, load and tap)."""
+    vdda = ENV["vdd"]
+    pre = step_precharge(codes, vdda)
+    lvl = [f"{{0.3+{codes[0]}*(vdd-0.6)/255}}"]
+    pwl = [f"0 {lvl[0]}"]
+    for k in range(1, len(codes)):
+        t0 = TSLOT1_NS + k * TSLOT_NS
+        pwl.append(f"{t0 + 10}n {{0.3+{codes[k - 1]}*(vdd-0.6)/255}} {t0 + 30}n {{0.3+{codes[k]}*(vdd-0.6)/255}}")
+    cols = "\n".join(f"Xc{k} COL{k} VSS panel_column" for k in range(1, NCOL + 1))
+    ics = "\n".join(f".ic v(COL{k})={v:.6f} " + " ".join(f"v(xc{k}.n{j})={v:.6f}" for j in range(1, 6))
+                    for k, v in enumerate(pre, 1))
+    means = "\n".join(f"let mean{k} = (" + "+".join(f"v(xc{k}.n{j})" for j in range(1, 6)) + ")/5"
+                      for k in range(1, NCOL + 1))
+    save = " ".join(["v(lvl)", "v(slat)"] + [f"v(SEL{k})" for k in range(1, NCOL + 1)]
+                    + [f"v(COL{k})" for k in range(1, NCOL + 1)]
+                    + [f"v(xc{k}.n{j})" for k in range(1, NCOL + 1) for j in range(1, 6)])
+    vecs = " ".join(["v(lvl)", "v(slat)"] + [f"v(SEL{k})" for k in range(1, NCOL + 1)]
+                    + [f"v(COL{k})" for k in range(1, NCOL + 1)] + [f"mean{k}" for k in range(1, NCOL + 1)])
+    return f"""model steps {name}: whole channel, one fast line, each slot one step of the set (codes {' '.join(map(str, codes))})
+* Stimulus: slot sequencer (d_cosim) in fast mode, as benches/line.sp; slot k's tap steps from slot k-1's code.
+* Load: twelve 5 x (3 kOhm, 4 pF) columns, column k precharged to slot k-1's level; trim code 8 from tie cells.
+{head()}
+{inline(STEP_INCLUDES)}
+* supplies, logic inputs, IMON held at VDDA/2 through an ammeter
+Vdda VDDA 0 {{vdd}}
+Vddd VDDD 0 {{vddd}}
+Vss VSS 0 0
+Vls ls_a 0 PWL(0 0 190n 0 191n 1 230n 1 231n 0)
+Veco eco_a 0 0
+Vhalf imon_hold 0 {{vdd/2}}
+Vimon imon_hold IMON 0
+* the tap: an ideal level stepping 10 ns after each s_latch with 20 ns edges, behind 20 kOhm
+Vlvl lvl 0 PWL({' '.join(pwl)})
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} channel
+{cols}
+{ics}
+.control
+set num_threads=1
+save {save}
+tran 5n {step_tstop_ns(codes)}n
+{means}
+wrdata steps_{name}.dat {vecs}
+.endc
+.end
+"""
+
+
+STEP_INCLUDES = """.include spice/demux12.spice
+.include spice/channel.spice
+.include benches/inc/column.spice
+.include benches/inc/tap.spice
+.include benches/inc/seq_pins.spice
+.include benches/inc/trim8.spice
+"""
+
+
+def step_stim(codes, vdda, vddd):
+    """The model bench's stimulus of one step deck: the same codes and precharge levels."""
+    full = list(codes) + [codes[-1]] * (NCOL - len(codes))
+    return (f"vdda {vdda} vddd {vddd}\neco 0 " + " ".join(map(str, full)) + " "
+            + " ".join(f"{x:.6f}" for x in step_precharge(codes, vdda)) + "\n")
+
+
+def slot_settle(waves, k, code, vdda, vddd):
+    """Settling time (s) of slot k to `code`: from its s_latch (the last one that rose before SELk, both on
+    the slot's clock 0) to the last time COLk is 10 mV or more from the code's level, in the window that ends
+    as SELk falls; the deck must have applied that level. Still out at the window's end: MeasureError (R5)."""
+    target = m.code_level(code, vdda)
+    st, sv = waves["slat"]
+    sel_t, sel_v = waves[f"sel{k}"]
+    rise = m.first_edge(sel_t, sel_v, vddd / 2, True, name=f"SEL{k}")
+    fall = m.first_edge(sel_t, sel_v, vddd / 2, False, after=rise, name=f"SEL{k}")
+    latches = [t for t in m.edges(st, sv, 0.5, True) if t <= rise + 20e-9]
+    if not latches:
+        raise m.MeasureError(f"no s_latch before SEL{k}")
+    lt, lv = waves["lvl"]
+    applied = m.value_at(lt, lv, fall)
+    if abs(applied - target) > 1e-3:
+        raise m.MeasureError(f"slot {k}: the deck applied {applied:.4f} V, the slot asks {target:.4f} V")
+    ct, cv = waves[f"col{k}"]
+    return m.settle_time(ct, cv, target, latches[-1], fall)
+
+
+def step_times(waves, codes, vdda, vddd):
+    """{slot: settling time (s)} of every step of one deck's record (slots 2 on)."""
+    return {k: slot_settle(waves, k, codes[k - 1], vdda, vddd) for k in range(2, len(codes) + 1)}
+
+
+def write_wrdata(path, waves, names, t_end):
+    """Write {name: (t, v)} as ngspice's wrdata layout, the points up to t_end (a record's first part)."""
+    t = waves[names[0]][0]
+    n = sum(1 for x in t if x <= t_end)
+    if n < 2:
+        raise m.MeasureError(f"no record before {t_end:.4g} s to write to {path}")
+    with open(path, "w") as f:
+        for i in range(n):
+            f.write(" ".join(f"{waves[k][0][i]:.9e} {waves[k][1][i]:.9e}" for k in names) + "\n")
 
 
 def build_model(where):
@@ -709,7 +896,7 @@ def build_model(where):
     return out
 
 
-def run_model(vvp, where, params, stim_text, tag, wave=None, tstop_ns=None):
+def run_model(vvp, where, params, stim_text, tag, wave=None, tstop_ns=None, wave_all=None):
     """Run the model's bench; return the path of its result file."""
     stim = os.path.join(where, f"{tag}_stim.txt")
     with open(stim, "w") as f:
@@ -718,6 +905,8 @@ def run_model(vvp, where, params, stim_text, tag, wave=None, tstop_ns=None):
     args = ["vvp", "-n", vvp, f"+channel_params={params}", f"+stim={stim}", f"+result={res}"]
     if wave:
         args.append(f"+wave={wave}")
+    if wave_all:
+        args.append(f"+wave_all={wave_all}")
     if tstop_ns:
         args.append(f"+tstop_ns={tstop_ns}")
     try:
@@ -773,24 +962,33 @@ def main():
     print(f"* block runs: {time.time() - t_start:.0f} s; parameters in {ppath}")
     if params_only:
         return
-    # the settle stimulus on both: a failed simulation fails the bench; a column that does not settle in
-    # its slot (R5) leaves settle_err_pct without a value, which fails model_agreement, and the block
+    # the step decks on both: a failed simulation fails the bench. Deck A's slots 2 and 3 are the settle
+    # stimulus (model_agreement); every slot from 2 on is a step of the set (model_steps). A column that
+    # does not settle in its slot (R5) leaves its row without a value, which fails it, and the block
     # runs' figures above still stand
+    waves = {}
     try:
-        t0 = time.time()
-        run_deck(from_bench("settle.sp", {"eco": 0}, renames=[("settle.dat", "xtor_settle.dat")]),
-                 "xtor_settle")
-        t_x = time.time() - t0
-        t0 = time.time()
         vvp = build_model(ENV["dir"])
-        run_model(vvp, ENV["dir"], ppath, settle_stim(ENV["vdd"], ENV["vddd"]), "model_settle",
-                  wave=os.path.join(ENV["dir"], "model_settle.dat"), tstop_ns=SETTLE_TSTOP_NS)
-        t_m = time.time() - t0
-        xw = dat("xtor_settle.dat", SETTLE_NAMES)
-        mw = dat("model_settle.dat", SETTLE_NAMES)
+        for name, codes in STEP_DECKS.items():
+            t0 = time.time()
+            run_deck(deck_steps(name, codes), f"steps_{name}")
+            t_x = time.time() - t0
+            t0 = time.time()
+            run_model(vvp, ENV["dir"], ppath, step_stim(codes, ENV["vdd"], ENV["vddd"]), f"model_steps_{name}",
+                      wave_all=os.path.join(ENV["dir"], f"model_steps_{name}.dat"), tstop_ns=step_tstop_ns(codes))
+            print(f"* step deck {name}: transistors {t_x:.0f} s, model {time.time() - t0:.1f} s")
+            waves[name] = (dat(f"steps_{name}.dat", step_names()), dat(f"model_steps_{name}.dat", step_names()))
+        # the settle record of each (the first three slots of deck A, in settle.dat's layout) for the plots
+        for side, w in (("xtor", waves["A"][0]), ("model", waves["A"][1])):
+            write_wrdata(os.path.join(ENV["dir"], f"{side}_settle.dat"), w, SETTLE_NAMES, 1e-9 * SETTLE_TSTOP_NS)
     except m.MeasureError as e:
         m.main_error(str(e))
-    print(f"* transistor settle run {t_x:.0f} s, model settle run {t_m:.1f} s")
+    settle_pair(*waves["A"])
+    steps(waves)
+
+
+def settle_pair(xw, mw):
+    """settle_err_pct (model_agreement): slots 2 (rising) and 3 (falling) of deck A, the settle stimulus."""
     try:
         xt = post_settle.settle_figures(xw, ENV["vdd"], ENV["vddd"])
         mo = post_settle.settle_figures(mw, ENV["vdd"], ENV["vddd"])
@@ -804,6 +1002,44 @@ def main():
     for (k, tx, _), (_, tm, _) in zip(xt, mo):
         m.say(f"t_xtor_{post_settle.SLOTS[k][1]}_us", tx)
         m.say(f"t_model_{post_settle.SLOTS[k][1]}_us", tm)
+
+
+def step_rows(waves, decks=None, vdda=None, vddd=None):
+    """[(deck, slot, from, to, t_xtor_s, t_model_s, err_pct)] of the whole step set; `waves` maps each deck
+    to its (transistor, model) records. Any step that cannot be measured on either side fails the set."""
+    decks = STEP_DECKS if decks is None else decks
+    vdda = ENV["vdd"] if vdda is None else vdda
+    vddd = ENV["vddd"] if vddd is None else vddd
+    rows = []
+    times = {}
+    for name, codes in decks.items():
+        if name not in waves:
+            raise m.MeasureError(f"no record of step deck {name}")
+        xw, mw = waves[name]
+        times[name] = (step_times(xw, codes, vdda, vddd), step_times(mw, codes, vdda, vddd))
+    for name, k, c0, c1 in step_set(decks):
+        tx, tm = times[name][0][k], times[name][1][k]
+        rows.append((name, k, c0, c1, tx, tm, err_pct(tm, tx)))
+    return rows
+
+
+def steps(waves):
+    """step_err_pct for every step of the set (model_steps), each with its two times in the log."""
+    try:
+        rows = step_rows(waves)
+    except m.MeasureError as e:
+        print(f"* measure error: {e}: no step_err_pct (model_steps has no value at this corner)")
+        return
+    print("* step set: deck slot  from -> to  (kind): transistors, model, error")
+    for name, k, c0, c1, tx, tm, e in rows:
+        print(f"* {name}{k:<2d} {c0:3d} -> {c1:3d} ({step_kind(c0, c1)}): transistors {1e6 * tx:.4f} us, "
+              f"model {1e6 * tm:.4f} us, error {e:.2f} %")
+    for row in rows:
+        m.say("step_err_pct", row[6])
+    for row in rows:
+        m.say("t_step_xtor_us", 1e6 * row[4])
+    for row in rows:
+        m.say("t_step_model_us", 1e6 * row[5])
 
 
 BOOST_LEVEL = len(SR_FRACS) // 2 - 1   # the slew table's level at mid-scale (0.45 of the code range)

@@ -88,15 +88,20 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
 ``cm_{lo,mid,hi}_v`` (M1, M2)
   The common modes 0.3 V, mid-supply and VDDA-0.3 V.
 ``vos_{lo,mid,hi}_v`` (M1)
-  ``benches/offset.sp`` at cmpos 0, 0.5, 1.
+  ``benches/offset.sp`` at cmpos 0, 0.5, 1 (one deck: the tap's level set by ngspice's ``alter`` for each).
 ``ugf_{mode}_{boost}_{cm}_hz`` (M2)
   ``benches/loop.sp`` (Tian's double injection, ``benches/measure.py``) at cmpos 0, 0.5, 1, every select
-  open, BOOST held low or high, fast and economy: the follower's -3 dB frequency, where \|*T*/(1 + *T*)\|
-  falls through 1/sqrt(2). (A single pole at the loop's unity-gain frequency settled the column's last
-  50 mV too slowly at every corner: with 70-77 deg of margin the follower is faster than its crossing.)
+  open, BOOST held low or high, fast and economy, all twelve in one deck (the tap, BOOST and ECO sources
+  set by ``alter`` before each, so the kit's models are set up once): the follower's -3 dB frequency,
+  where \|*T*/(1 + *T*)\| falls through 1/sqrt(2). (A single pole at the loop's unity-gain frequency
+  settled the column's last 50 mV too slowly at every corner: with 70-77 deg of margin the follower is
+  faster than its crossing.)
 ``lout_{mode}_{boost}_{cm}_h`` (M5)
-  Every select open, the loop closed, 1 A AC into BUFOUT at cmpos 0, 0.5, 1, fast and economy, BOOST low
-  and high: Im *Z* / (2 pi *f*) at 1 MHz (about 13 uH at tt near VDDA-0.3 V, boost off).
+  The same loop runs: their current injection (the cut's voltage source a short in AC, 1 A AC into
+  BUFOUT, the loop closed, every select open) is the output-impedance test, so BUFOUT's voltage in that run
+  is its closed-loop impedance *Z*: Im *Z* / (2 pi *f*) at 1 MHz (about 13 uH at tt near VDDA-0.3 V, boost
+  off). Until the step set came in, twelve runs of their own gave it; on the same corner (tt) the two
+  readings agree to four digits at all twelve points.
 ``sr_level_{k}_v``, ``sr_{mode}_{boost}_{dir}_{k}_vps`` (M3)
   Every select open, BOOST held low, or with a line's timing (the previous slot's boost window, then
   high from 10 ns before the step through it); VIN steps 0.3 V -> VDDA-0.3 V and back. BUFOUT's rate

@@ -11,6 +11,8 @@
 //   +result=FILE          one line per driven slot: line slot code target_v col_v mean_v at SELk's fall
 //   +wave=FILE            optional: lvl slat SEL2 SEL3 COL2 COL3 mean2 mean3 every WAVE_NS, in ngspice's
 //                         wrdata layout (time, value pairs), as benches/settle.sp writes settle.dat
+//   +wave_all=FILE        optional: lvl slat SEL1..SEL12 COL1..COL12 mean1..mean12 every WAVE_NS, in the
+//                         same layout, as the model bench's step decks write theirs
 //   +tstop_ns=T           optional: stop at T ns (else after the last line)
 `timescale 1ns / 1ps
 module channel_tb;
@@ -46,8 +48,8 @@ module channel_tb;
   real pre [MAXLINES][NCOL];
   int  line_no = -1;   // the line now running
   int  slot_no = -1;   // its slot
-  string stim_file, result_file, wave_file;
-  int  fd_res = 0, fd_wave = 0;
+  string stim_file, result_file, wave_file, wave_all_file;
+  int  fd_res = 0, fd_wave = 0, fd_all = 0;
   real tstop_ns = -1.0;
 
   function automatic real code_level(input int c);  // the tap's level of code c
@@ -97,6 +99,10 @@ module channel_tb;
     if ($value$plusargs("wave=%s", wave_file)) begin
       fd_wave = $fopen(wave_file, "w");
       if (fd_wave == 0) $fatal(1, "channel_tb: cannot write %s", wave_file);
+    end
+    if ($value$plusargs("wave_all=%s", wave_all_file)) begin
+      fd_all = $fopen(wave_all_file, "w");
+      if (fd_all == 0) $fatal(1, "channel_tb: cannot write %s", wave_all_file);
     end
     vin = code_level(code[0][0]);
   end
@@ -177,6 +183,20 @@ module channel_tb;
       end
   end
 
+  // wave_all: every select, every column's near end and its ladder's mean
+  initial begin
+    #0;
+    if (fd_all != 0)
+      forever begin
+        $fwrite(fd_all, "%.6e %.6e %.6e %.6e", $realtime * 1e-9, vin, $realtime * 1e-9, s_latch ? 1.0 : 0.0);
+        for (int k = 0; k < NCOL; k++) $fwrite(fd_all, " %.6e %.6e", $realtime * 1e-9, sel[k] ? vddd : 0.0);
+        for (int k = 0; k < NCOL; k++) $fwrite(fd_all, " %.6e %.6e", $realtime * 1e-9, col[k]);
+        for (int k = 0; k < NCOL; k++) $fwrite(fd_all, " %.6e %.6e", $realtime * 1e-9, ladder_mean(k + 1));
+        $fwrite(fd_all, "\n");
+        #(WAVE_NS);
+      end
+  end
+
   initial begin
     #1;
     if (tstop_ns > 0.0) begin
@@ -189,6 +209,7 @@ module channel_tb;
     if (overrun) $fatal(1, "channel_tb: the sequencer flagged an overrun");
     $fclose(fd_res);
     if (fd_wave != 0) $fclose(fd_wave);
+    if (fd_all != 0) $fclose(fd_all);
     $finish;
   endtask
 

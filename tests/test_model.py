@@ -597,3 +597,252 @@ def test_read_result_garbled_or_missing_fails(tmp_path):
         line.read_result(path, nslots=1)
     with pytest.raises(m.MeasureError):
         line.read_result(tmp_path / "none.txt", nslots=1)
+
+
+# ---- the step set (step decks, slot_settle, step_rows) ---------------------------------------------
+
+def test_step_set_lists_every_step_in_slot_order():
+    got = mb.step_set({"X": (0, 255, 0, 15), "Y": (255, 240)})
+    assert got == [("X", 2, 0, 255), ("X", 3, 255, 0), ("X", 4, 0, 15), ("Y", 2, 255, 240)]
+
+
+@pytest.mark.parametrize("deck", [(0,), (0, 0, 255), (0, 256), (0, 12.5), tuple(range(13))])
+def test_step_set_refuses_a_garbled_deck(deck):
+    with pytest.raises(m.MeasureError):
+        mb.step_set({"X": deck})
+
+
+def test_step_set_covers_sizes_directions_and_places():
+    # the specified set: small (1/16 of the range or less), partial (about half) and full scale, both
+    # directions, at mid-scale and near both rails
+    kinds = {mb.step_kind(c0, c1) for _, _, c0, c1 in mb.step_set()}
+    for size, places in (("small", ("low rail", "mid-scale", "high rail")),
+                         ("partial", ("low rail", "mid-scale", "high rail")), ("full", ("rail to rail",))):
+        for d in ("rising", "falling"):
+            for place in places:
+                assert f"{size}, {d}, {place}" in kinds
+    for _, _, c0, c1 in mb.step_set():
+        if mb.step_kind(c0, c1).startswith("small"):
+            assert abs(c1 - c0) * 16 <= 255
+    # deck A opens with the settle stimulus: model_agreement is read on its slots 2 and 3
+    assert mb.STEP_DECKS["A"][:3] == (0, 255, 0)
+
+
+def test_step_kind_words():
+    assert mb.step_kind(0, 255) == "full, rising, rail to rail"
+    assert mb.step_kind(255, 240) == "small, falling, high rail"
+    assert mb.step_kind(64, 192) == "partial, rising, mid-scale"
+    assert mb.step_kind(16, 0) == "partial, falling, low rail"   # 16 codes is over 1/16 of 255
+
+
+def test_step_precharge_is_the_previous_slot():
+    pre = mb.step_precharge((0, 255, 0, 128), 5.0)
+    assert pre[:4] == pytest.approx([0.3, 0.3, 4.7, 0.3])
+    assert pre[4:] == pytest.approx([2.5] * 8)
+    assert len(pre) == 12
+
+
+def test_step_stim_has_twelve_codes_and_levels():
+    text = mb.step_stim((0, 255, 0), 5.0, 1.8)
+    first, second = text.splitlines()
+    assert first == "vdda 5.0 vddd 1.8"
+    f = second.split()
+    assert f[0] == "eco" and f[1] == "0"
+    assert [int(x) for x in f[2:14]] == [0, 255] + [0] * 10
+    assert [float(x) for x in f[14:]] == pytest.approx([0.3, 0.3, 4.7] + [2.5] * 9)
+
+
+def test_deck_steps_taps_and_precharges():
+    mb.ENV.update(header="/h.spice", netlist="/n.spice", vdd=5.0, vddd=1.8)
+    text = mb.deck_steps("X", (0, 255, 0))
+    # slot 2's tap moves 10 ns after its s_latch (3460 + 1200 ns), slot 3's a slot later
+    assert "4670n {0.3+0*(vdd-0.6)/255} 4690n {0.3+255*(vdd-0.6)/255}" in text
+    assert "5870n {0.3+255*(vdd-0.6)/255} 5890n {0.3+0*(vdd-0.6)/255}" in text
+    assert ".ic v(COL3)=4.700000 v(xc3.n1)=4.700000" in text
+    assert "tran 5n 7160n" in text        # the settle bench's length for three slots
+    assert "wrdata steps_X.dat v(lvl) v(slat) v(SEL1)" in text
+    assert "set num_threads=1" in text
+
+
+VDDD = 1.8
+
+
+def step_record(codes, vdda, taus, t_end_ns=None, dt=1e-9, hold=None):
+    """A step deck's record: s_latch and SELk as the sequencer makes them (slot k from 3460 + (k-1) 1200 ns,
+    SELk high on clocks 0..28), the tap stepping 10 ns after s_latch, and COLk reaching its level as
+    target + (start - target) exp(-(t - t_s) / tau_k) from t_s = s_latch + 30 ns (no move before)."""
+    n = len(codes)
+    t_end = 1e-9 * (t_end_ns or mb.step_tstop_ns(codes))
+    ts = [i * dt for i in range(int(t_end / dt) + 1)]
+    w = {nm: (ts, []) for nm in mb.step_names()}
+    lv = [m.code_level(c, vdda) for c in codes]
+    pre = mb.step_precharge(codes, vdda)
+    for t in ts:
+        tn = t * 1e9
+        slot = int((tn - mb.TSLOT1_NS) // mb.TSLOT_NS) + 1 if tn >= mb.TSLOT1_NS else 0
+        into = tn - mb.TSLOT1_NS - (slot - 1) * mb.TSLOT_NS
+        w["slat"][1].append(1.0 if 1 <= slot <= 12 and into < 40 else 0.0)
+        # the tap: slot k-1's level until 10 ns into slot k, its own from 30 ns
+        k = min(max(slot, 1), n)
+        if slot < 2 or slot > n:
+            lvl = lv[k - 1]
+        elif into < 10:
+            lvl = lv[slot - 2]
+        elif into < 30:
+            lvl = lv[slot - 2] + (lv[slot - 1] - lv[slot - 2]) * (into - 10) / 20
+        else:
+            lvl = lv[slot - 1]
+        w["lvl"][1].append(lvl)
+        for j in range(1, 13):
+            on = slot == j and j <= n and into < 29 * 40
+            w[f"sel{j}"][1].append(VDDD if on else 0.0)
+            if j > n:
+                v = pre[j - 1]
+            else:
+                ts_j = 1e-9 * (mb.TSLOT1_NS + (j - 1) * mb.TSLOT_NS + 30)
+                if t < ts_j:
+                    v = pre[j - 1]
+                else:
+                    tau = taus[j - 1]
+                    v = lv[j - 1] + (pre[j - 1] - lv[j - 1]) * math.exp(-(t - ts_j) / tau)
+                    if hold is not None and j == hold[0] and t > ts_j + hold[1]:
+                        v = lv[j - 1] + 0.05   # thrown off and never back: no figure
+            w[f"col{j}"][1].append(v)
+            w[f"mean{j}"][1].append(v)
+    return w
+
+
+def want_settle(codes, vdda, taus, k):
+    d = abs(m.code_level(codes[k - 1], vdda) - m.code_level(codes[k - 2], vdda))
+    return 30e-9 + taus[k - 1] * math.log(d / 0.010)
+
+
+def test_slot_settle_known_answer_both_directions():
+    codes = (0, 255, 0, 15)
+    taus = [10e-9, 80e-9, 40e-9, 25e-9]
+    w = step_record(codes, 5.0, taus)
+    got = mb.step_times(w, codes, 5.0, VDDD)
+    assert set(got) == {2, 3, 4}
+    for k in (2, 3, 4):
+        assert got[k] == pytest.approx(want_settle(codes, 5.0, taus, k), abs=2e-9), f"slot {k}"
+    # a factor of 2 in a time constant shows
+    w2 = step_record(codes, 5.0, [10e-9, 160e-9, 40e-9, 25e-9])
+    assert mb.step_times(w2, codes, 5.0, VDDD)[2] > 1.5 * got[2] - 30e-9
+
+
+def test_slot_settle_wrong_level_or_unsettled_fails():
+    codes = (0, 255, 0)
+    w = step_record(codes, 5.0, [10e-9, 60e-9, 60e-9])
+    with pytest.raises(m.MeasureError, match="applied"):
+        mb.slot_settle(w, 2, 254, 5.0, VDDD)
+    w = step_record(codes, 5.0, [10e-9, 60e-9, 60e-9], hold=(3, 300e-9))
+    with pytest.raises(m.MeasureError, match="window"):
+        mb.step_times(w, codes, 5.0, VDDD)
+
+
+def test_slot_settle_missing_select_fails():
+    codes = (0, 255)
+    w = step_record(codes, 5.0, [10e-9, 60e-9])
+    ts = w["sel2"][0]
+    w["sel2"] = (ts, [0.0] * len(ts))
+    with pytest.raises(m.MeasureError, match="SEL2"):
+        mb.slot_settle(w, 2, 255, 5.0, VDDD)
+
+
+def test_step_rows_model_against_transistors():
+    decks = {"X": (0, 255, 0), "Y": (255, 240)}
+    xt = {"X": [10e-9, 80e-9, 50e-9], "Y": [10e-9, 40e-9]}
+    mo = {"X": [10e-9, 88e-9, 45e-9], "Y": [10e-9, 20e-9]}
+    waves = {k: (step_record(c, 5.0, xt[k]), step_record(c, 5.0, mo[k])) for k, c in decks.items()}
+    rows = mb.step_rows(waves, decks, 5.0, VDDD)
+    assert [r[:4] for r in rows] == [("X", 2, 0, 255), ("X", 3, 255, 0), ("Y", 2, 255, 240)]
+    for (name, k, _, _, tx, tm, e) in rows:
+        wx = want_settle(decks[name], 5.0, xt[name], k)
+        wm = want_settle(decks[name], 5.0, mo[name], k)
+        assert tx == pytest.approx(wx, abs=2e-9)
+        assert tm == pytest.approx(wm, abs=2e-9)
+        assert e == pytest.approx(100 * abs(wm - wx) / wx, abs=0.5)
+    # the model early on the small step: about half the transistors' time, not the other way round
+    assert rows[2][5] < rows[2][4]
+
+
+def test_step_rows_missing_deck_fails():
+    decks = {"X": (0, 255), "Y": (255, 240)}
+    w = step_record(decks["X"], 5.0, [10e-9, 50e-9])
+    with pytest.raises(m.MeasureError, match="Y"):
+        mb.step_rows({"X": (w, w)}, decks, 5.0, VDDD)
+
+
+def test_write_wrdata_round_trip_and_cut(tmp_path):
+    codes = (0, 255, 0)
+    w = step_record(codes, 5.0, [10e-9, 60e-9, 60e-9])
+    path = tmp_path / "s.dat"
+    mb.write_wrdata(str(path), w, mb.SETTLE_NAMES, 1e-9 * mb.SETTLE_TSTOP_NS)
+    back = m.read_wrdata(str(path), mb.SETTLE_NAMES)
+    t, v = back["col2"]
+    assert t[-1] == pytest.approx(1e-9 * mb.SETTLE_TSTOP_NS, abs=1.01e-9)
+    assert m.value_at(t, v, 5e-6) == pytest.approx(m.value_at(*w["col2"], 5e-6), abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        mb.write_wrdata(str(path), w, mb.SETTLE_NAMES, -1.0)
+
+
+def test_model_wave_all_matches_the_settle_wave(tmp_path):
+    # the model bench's two records of one run: every column of +wave_all is the same signal as +wave's
+    vdda = 5.0
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(vdda, sr=8e6))
+    codes = (0, 255, 0)
+    mb.run_model(vvp, str(tmp_path), str(params), mb.step_stim(codes, vdda, 1.8), "t",
+                 wave=str(tmp_path / "w.dat"), wave_all=str(tmp_path / "a.dat"), tstop_ns=mb.step_tstop_ns(codes))
+    w = m.read_wrdata(str(tmp_path / "w.dat"), mb.SETTLE_NAMES)
+    a = m.read_wrdata(str(tmp_path / "a.dat"), mb.step_names())
+    for k in mb.SETTLE_NAMES:
+        assert a[k][1] == pytest.approx(w[k][1], abs=1e-6), k
+    # and the step times read on it: the 8 V/us ramp over 4.4 V takes 0.55 us from the tap's move, and
+    # with no gate resistance the near end is BUFOUT
+    got = mb.step_times(a, codes, vdda, 1.8)
+    assert got[2] == pytest.approx(got[3], rel=0.05)
+    assert got[2] == pytest.approx(0.02e-6 + 4.4 / 8e6, abs=0.03e-6)
+
+
+# ---- sweep_bench: one deck for a bench's configurations ---------------------------------------------
+
+def test_sweep_bench_runs_the_bench_once_per_configuration():
+    mb.ENV.update(header="/h.spice", netlist="/n.spice", vdd=5.0, vddd=1.8)
+    text = mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [([mb.tap_alter(pos)], []) for pos in (0.0, 0.5, 1.0)])
+    ctl = text.split("\n.control\n", 1)[1].split("\n.endc", 1)[0].splitlines()
+    assert ctl[0] == "set num_threads=1" and ctl.count("set num_threads=1") == 1
+    assert ctl.count("op") == 3 and "reset" not in ctl
+    # each configuration sets the tap's level (0.3 + cmpos (VDDA - 0.6)) before its run
+    assert ".param cmpos=0.0" in text
+    i_lo, i_mid, i_hi = (ctl.index(f"alter Vlvl dc={v}") for v in ("0.3", "2.5", "4.7"))
+    ops = [i for i, ln in enumerate(ctl) if ln == "op"]
+    assert i_lo < ops[0] < i_mid < ops[1] < i_hi < ops[2]
+    assert ctl[-1].startswith("echo")
+
+
+def test_sweep_bench_renames_each_configuration():
+    mb.ENV.update(header="/h.spice", netlist="/n.spice", vdd=5.0, vddd=1.8)
+    cfg = [([mb.tap_alter(p)] + mb.LOOP_AC_RESTORE,
+            [("loop_v.dat", f"v{i}.dat"), (mb.LOOP_I_WRITE, mb.LOOP_I_WRITE.replace("loop_i.dat", f"i{i}.dat")
+                                           + f"\nwrdata z{i}.dat real(v(BUFOUT)) imag(v(BUFOUT))")])
+           for i, p in enumerate((0.0, 1.0))]
+    text = mb.sweep_bench("loop.sp", {"cmpos": 0.0, "column": 0, "boost": 0, "eco": 0}, cfg)
+    ctl = text.split("\n.control\n", 1)[1]
+    for i in (0, 1):
+        assert f"wrdata v{i}.dat" in ctl and f"wrdata i{i}.dat" in ctl and f"wrdata z{i}.dat" in ctl
+    assert "loop_v.dat" not in ctl and "loop_i.dat" not in ctl
+    # the voltage injection comes back before each configuration's first run
+    assert ctl.count("alter Vinj acmag=1") == 2
+    assert ctl.index("wrdata i0.dat") < ctl.index("wrdata z0.dat") < ctl.index("alter Vlvl dc=4.7")
+
+
+def test_sweep_bench_refuses_a_missing_rename_or_source():
+    mb.ENV.update(header="/h.spice", netlist="/n.spice", vdd=5.0, vddd=1.8)
+    with pytest.raises(m.MeasureError, match="rename"):
+        mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [([], [("no_such.dat", "x.dat")])])
+    with pytest.raises(m.MeasureError, match="alters no source"):
+        mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [(["alter Vnone dc=1"], [])])
+    with pytest.raises(m.MeasureError, match="alters no source"):
+        mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [(["alterparam cmpos=1"], [])])
