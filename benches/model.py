@@ -56,6 +56,8 @@ CMS = {"lo": 0.0, "mid": 0.5, "hi": 1.0}          # cmpos of the loop and offset
 MODES = {"fast": 0, "eco": 1}
 BOOSTS = {"normal": 0, "boost": 1}
 V_STEP = 0.1                                      # V: an input error this large is a step (M3)
+KICK_N = 41                                       # release table: BUFOUT at 0 .. 40 steps after BOOST falls
+KICK_DT = 10e-9                                   # s, its step in fast mode (economy: twice)
 LAT_FRAC = 0.1                                    # latency timed at 0.1 of the range into the step
 SIM_TIMEOUT = 1800                                # s, one ngspice or vvp run
 
@@ -129,6 +131,9 @@ def param_names():
     for k in range(RON_N):
         names += [f"ron_level_{k}_v", f"ron_{k}_ohm"]
     names += ["tau_boost_fast_s", "tau_boost_eco_s", "t_wake_fast_s", "t_wake_eco_s"]
+    for mode in MODES:
+        for cm in CMS:
+            names += [f"kick_{mode}_{cm}_{j}_v" for j in range(KICK_N)]
     return names
 
 
@@ -201,6 +206,32 @@ def boost_decay(t, v, t_f, v_stop, levels, sr_normal, sr_boost, dt=10e-9):
     if tt == t_f:
         raise m.MeasureError("BUFOUT passed the end of the decay window at once")
     return total
+
+
+def release_table(t, v, t_f, dt, n, t_end, rest=50e-9, tol=2e-3):
+    """BUFOUT's disturbance as BOOST falls at t_f (M8): [v(t_f + j dt) - v(t_f + t_end) for j < n], against
+    the level it comes to rest at, t_end after the fall. The column must be at rest as BOOST falls: BUFOUT
+    moves no more than `tol` over the `rest` before t_f. Entry 0 is the level with BOOST high less the level
+    after (the boost units' share of the offset)."""
+    if not 0 < (n - 1) * dt <= t_end:
+        raise m.MeasureError(f"release table of {n} points at {dt:.3g} s runs past its rest level at {t_end:.3g} s")
+    drift = m.value_at(t, v, t_f) - m.value_at(t, v, t_f - rest)
+    if abs(drift) > tol:
+        raise m.MeasureError(f"BUFOUT moves {1e3 * drift:+.2f} mV in the {1e9 * rest:.0f} ns before BOOST falls: "
+                             "the column is not at rest")
+    v_end = m.value_at(t, v, t_f + t_end)
+    return [m.value_at(t, v, t_f + j * dt) - v_end for j in range(n)]
+
+
+def release_peak(table):
+    """The release table's largest disturbance, with its sign (the first of equal magnitudes)."""
+    if not table:
+        raise m.MeasureError("empty release table")
+    peak = table[0]
+    for d in table[1:]:
+        if abs(d) > abs(peak):
+            peak = d
+    return peak
 
 
 def inductance_at(freqs, re, im, f0):
@@ -473,6 +504,57 @@ wrdata bend_{mode}.dat v(xdut.bufout) v(BOOST)
 """
 
 
+KICK_T0 = 0.5e-6     # s: the release run's first slot
+KICK_LEVELS = [("lo", 0.0), ("mid", 0.5), ("hi", 1.0)]   # the release run's levels, cmpos of the code range
+
+
+def release_slots(mode):
+    """(BOOST pulses, tap moves, read slots) of the release run: six slots of a line's timing (BOOST high from
+    10 ns before each slot's tap moment for 0.4 of the slot). The tap moves to the next level in slots 2 and
+    4 and stands still in the others; BOOST's fall is read in slots 1, 3 and 5, a slot after any move, with
+    the column at rest (slot 0 gives the first read the previous slot's boost window)."""
+    slot = SLOT_S * (1 + mode)
+    starts = [KICK_T0 + k * slot for k in range(6)]
+    pulses = [(ts - BOOST_LEAD, ts - BOOST_LEAD + 0.4 * slot) for ts in starts]
+    moves = [starts[2], starts[4]]
+    reads = [pulses[1][1], pulses[3][1], pulses[5][1]]
+    return pulses, moves, reads
+
+
+def deck_release(mode):
+    """SEL1 on, its column at rest at each level in turn, BOOST pulsing as in a line: BUFOUT as BOOST falls."""
+    slot = SLOT_S * (1 + mode)
+    pulses, moves, _ = release_slots(mode)
+    pins = inline(CHANNEL_INCLUDES)
+    fixed = "Va_boost a_boost 0 {p_boost*vddd}"
+    if fixed not in pins:
+        raise m.MeasureError("benches/inc/static_pins.spice has no BOOST source to template")
+    pins = pins.replace(fixed, f"Va_boost a_boost 0 {boost_pwl(pulses)}")
+    lv = [f"{{0.3+{pos}*(vdd-0.6)}}" for _, pos in KICK_LEVELS]
+    pwl = (f"0 {lv[0]} {moves[0]:.6g} {lv[0]} {moves[0] + 20e-9:.6g} {lv[1]} "
+           f"{moves[1]:.6g} {lv[1]} {moves[1] + 20e-9:.6g} {lv[2]}")
+    t_end = KICK_T0 + 6 * slot
+    return f"""model release: BUFOUT as BOOST falls with SEL1 on and its column at rest, at three levels, mode {mode}
+{head()}
+{pins}
+.param p_sel1=1 p_boost=1 p_eco={mode}
+{SUPPLIES}Vpd a_pd 0 0
+Vlvl lvl 0 PWL({pwl})
+Xtap lvl VIN VSS tap
+XDUT VDDA VDDD VSS VIN {COLS}
+{PINS} channel
+Xc1 COL1 VSS panel_column
+.ic v(COL1)=0.3 v(xc1.n1)=0.3 v(xc1.n2)=0.3 v(xc1.n3)=0.3 v(xc1.n4)=0.3 v(xc1.n5)=0.3
+.control
+set num_threads=1
+save v(xdut.bufout) v(BOOST)
+tran 5n {t_end:.6g}
+wrdata release_{mode}.dat v(xdut.bufout) v(BOOST)
+.endc
+.end
+"""
+
+
 ZOUT_F = 1e6   # Hz: BUFOUT's closed-loop output inductance read here, inside the loop's bandwidth
 # benches/loop.sp's second run (Vinj 0, 1 A AC into BUFOUT) writes the current through Vinj; the model's loop
 # runs write v(BUFOUT) of the same run too: BUFOUT's closed-loop output impedance (M5)
@@ -695,6 +777,22 @@ def block_runs():
         # the model's restart meets an input error of volts: M3's latency follows the wake delay
         p[f"t_wake_{mode}_s"] = max(wake_delay(ot, ov, t_pd, target, levels, rates)
                                     - max(p[f"lat_{mode}_normal_{d}_s"], 0.0), 0.0)
+    # the boost release: BUFOUT's disturbance as BOOST falls with a column at rest, at the three levels
+    for mode, e in MODES.items():
+        run_deck(deck_release(e), f"release_{e}")
+        w = dat(f"release_{e}.dat", ["out", "boost"])
+        bt, bv = w["boost"]
+        ot, ov = w["out"]
+        _, _, reads = release_slots(e)
+        falls = m.edges(bt, bv, ENV["vddd"] / 2, False)
+        slot = SLOT_S * (1 + e)
+        for (cm, _), t_read in zip(KICK_LEVELS, reads):
+            near = [f for f in falls if abs(f - t_read) < 20e-9]
+            if len(near) != 1:
+                raise m.MeasureError(f"release_{e}: {len(near)} BOOST falls near {t_read:.4g} s")
+            tab = release_table(ot, ov, near[0], KICK_DT * (1 + e), KICK_N, 0.55 * slot)
+            for j, d in enumerate(tab):
+                p[f"kick_{mode}_{cm}_{j}_v"] = d
     return {k: p[k] for k in param_names() if k in p}
 
 
@@ -1083,6 +1181,10 @@ def report_params(params):
         m.say(f"vos_{cm}_mv", 1e3 * p[f"vos_{cm}_v"])
     for mode in MODES:
         m.say(f"t_wake_{mode}_us", 1e6 * p[f"t_wake_{mode}_s"])
+    for mode in MODES:
+        for cm in CMS:
+            tab = [p[f"kick_{mode}_{cm}_{j}_v"] for j in range(KICK_N)]
+            m.say(f"release_{mode}_{cm}_mv", 1e3 * release_peak(tab))
 
 
 if __name__ == "__main__":

@@ -55,7 +55,8 @@ M5 output drive and BUFOUT
   Over the closed gates, *G* = sum 1/(*R*\ :sub:`on,k` + *R*) and *S* = sum *n*\ :sub:`k,1`/(*R*\ :sub:`on,k` + *R*),
   *i* = *b* *G* - *S*, solved by backward Euler on the step: *b* = (*v*\ :sub:`buf` + (*L*/DT)(*S* +
   *i*\ :sub:`prev`))/(1 + (*L*/DT) *G*). Past -*I*\ :sub:`sink` .. *I*\ :sub:`source`, *i* is held at the limit and
-  *b* = (*i* + *S*)/*G*. With every gate open, *b* = *v*\ :sub:`buf`. Asleep: *b* = *S*/*G*, or held with every
+  *b* = (*i* + *S*)/*G*. With every gate open, *b* = *v*\ :sub:`buf`. (With M8, *v*\ :sub:`buf` + *v*\ :sub:`k`
+  stands for *v*\ :sub:`buf` throughout.) Asleep: *b* = *S*/*G*, or held with every
   gate open. Each column's current is *i*\ :sub:`k` = (*b* - *n*\ :sub:`k,1`)/(*R*\ :sub:`on,k` + *R*) and its near
   end COL\ :sub:`k` = *b* - *i*\ :sub:`k` *R*\ :sub:`on,k`; an open gate's column has COL\ :sub:`k` = *n*\ :sub:`k,1`.
 
@@ -67,9 +68,19 @@ M7 ladder
   *C* d\ *n*\ :sub:`k,j`/d\ *t* = (*n*\ :sub:`k,j-1` - *n*\ :sub:`k,j`)/*R* - (*n*\ :sub:`k,j` - *n*\ :sub:`k,j+1`)/*R*,
   the first section fed by *i*\ :sub:`k`, nothing past the fifth.
 
+M8 boost release
+  The buffer's level in M5 is *v*\ :sub:`buf` + *v*\ :sub:`k`, with *v*\ :sub:`k` = *K*\ (VIN, 0) while BOOST
+  is high and *K*\ (VIN, *t* - *t*\ :sub:`off`) after BOOST falls at *t*\ :sub:`off`, 0 past the table's end.
+  *K* is BUFOUT's disturbance as BOOST falls, less the level it comes to rest at, read with a column at
+  rest at 0.3 V, mid-supply and VDDA-0.3 V (a table over time, linear between its points and its
+  levels). Its first point is the boost units' share of the offset (BUFOUT with BOOST high less BUFOUT
+  after); the rest is the turn-off kick of the boost units on the output stage and, through the input
+  pair, on VIN behind the tap, with the loop's recovery from it (D13). It stands outside M2 and M3: the
+  block run reads the closed loop's answer, so the model's loop does not answer it again.
+
 Time step
   Every equation is evaluated on a fixed step of 1 ns (parameter ``DT_NS``), in four phases: M1, M4,
-  M6 from the last network; M5; M2; then M3 and M7 by explicit Euler. Explicit Euler on the ladder is
+  M6, M8 from the last network; M5; M2; then M3 and M7 by explicit Euler. Explicit Euler on the ladder is
   stable for a step below 2/lambda\ :sub:`max`, and by Gershgorin's theorem lambda\ :sub:`max` <= 4/(*RC*)
   = 1/(3 ns), so below 6 ns; at 1 ns, lambda\ :sub:`max` DT <= 0.33, and the buffer's pole,
   2 pi *f*\ :sub:`u` DT <= 0.13 at 20 MHz, is resolved as well. The ladder's slowest mode (about 150 ns)
@@ -122,6 +133,14 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
 ``t_wake_{fast,eco}_s`` (M4)
   Every select open, BUFOUT at 0.3 V, 2 us of power-down while VIN moves to mid-scale: from PD's fall
   to BUFOUT's halfway crossing, less the slew table's time over that half and M3's latency.
+``kick_{mode}_{cm}_{j}_v`` (M8)
+  SEL1 on with its column, BOOST pulsing with a line's timing (high for 0.4 of each slot from 10 ns
+  before the slot's tap moment), the tap at 0.3 V, then mid-supply, then VDDA-0.3 V, moving in the slot
+  before each reading so that the column is at rest as BOOST falls (BUFOUT may move at most 2 mV in the
+  50 ns before, or the run fails): BUFOUT at 0, 10, .. 400 ns after BOOST's fall (economy 0 .. 800 ns in
+  20 ns steps), less BUFOUT 0.55 of a slot after it. The run prints each table's largest point,
+  ``release_{mode}_{cm}_mv``. It is a block run of the release itself, not of a step: no column settles
+  in it.
 
 What the model leaves out
 -------------------------

@@ -33,6 +33,8 @@ module channel_model #(
   localparam real   DT     = DT_NS * 1.0e-9;  // s
   localparam real   T_REST_NS = 2000.0;        // ns: an open column has come to rest (M7)
   localparam real   V_STEP = 0.1;              // V: an input error this large is a step (M3)
+  localparam int    NKICK  = 41;               // release table: 0 .. 40 steps after BOOST falls (M8)
+  localparam real   KICK_DT_NS = 10.0;         // ns, its step in fast mode (economy: twice)
 
   // ---- parameters (doc/model.rst, "Parameters"), read at time 0 ----
   real cm_v      [NCM];            // V, the common modes of the loop and offset runs
@@ -47,6 +49,7 @@ module channel_model #(
   real ron_ohm   [NRON];           // Ohm
   real t_wake_s  [2];              // [eco], s
   real tau_b_s   [2];              // [eco], s: the boosted rate's decay after BOOST falls (M3)
+  real kick_v    [2][NCM][NKICK];  // [eco][cm][j], V: BUFOUT j steps after BOOST falls, less its rest level (M8)
 
   // ---- state (integrated on the step) and the network's values (solved between steps) ----
   real v_buf;                      // V, the buffer's own output level (M3)
@@ -151,6 +154,10 @@ module channel_model #(
     tau_b_s[1] = param("tau_boost_eco_s");
     t_wake_s[0] = param("t_wake_fast_s");
     t_wake_s[1] = param("t_wake_eco_s");
+    for (int e = 0; e < 2; e++)
+      for (int c = 0; c < NCM; c++)
+        for (int j = 0; j < NKICK; j++)
+          kick_v[e][c][j] = param($sformatf("kick_%s_%s_%0d_v", mode_name(e), cm_name(c), j));
     for (int c = 0; c + 1 < NCM; c++)
       if (cm_v[c + 1] <= cm_v[c]) $fatal(1, "channel_model: common modes not increasing");
     for (int k = 0; k + 1 < NSR; k++)
@@ -205,6 +212,26 @@ module channel_model #(
     return ron_ohm[NRON - 1];
   endfunction
 
+  // M8's table at common mode v and x steps after BOOST's fall (linear in both; 0 past its end)
+  function automatic real kick_at(input int e, input real v, input real x);
+    int j;
+    real f, k0, k1;
+    if (x < 0.0 || x > NKICK - 1) return 0.0;
+    j = $floor(x);
+    if (j > NKICK - 2) j = NKICK - 2;
+    f = x - j;
+    if (v <= cm_v[0]) return kick_v[e][0][j] + f * (kick_v[e][0][j + 1] - kick_v[e][0][j]);
+    if (v >= cm_v[NCM - 1])
+      return kick_v[e][NCM - 1][j] + f * (kick_v[e][NCM - 1][j + 1] - kick_v[e][NCM - 1][j]);
+    for (int c = 0; c < NCM - 1; c++)
+      if (v < cm_v[c + 1]) begin
+        k0 = lerp(v, cm_v[c], cm_v[c + 1], kick_v[e][c][j], kick_v[e][c + 1][j]);
+        k1 = lerp(v, cm_v[c], cm_v[c + 1], kick_v[e][c][j + 1], kick_v[e][c + 1][j + 1]);
+        return k0 + f * (k1 - k0);
+      end
+    return 0.0;
+  endfunction
+
   // precharge column k (1..12): every ladder node to v volts (a bench's initial condition)
   task automatic precharge(input int k, input real v);
     for (int j = 0; j < NSEC; j++) n[k - 1][j] = v;
@@ -248,6 +275,23 @@ module channel_model #(
   always @(ph_in)
     for (int k = 0; k < NCOL; k++) if (sel[k]) ron[k] = ron_at(0.5 * (b + vcol[k]));
 
+  // M8 boost release:  the buffer's level is V_buf + v_k, with v_k = K(VIN, 0) while BOOST is high (the
+  // boost units' share of the offset) and a K(VIN, t - t_off) after BOOST falls at t_off, 0 past the
+  // table's end: BUFOUT's disturbance, less its rest level, read with a column at rest as BOOST falls
+  // (block run). a = 1 - |v_p - V_buf| / V_STEP at the fall, within 0..1: the table holds at rest; in a step
+  // (M3's input error of V_STEP or more) the boost units' end is M3's decay of the boosted rate
+  real v_kick = 0.0;               // V
+  real a_kick = 0.0;               // the release's weight, set as BOOST falls
+  real t_boost_fell = -1.0e9;      // ns, when BOOST last fell (M8)
+  always @(negedge boost) begin
+    t_boost_fell = $realtime;
+    a_kick = 1.0 - (v_p > v_buf ? v_p - v_buf : v_buf - v_p) / V_STEP;
+    if (a_kick < 0.0) a_kick = 0.0;
+  end
+  always @(ph_in)
+    v_kick = boost ? kick_at(eco, vin, 0.0)
+                   : a_kick * kick_at(eco, vin, ($realtime - t_boost_fell) / (KICK_DT_NS * (1 + eco)));
+
   // M5 output drive and BUFOUT:  BUFOUT = V_buf - L_out di/dt, the loop's closed-loop output impedance
   // (inductive inside its bandwidth), L_out = L_n + w (L_b - L_n) at VIN with M3's boost weight w, and i = BUFOUT G - S, G = sum of 1 / (Ron_k + R) and
   // S = sum of n1_k / (Ron_k + R) over the closed gates, solved by backward Euler:
@@ -267,7 +311,7 @@ module channel_model #(
     end
     if (awake && gsum > 0.0) begin
       lk = (lout_at(eco, 0, vin) + w_boost * (lout_at(eco, 1, vin) - lout_at(eco, 0, vin))) / DT;
-      b = (v_buf + lk * (s + i_out)) / (1.0 + lk * gsum);
+      b = (v_buf + v_kick + lk * (s + i_out)) / (1.0 + lk * gsum);
       i = b * gsum - s;
       if (i > ilim_a[eco][boost][1] || i < -ilim_a[eco][boost][0]) begin
         i = i > 0.0 ? ilim_a[eco][boost][1] : -ilim_a[eco][boost][0];
@@ -275,7 +319,7 @@ module channel_model #(
       end
       i_out = i;
     end else if (awake) begin
-      b = v_buf;
+      b = v_buf + v_kick;
       i_out = 0.0;
     end else begin
       if (gsum > 0.0) b = s / gsum;

@@ -351,7 +351,7 @@ def test_interp_flat_outside_and_linear_inside():
 
 # ---- the model under Icarus ---------------------------------------------------------------------
 
-def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0, lout=1e-12):
+def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0, lout=1e-12, kick=None):
     """Parameters of an ideal buffer and gate: the ladder alone decides."""
     p = {}
     span = vdda - 0.6
@@ -381,6 +381,10 @@ def ideal_params(vdda, sr=1e12, ugf=150e6, ron=1e-3, t_wake=0.0, lat=0.0, lout=1
     p["tau_boost_eco_s"] = 1e-9
     p["t_wake_fast_s"] = t_wake
     p["t_wake_eco_s"] = t_wake
+    for mode in mb.MODES:
+        for cm in mb.CMS:
+            for j in range(mb.KICK_N):
+                p[f"kick_{mode}_{cm}_{j}_v"] = (kick or {}).get((mode, j), 0.0)
     return {k: p[k] for k in mb.param_names()}
 
 
@@ -846,3 +850,119 @@ def test_sweep_bench_refuses_a_missing_rename_or_source():
         mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [(["alter Vnone dc=1"], [])])
     with pytest.raises(m.MeasureError, match="alters no source"):
         mb.sweep_bench("offset.sp", {"cmpos": 0.0}, [(["alterparam cmpos=1"], [])])
+
+
+# ---- the boost release (M8): release_table, release_peak, release_slots, the model's kick ---------------
+
+def kicked(t_f, shape, t_end=2e-6, dt=1e-9, level=2.5, before=0.0):
+    """BUFOUT at `level` + `before` until t_f, then level + shape(t - t_f)."""
+    ts = [i * dt for i in range(int(t_end / dt) + 1)]
+    return ts, [level + (before if t < t_f else shape(t - t_f)) for t in ts]
+
+
+def test_release_table_known_answer():
+    # 3 ns after the pin's fall (the shifter), +40 mV decaying with 30 ns, then a -15 mV lobe around 100 ns;
+    # 9 mV of the boost units' offset before
+    shape = lambda x: -0.009 if x < 3e-9 else (0.040 * math.exp(-(x - 3e-9) / 30e-9)
+                                                - 0.015 * math.exp(-((x - 100e-9) / 30e-9) ** 2))
+    ts, vs = kicked(1e-6, shape, before=-0.009)
+    tab = mb.release_table(ts, vs, 1e-6, 10e-9, 41, 660e-9)
+    assert len(tab) == 41
+    assert tab[0] == pytest.approx(-0.009, abs=1e-4)      # BOOST high: the level before, less the rest level
+    assert tab[1] == pytest.approx(shape(10e-9), abs=1e-4)
+    assert tab[10] == pytest.approx(shape(100e-9), abs=1e-4)
+    assert tab[10] < -0.010
+    assert tab[40] == pytest.approx(shape(400e-9), abs=1e-4)
+    # a kick the other way reads the other sign
+    ts, vs = kicked(1e-6, lambda x: -shape(x), before=0.009)
+    assert mb.release_table(ts, vs, 1e-6, 10e-9, 41, 660e-9)[10] > 0.010
+
+
+def test_release_table_against_the_rest_level():
+    # BUFOUT comes to rest 9 mV above where it stood with BOOST high: entry 0 reads -9 mV
+    ts, vs = kicked(1e-6, lambda x: 0.009 * (1 - math.exp(-x / 50e-9)))
+    tab = mb.release_table(ts, vs, 1e-6, 10e-9, 41, 660e-9)
+    assert tab[0] == pytest.approx(-0.009, abs=1e-4)
+    assert tab[-1] == pytest.approx(-0.009 * math.exp(-8), abs=1e-4)
+
+
+def test_release_table_refuses_a_moving_column_or_a_short_record():
+    ts, vs = kicked(1e-6, lambda x: 0.0)
+    vs = [v + (0.02 * (t - 0.9e-6) / 0.1e-6 if 0.9e-6 < t < 1e-6 else 0.0) for t, v in zip(ts, vs)]
+    with pytest.raises(m.MeasureError, match="not at rest"):
+        mb.release_table(ts, vs, 1e-6, 10e-9, 41, 660e-9)
+    ts, vs = kicked(1e-6, lambda x: 0.0, t_end=1.3e-6)
+    with pytest.raises(m.MeasureError, match="outside"):
+        mb.release_table(ts, vs, 1e-6, 10e-9, 41, 660e-9)
+    with pytest.raises(m.MeasureError, match="past"):
+        mb.release_table(ts, vs, 1e-6, 20e-9, 41, 660e-9)
+
+
+@pytest.mark.parametrize("tab,want", [([0.0, 0.03, -0.04, 0.01], -0.04), ([0.0, -0.03, 0.04, 0.01], 0.04),
+                                      ([0.002, -0.001], 0.002)])
+def test_release_peak_both_orders(tab, want):
+    assert mb.release_peak(tab) == pytest.approx(want)
+
+
+def test_release_peak_empty_fails():
+    with pytest.raises(m.MeasureError):
+        mb.release_peak([])
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_release_slots_read_a_slot_after_each_move(mode):
+    slot = 1.2e-6 * (1 + mode)
+    pulses, moves, reads = mb.release_slots(mode)
+    assert len(pulses) == 6 and len(reads) == 3
+    for a, b in pulses:
+        assert b - a == pytest.approx(0.4 * slot)
+    for r in reads:
+        assert r in [b for _, b in pulses]
+        # no tap move in the read slot or the 0.6 slot before its fall's window ends
+        assert all(not (r - 0.4 * slot - 0.6 * slot < mv < r + 0.55 * slot) for mv in moves)
+    # each read comes a whole slot after the tap's move
+    assert reads[1] - moves[0] == pytest.approx(slot + 0.4 * slot - 10e-9)
+
+
+def test_model_release_kick_follows_the_table(tmp_path):
+    # an ideal buffer and gate: COL2 is BUFOUT. The fast table holds +50 mV from 100 to 200 ns after BOOST
+    # falls and 5 mV at entry 0 (while BOOST is high); the economy one -50 mV, which a fast line must not use
+    vdda = 5.0
+    kick = {("fast", 0): 0.005}
+    for j in range(10, 21):
+        kick[("fast", j)] = 0.05
+        kick[("eco", j)] = -0.05
+    vvp = build_tb(tmp_path)
+    params = tmp_path / "p.txt"
+    mb.write_params(params, ideal_params(vdda, kick=kick))
+    codes = (128, 128, 128)
+    mb.run_model(vvp, str(tmp_path), str(params), mb.step_stim(codes, vdda, 1.8), "t",
+                 wave_all=str(tmp_path / "a.dat"), tstop_ns=mb.step_tstop_ns(codes))
+    w = m.read_wrdata(str(tmp_path / "a.dat"), mb.step_names())
+    level = m.code_level(128, vdda)
+    t2 = 1e-9 * (mb.TSLOT1_NS + mb.TSLOT_NS)          # slot 2's s_latch; BOOST falls 0.48 us later
+    t_f = t2 + 0.48e-6
+    ct, cv = w["col2"]
+    assert m.value_at(ct, cv, t_f - 0.2e-6) - level == pytest.approx(0.005, abs=1e-3)
+    assert m.value_at(ct, cv, t_f + 0.15e-6) - level == pytest.approx(0.05, abs=2e-3)
+    assert m.value_at(ct, cv, t_f + 0.05e-6) - level == pytest.approx(0.0, abs=2e-3)
+    assert m.value_at(ct, cv, t_f + 0.5e-6) - level == pytest.approx(0.0, abs=1e-3)
+
+
+def test_model_release_kick_waits_for_rest(tmp_path):
+    # BOOST falls 0.48 us into a 4 V/us full-scale step, 1.9 V short of the level: M3's decay covers the
+    # release there, and the table (+50 mV from 100 to 200 ns) leaves the column as it is without it
+    vdda = 5.0
+    kick = {("fast", j): 0.05 for j in range(10, 21)}
+    vvp = build_tb(tmp_path)
+    codes = (0, 255)
+    cols = []
+    for tag, k in (("with", kick), ("without", None)):
+        params = tmp_path / f"p_{tag}.txt"
+        mb.write_params(params, ideal_params(vdda, sr=4e6, kick=k))
+        mb.run_model(vvp, str(tmp_path), str(params), mb.step_stim(codes, vdda, 1.8), tag,
+                     wave_all=str(tmp_path / f"{tag}.dat"), tstop_ns=mb.step_tstop_ns(codes))
+        cols.append(m.read_wrdata(str(tmp_path / f"{tag}.dat"), mb.step_names())["col2"])
+    t_f = 1e-9 * (mb.TSLOT1_NS + mb.TSLOT_NS) + 0.48e-6
+    for dt in (0.05e-6, 0.15e-6, 0.3e-6):
+        assert m.value_at(*cols[0], t_f + dt) == pytest.approx(m.value_at(*cols[1], t_f + dt), abs=1e-4)
