@@ -142,6 +142,30 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
   ``release_{mode}_{cm}_mv``. It is a block run of the release itself, not of a step: no column settles
   in it.
 
+Compared with the transistors
+-----------------------------
+
+The model bench runs two line-like decks on the extracted core and on the model, fast mode, at every
+corner. Each is one line driven by the sequencer as ``benches/line.sp``; slot *k*'s tap steps from slot
+*k*-1's code to its own, and column *k* is precharged to slot *k*-1's level, so that every slot from the
+second on is one step, with a line's boost history before it:
+
+=====  ====================================================  ==============================================
+deck   codes of slots 1, 2, ...                              steps (from -> to)
+=====  ====================================================  ==============================================
+A      0 255 0 15 0 128 0 64 192 64 120 135                  full pair (the settle stimulus), small at the
+                                                             low rail and mid-scale, half and quarter steps
+                                                             from and to the low rail and across mid-scale
+B      255 240 255 127 255 135 120                           small at the high rail and mid-scale, half
+                                                             steps from and to the high rail
+=====  ====================================================  ==============================================
+
+A small step is 15 codes (under 1/16 of the range). Each step's settling time is read as the settle
+bench reads it: from its s_latch to the last time the column's near end is 10 mV or more from the code's
+level, in the window that ends as its select falls. ``model_agreement`` holds slots A2 and A3
+(``settle_err_pct``); the project row ``model_steps`` holds all seventeen (``step_err_pct``), each printed
+in the bench's log with both times. Figures are in ``notes/18-model-agreement.md`` (item 6).
+
 What the model leaves out
 -------------------------
 
@@ -154,6 +178,9 @@ What the model leaves out
   current goes through M5's limit only.
 - The level shifters' delay (about 1-2 ns), and the tap's 20 kOhm with the buffer's input
   capacitance.
+- The boost release in a step's tail: M8's table is read with the column at rest and weighted down as
+  the buffer's error at BOOST's fall nears 0.1 V; between the release run's three levels its shape is
+  interpolated, though it changes sign between 0.3 V and mid-supply.
 - The kick of BUFOUT the wrong way as a step starts and as a gate closes (up to 0.15 V for some 20 ns):
   M3's latency stands for its time, not its shape.
 - The reference and its start-up, the trim (the block runs are at trim code 8, as the other benches),

@@ -93,3 +93,51 @@ Tried on the ff_hot run folder (the model alone, the same transistor waveform; n
 Next: a block run with BOOST falling in the tail of a falling step at the low rail (the slot's boost
 timing, BUFOUT within 60 mV of 0.3 V, VIN through the tap) that reads the kick's size and recovery time
 for M3, and the input's dip behind the tap for M1; tests for both readings. Figures stay those of item 3.
+
+## 6. The step set (model_steps) and the boost release (M8)
+
+Runs: `signoff sim signoff/channel.toml model --corner C -j 1 --out build/steps_C` at tt, ss_cold, ff_hot
+(the model at this branch's commits; the circuit as on main at b1446bc, whose BOOST fall still kicks a
+settled column, D13). The row is `model.step_err_pct <= 10 %` on every step of two line-like decks
+(benches/model.py, STEP_DECKS; deck A's slots 1-3 are the settle stimulus, and give the same transistor
+times as benches/settle.sp: 0.6373 / 0.7111 us at tt).
+
+Symptom: without a release in the model, small steps settle 72-85 % early and partial ones 5-59 % early at
+every corner (model 0.09-0.49 us, transistors 0.51-0.71 us): every transistor step that is within 10 mV
+before BOOST falls at 0.48 us is thrown out again by 28-68 mV (the block run's largest points) and comes
+back 60-150 ns later. Largest errors without M8: tt 83.3 %, ss_cold 84.1 %, ff_hot 85.3 %.
+
+Cause: D13, the boost units' turn-off kick on the output stage and, through the input pair, on VIN behind
+the tap; the model had none (item 5).
+
+Fix: its own block run and equation, as item 5 proposed. `release` (benches/model.py): SEL1 on with its
+column, BOOST pulsing with a line's timing, the tap at 0.3 V, mid-supply and VDDA-0.3 V in turn, each read
+a slot after the tap moved (the column at rest, or the run fails); BUFOUT 0 .. 400 ns after BOOST's fall
+(economy 800 ns) less its level 0.55 slot after, a table per mode and level. M8 adds the table to the
+buffer's level from BOOST's fall (its first point while BOOST is high), weighted by 1 - |error| / 0.1 V
+at the fall: the table was read at rest, and a buffer still in a step (M3's 0.1 V) has M3's decay of the
+boosted rate for the same event. The shape changes sign with the level (at 0.3 V +37 mV at 20 ns, then
+-19 mV; at mid-supply -29 mV at 50 ns, then +9 mV; at tt): the levels are interpolated.
+
+Figures after (17 steps; deck and slot, error):
+- tt: A2 5.68 % and A3 2.49 % (the settle pair), the other 15 within 3 % in the same model on the same
+  transistor records run by hand with the release table of a direct ngspice run (build/exp, not
+  committed); the bench's own figures at this commit: see the table below.
+- ss_cold: 15 of 17 within 2.2 %; A6 (0 -> 128) 10.12 % (model late, 0.599 / 0.544 us) and A10
+  (192 -> 64) 17.59 % (model early, 0.553 / 0.671 us). Both columns hover at the band's edge after the
+  kick (transistors +13 mV at 600-620 ns on A10, the model +6 mV; on A6 the model's recovery overshoot
+  reaches +10 mV, the transistors' +9 mV): a few mV decide 0.1 us. A10 ends at 1.28 V, between the
+  release run's 0.3 V (a positive kick first) and mid-supply (a negative one): the linear interpolation
+  between two shapes of opposite sign is the likely cause.
+- ff_hot: 15 of 17 within 6.1 %; A2 10.28 % (model early, 0.5165 / 0.5756 us) and A3 9.12 % (0.6494 /
+  0.5952 us). model_agreement there was 7.74 / 11.43 % before M8.
+Tried (the model alone on the same run folders, not committed): the release applied only when M3's step
+has ended (a hard gate in place of the weight): ss_cold unchanged, ff_hot 7.7 / 11.3 % on the full-scale
+pair (falling missed as before), tt B4 and B6 18.0 / 18.7 %. The weight is kept.
+
+Next: the release run at five levels (cmpos 0, 0.25, 0.5, 0.75, 1), so that no step ends between two
+kicks of opposite sign (about +2 min a corner); on ff_hot's full-scale pair the model slews some 10 ns
+ahead before BOOST falls (rising) and its tail after the fall is slower than the transistors' at the low
+rail (falling): the boost weight's decay of M2's bandwidth, read at mid-swing in the bend run, is the
+place to look. Once BOOST's fall is quiet in the circuit (the design review's fix), the release run reads
+its new, small kick and M8 carries it: no model change is needed for that.
