@@ -120,9 +120,10 @@ boosted rate for the same event. The shape changes sign with the level (at 0.3 V
 -19 mV; at mid-supply -29 mV at 50 ns, then +9 mV; at tt): the levels are interpolated.
 
 Figures after (17 steps; deck and slot, error):
-- tt: A2 5.68 % and A3 2.49 % (the settle pair), the other 15 within 3 % in the same model on the same
-  transistor records run by hand with the release table of a direct ngspice run (build/exp, not
-  committed); the bench's own figures at this commit: see the table below.
+- tt: 15 of 17 within 3 % (the settle pair A2 5.69 %, A3 2.52 %); B4 (255 -> 127) 18.03 % and B6
+  (255 -> 135) 18.74 %, the model late (0.656 / 0.556 us, 0.661 / 0.557 us). On B4 both columns come
+  back from the kick to an overshoot of about 10 mV at 620-660 ns: the transistors' peaks at +10.0 mV
+  and stays inside, the model's at +11 mV and crosses, so 1 mV decides 0.1 us.
 - ss_cold: 15 of 17 within 2.2 %; A6 (0 -> 128) 10.12 % (model late, 0.599 / 0.544 us) and A10
   (192 -> 64) 17.59 % (model early, 0.553 / 0.671 us). Both columns hover at the band's edge after the
   kick (transistors +13 mV at 600-620 ns on A10, the model +6 mV; on A6 the model's recovery overshoot
@@ -141,3 +142,21 @@ ahead before BOOST falls (rising) and its tail after the fall is slower than the
 rail (falling): the boost weight's decay of M2's bandwidth, read at mid-swing in the bend run, is the
 place to look. Once BOOST's fall is quiet in the circuit (the design review's fix), the release run reads
 its new, small kick and M8 carries it: no model change is needed for that.
+
+Bench time at tt, the bench before this item (b1446bc) and after it run side by side on this 8-core
+machine under the same load (`signoff sim ... model --corner tt -j 1`), per group of decks in seconds:
+
+| decks | before | after |
+|---|---|---|
+| offset (3 runs -> 1 deck) | 27 | 21 |
+| loop (12 decks -> 1 deck, the sources set by `alter`) and zout (12 decks -> read from the loop's current injection) | 234 + 108 | 191 |
+| slew, bend, drive, ron, wake (unchanged) | 564 | 510 |
+| release (new, M8) | - | 212 |
+| settle deck (before) / step decks A and B (after) | 242 | 464 + 287 |
+| whole bench | 1185 (19 min 46 s) | 1741 (29 min 2 s) |
+
+The block runs cost the same (933 / 934 s): the loop and offset decks pay for the release run. The step set
+adds 509 s over the settle deck it replaces (about 2.6 times the settle deck's transistor time at any
+load). CI measured 7-10 min a corner for the bench before; on that scale the bench is now about 11-15
+min a corner. Still open: the release run's two decks in one, and the slew, bend and wake decks in fewer
+decks by `alter` (each deck's load of the kit is some 15-25 s of it).
