@@ -1,7 +1,6 @@
 """Figures of the release bench (benches/release.sp), from release.dat: the boost release (D13).
 
-For slots 2 and 3 (small steps of 16 codes, up and down at mid-scale; slot 5, down onto the low rail after slot 4
-brings BUFOUT near it, is printed as a design note): pre_mv, V(COLk) less the slot's ideal level as BOOST falls, which must lie within 2 mV (a settled
+For slots 2 and 3 (small steps of 16 codes, up and down at mid-scale): pre_mv, V(COLk) less the slot's ideal level as BOOST falls, which must lie within 2 mV (a settled
 column; else no figure exists and the run fails); move_mv, the largest |V(COLk) - V(COLk at BOOST's fall)|
 from BOOST's fall to the fall of SELk.
 """
@@ -13,9 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 # slot: (code of the target, what the slot is)
-SLOTS = {2: (144, "up at mid-scale"), 3: (128, "down at mid-scale"), 5: (0, "down onto the low rail")}
-FIGURE_SLOTS = (2, 3)   # the row's figures; slot 5 is printed as a design note (near the low rail the column
-                        # may still be a few mV out as BOOST falls at ff_hot, so it has no settled level to hold)
+SLOTS = {2: (144, "up at mid-scale"), 3: (128, "down at mid-scale")}
 PRE_BAND = 2e-3   # V: the column must be this near its level as BOOST falls
 
 
@@ -54,18 +51,12 @@ def slot_release(waves, k, vdda, vddd):
 def main():
     where = os.environ.get("SIGNOFF_DIR", ".")
     vdda, vddd = m.supplies()
-    names = ["lvl", "boost", "sel2", "sel3", "sel5", "col2", "col3", "col5"]
+    names = ["lvl", "boost", "sel2", "sel3", "col2", "col3"]
     try:
         waves = m.read_wrdata(os.path.join(where, "release.dat"), names)
-        rows = [(k,) + slot_release(waves, k, vdda, vddd) for k in FIGURE_SLOTS]
+        rows = [(k,) + slot_release(waves, k, vdda, vddd) for k in SLOTS]
     except m.MeasureError as e:
         m.main_error(str(e))
-    try:
-        pre5, move5 = slot_release(waves, 5, vdda, vddd)
-        print(f"* slot 5 ({SLOTS[5][1]}, design note): {1e3 * pre5:+.2f} mV from its level as BOOST falls, "
-              f"moves {1e3 * move5:.2f} mV after")
-    except m.MeasureError as e:
-        print(f"* slot 5 ({SLOTS[5][1]}, design note): no figure: {e}")
     for k, pre, move in rows:
         print(f"* slot {k} ({SLOTS[k][1]}): {1e3 * pre:+.2f} mV from its level as BOOST falls, "
               f"moves {1e3 * move:.2f} mV after")

@@ -57,8 +57,9 @@ rail (release bench on the landed design, tt). So every step, however small, set
 
 Against the 5 mV of the project row boost_release: missed, best 6.2 mV (ss_cold, economy), worst 13.2 mV (ff_hot,
 fast). The column is within 1.3 mV of its level as BOOST falls in every one of these runs. Down onto the low rail
-(slot 5, a design note of the bench): 8.2 mV at tt, 6.2 at ss_cold; at ff_hot the column is still 2.5-4.3 mV out
-as BOOST falls. What is left is the units' own current step (item 3 of the cause), on the schematic 4-8 mV; the
+(a fifth slot in a first version of the bench, after a slot that brought BUFOUT near the rail): 8.2 mV at tt,
+6.2 at ss_cold; at ff_hot the column was still 2.5-4.3 mV out as BOOST fell, and onto the high rail a small step
+is not settled by 0.4 of the slot at any corner, so the bench keeps the mid-scale pair. What is left is the units' own current step (item 3 of the cause), on the schematic 4-8 mV; the
 extracted core adds 2-3 mV (its output stage and wiring capacitance). Next: drop the units' step itself rather than
 spread it: the auxiliary pair at a lower rest current (it carries the main pair's, 19 uA, in boost) and the boost
 units switched at their drains, where the source does not move; both change the drawn core.
