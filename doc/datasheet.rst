@@ -25,7 +25,7 @@ Deliverables:
 
 =========================  =============================================================================
 xschem/iref.sch            current reference, 1 uA, trim TRIM3..0, IMON copy
-xschem/bias.sch            bias generator: four bias nets; ECO halves them; PD opens them
+xschem/bias.sch            bias generator: four bias nets; ECO halves them; PD opens them; boost drivers
 xschem/buffer.sch          class-AB buffer with boost units and auxiliary output pair
 layout/buffer.tcl          the buffer's drawn core (Magic Tcl, 125 x 107 um)
 xschem/ls.sch, ls_hi.sch   1.8 to 5 V level shifters (ls_hi powers up high, for PD)

@@ -26,7 +26,7 @@ the other blocks are schematics.
 | block | source | job |
 |---|---|---|
 | iref | xschem/iref.sch | MOS-only difference of two NTC currents, self-biased start-up, 4-bit trim; IOUT to the bias generator, IMON a 1:1 copy at the pin |
-| bias | xschem/bias.sch | four bias nets from IOUT; ECO halves every branch; PD opens series and pass switches so the nets keep their voltages |
+| bias | xschem/bias.sch | four bias nets from IOUT, decoupled on MIM; ECO halves every branch; PD opens series and pass switches so the nets keep their voltages; the boost drivers: the buffer's boost switches on at once as BOOST rises and let go over some 100 ns as it falls (notes/19) |
 | buffer | xschem/buffer.sch, layout/buffer.tcl (drawn) | complementary folded-cascode pairs, floating class-AB control, push-pull output, MIM Miller caps; boost adds parallel tail, folding and class-AB units (x3) and an auxiliary output pair |
 | ls, ls_hi | xschem/ls.sch, xschem/ls_hi.sch | cross-coupled 1.8 to 5 V shifters; ls_hi (for PD) powers up high |
 | tgate | xschem/tgate.sch | one transmission gate of the demultiplexer |
