@@ -55,7 +55,8 @@ M5 output drive and BUFOUT
   Over the closed gates, *G* = sum 1/(*R*\ :sub:`on,k` + *R*) and *S* = sum *n*\ :sub:`k,1`/(*R*\ :sub:`on,k` + *R*),
   *i* = *b* *G* - *S*, solved by backward Euler on the step: *b* = (*v*\ :sub:`buf` + (*L*/DT)(*S* +
   *i*\ :sub:`prev`))/(1 + (*L*/DT) *G*). Past -*I*\ :sub:`sink` .. *I*\ :sub:`source`, *i* is held at the limit and
-  *b* = (*i* + *S*)/*G*. With every gate open, *b* = *v*\ :sub:`buf`. Asleep: *b* = *S*/*G*, or held with every
+  *b* = (*i* + *S*)/*G*. With every gate open, *b* = *v*\ :sub:`buf`. (With M8, *v*\ :sub:`buf` + *v*\ :sub:`k`
+  stands for *v*\ :sub:`buf` throughout.) Asleep: *b* = *S*/*G*, or held with every
   gate open. Each column's current is *i*\ :sub:`k` = (*b* - *n*\ :sub:`k,1`)/(*R*\ :sub:`on,k` + *R*) and its near
   end COL\ :sub:`k` = *b* - *i*\ :sub:`k` *R*\ :sub:`on,k`; an open gate's column has COL\ :sub:`k` = *n*\ :sub:`k,1`.
 
@@ -67,9 +68,19 @@ M7 ladder
   *C* d\ *n*\ :sub:`k,j`/d\ *t* = (*n*\ :sub:`k,j-1` - *n*\ :sub:`k,j`)/*R* - (*n*\ :sub:`k,j` - *n*\ :sub:`k,j+1`)/*R*,
   the first section fed by *i*\ :sub:`k`, nothing past the fifth.
 
+M8 boost release
+  The buffer's level in M5 is *v*\ :sub:`buf` + *v*\ :sub:`k`, with *v*\ :sub:`k` = *K*\ (VIN, 0) while BOOST
+  is high and *K*\ (VIN, *t* - *t*\ :sub:`off`) after BOOST falls at *t*\ :sub:`off`, 0 past the table's end.
+  *K* is BUFOUT's disturbance as BOOST falls, less the level it comes to rest at, read with a column at
+  rest at 0.3 V, mid-supply and VDDA-0.3 V (a table over time, linear between its points and its
+  levels). Its first point is the boost units' share of the offset (BUFOUT with BOOST high less BUFOUT
+  after); the rest is the turn-off kick of the boost units on the output stage and, through the input
+  pair, on VIN behind the tap, with the loop's recovery from it (D13). It stands outside M2 and M3: the
+  block run reads the closed loop's answer, so the model's loop does not answer it again.
+
 Time step
   Every equation is evaluated on a fixed step of 1 ns (parameter ``DT_NS``), in four phases: M1, M4,
-  M6 from the last network; M5; M2; then M3 and M7 by explicit Euler. Explicit Euler on the ladder is
+  M6, M8 from the last network; M5; M2; then M3 and M7 by explicit Euler. Explicit Euler on the ladder is
   stable for a step below 2/lambda\ :sub:`max`, and by Gershgorin's theorem lambda\ :sub:`max` <= 4/(*RC*)
   = 1/(3 ns), so below 6 ns; at 1 ns, lambda\ :sub:`max` DT <= 0.33, and the buffer's pole,
   2 pi *f*\ :sub:`u` DT <= 0.13 at 20 MHz, is resolved as well. The ladder's slowest mode (about 150 ns)
@@ -88,15 +99,20 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
 ``cm_{lo,mid,hi}_v`` (M1, M2)
   The common modes 0.3 V, mid-supply and VDDA-0.3 V.
 ``vos_{lo,mid,hi}_v`` (M1)
-  ``benches/offset.sp`` at cmpos 0, 0.5, 1.
+  ``benches/offset.sp`` at cmpos 0, 0.5, 1 (one deck: the tap's level set by ngspice's ``alter`` for each).
 ``ugf_{mode}_{boost}_{cm}_hz`` (M2)
   ``benches/loop.sp`` (Tian's double injection, ``benches/measure.py``) at cmpos 0, 0.5, 1, every select
-  open, BOOST held low or high, fast and economy: the follower's -3 dB frequency, where \|*T*/(1 + *T*)\|
-  falls through 1/sqrt(2). (A single pole at the loop's unity-gain frequency settled the column's last
-  50 mV too slowly at every corner: with 70-77 deg of margin the follower is faster than its crossing.)
+  open, BOOST held low or high, fast and economy, all twelve in one deck (the tap, BOOST and ECO sources
+  set by ``alter`` before each, so the kit's models are set up once): the follower's -3 dB frequency,
+  where \|*T*/(1 + *T*)\| falls through 1/sqrt(2). (A single pole at the loop's unity-gain frequency
+  settled the column's last 50 mV too slowly at every corner: with 70-77 deg of margin the follower is
+  faster than its crossing.)
 ``lout_{mode}_{boost}_{cm}_h`` (M5)
-  Every select open, the loop closed, 1 A AC into BUFOUT at cmpos 0, 0.5, 1, fast and economy, BOOST low
-  and high: Im *Z* / (2 pi *f*) at 1 MHz (about 13 uH at tt near VDDA-0.3 V, boost off).
+  The same loop runs: their current injection (the cut's voltage source a short in AC, 1 A AC into
+  BUFOUT, the loop closed, every select open) is the output-impedance test, so BUFOUT's voltage in that run
+  is its closed-loop impedance *Z*: Im *Z* / (2 pi *f*) at 1 MHz (about 13 uH at tt near VDDA-0.3 V, boost
+  off). Until the step set came in, twelve runs of their own gave it; on the same corner (tt) the two
+  readings agree to four digits at all twelve points.
 ``sr_level_{k}_v``, ``sr_{mode}_{boost}_{dir}_{k}_vps`` (M3)
   Every select open, BOOST held low, or with a line's timing (the previous slot's boost window, then
   high from 10 ns before the step through it); VIN steps 0.3 V -> VDDA-0.3 V and back. BUFOUT's rate
@@ -117,6 +133,38 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
 ``t_wake_{fast,eco}_s`` (M4)
   Every select open, BUFOUT at 0.3 V, 2 us of power-down while VIN moves to mid-scale: from PD's fall
   to BUFOUT's halfway crossing, less the slew table's time over that half and M3's latency.
+``kick_{mode}_{cm}_{j}_v`` (M8)
+  SEL1 on with its column, BOOST pulsing with a line's timing (high for 0.4 of each slot from 10 ns
+  before the slot's tap moment), the tap at 0.3 V, then mid-supply, then VDDA-0.3 V, moving in the slot
+  before each reading so that the column is at rest as BOOST falls (BUFOUT may move at most 2 mV in the
+  50 ns before, or the run fails): BUFOUT at 0, 10, .. 400 ns after BOOST's fall (economy 0 .. 800 ns in
+  20 ns steps), less BUFOUT 0.55 of a slot after it. The run prints each table's largest point,
+  ``release_{mode}_{cm}_mv``. It is a block run of the release itself, not of a step: no column settles
+  in it.
+
+Compared with the transistors
+-----------------------------
+
+The model bench runs two line-like decks on the extracted core and on the model, fast mode, at every
+corner. Each is one line driven by the sequencer as ``benches/line.sp``; slot *k*'s tap steps from slot
+*k*-1's code to its own, and column *k* is precharged to slot *k*-1's level, so that every slot from the
+second on is one step, with a line's boost history before it:
+
+=====  ====================================================  ==============================================
+deck   codes of slots 1, 2, ...                              steps (from -> to)
+=====  ====================================================  ==============================================
+A      0 255 0 15 0 128 0 64 192 64 120 135                  full pair (the settle stimulus), small at the
+                                                             low rail and mid-scale, half and quarter steps
+                                                             from and to the low rail and across mid-scale
+B      255 240 255 127 255 135 120                           small at the high rail and mid-scale, half
+                                                             steps from and to the high rail
+=====  ====================================================  ==============================================
+
+A small step is 15 codes (under 1/16 of the range). Each step's settling time is read as the settle
+bench reads it: from its s_latch to the last time the column's near end is 10 mV or more from the code's
+level, in the window that ends as its select falls. ``model_agreement`` holds slots A2 and A3
+(``settle_err_pct``); the project row ``model_steps`` holds all seventeen (``step_err_pct``), each printed
+in the bench's log with both times. Figures are in ``notes/18-model-agreement.md`` (item 6).
 
 What the model leaves out
 -------------------------
@@ -130,6 +178,9 @@ What the model leaves out
   current goes through M5's limit only.
 - The level shifters' delay (about 1-2 ns), and the tap's 20 kOhm with the buffer's input
   capacitance.
+- The boost release in a step's tail: M8's table is read with the column at rest and weighted down as
+  the buffer's error at BOOST's fall nears 0.1 V; between the release run's three levels its shape is
+  interpolated, though it changes sign between 0.3 V and mid-supply.
 - The kick of BUFOUT the wrong way as a step starts and as a gate closes (up to 0.15 V for some 20 ns):
   M3's latency stands for its time, not its shape.
 - The reference and its start-up, the trim (the block runs are at trim code 8, as the other benches),
