@@ -168,7 +168,11 @@ set q = "$&q"
 if $q eq $p
   set iq = "$ip"
 else
+if $q eq {RESET_CODE}
+  set iq = "$i8"
+else
 {read_code("$q", vddd, "iq")}
+end
 end
 let c = $p + ($q - $p)*(abs($iq - $tp) lt abs($ip - $tp))
 echo "chosen $&c"

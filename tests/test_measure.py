@@ -499,7 +499,10 @@ def test_phase_margin_no_crossing_fails():
         m.phase_margin(freqs, two_pole(freqs, 1e4, 1e3, 1e9))
 
 
-# ---- trim search -------------------------------------------------------------------------------
+# ---- trim: the search on IMON, IOUT and IMON over temperature ------------------------------------
+
+TRIM_CASES = os.path.join(CASES, "trim")
+
 
 def test_nearest_code_known():
     cur = {c: 0.8 + 0.4 * c / 15 for c in range(16)}
@@ -523,77 +526,203 @@ def test_nearest_code_bad_input_fails(bad):
         trim.nearest_code(bad, 1.0)
 
 
-def test_trim_pins_code_bits():
-    text = trim.trim_pins(9)
-    assert "Xtie0 VSS VSS VDDD VDDD TRIM0 tie_nc0" in text
-    assert "Xtie1 VSS VSS VDDD VDDD tie_nc1 TRIM1" in text
-    assert "Xtie3 VSS VSS VDDD VDDD TRIM3 tie_nc3" in text
+def test_check_search_known_both_orders():
+    # the tester's three readings: 8 and the bracket 9..10 around 1.02 uA; 10 is nearer
+    reads = {8: 0.97, 9: 0.995, 10: 1.025}
+    assert trim.check_search(reads, 10, 1.02) == 10
+    assert trim.check_search(dict(reversed(list(reads.items()))), 10, 1.02) == 10
+    # the bracket 9..10 with 9 nearer
+    assert trim.check_search({8: 0.97, 9: 1.015, 10: 1.045}, 9, 1.02) == 9
+    # the end of the range: code 15 still under the trim point is the nearest code of all
+    assert trim.check_search({8: 0.80, 15: 0.95, 14: 0.94}, 15, 1.02) == 15
+    assert trim.check_search({8: 1.30, 0: 1.10, 1: 1.11}, 0, 1.02) == 0
 
 
-def test_parse_imon_missing_and_garbled_fail():
-    assert trim.parse_imon("imon_at -40 = 0.97\nimon_at 27 = 1.0\n", [-40, 27]) == {-40: 0.97, 27: 1.0}
-    with pytest.raises(m.MeasureError):
-        trim.parse_imon("imon_at 27 = 1.0\n", [-40, 27])
-    with pytest.raises(m.MeasureError):
-        trim.parse_imon("imon_at 27 = 1.0x\n", [27])
+def test_check_search_refuses_a_wrong_choice_or_no_bracket():
+    with pytest.raises(m.MeasureError):          # 9 was chosen, 10 is nearer
+        trim.check_search({8: 0.97, 9: 0.995, 10: 1.025}, 9, 1.02)
+    with pytest.raises(m.MeasureError):          # chosen a code never read
+        trim.check_search({8: 0.97, 9: 0.995, 10: 1.025}, 11, 1.02)
+    with pytest.raises(m.MeasureError):          # both neighbours under the point: 11 may be nearer
+        trim.check_search({8: 0.97, 9: 0.99, 10: 1.00}, 10, 1.02)
+    with pytest.raises(m.MeasureError):          # IMON falls with the code (swapped bits)
+        trim.check_search({8: 1.05, 9: 1.03, 10: 1.01}, 10, 1.02)
 
 
-# a deck's log as the trim bench writes it: both currents at each temperature, with ngspice's own lines between
-TRIM_LOG = """Circuit: trim: IMON of the whole channel at trim code 15
-Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
-imon_at -40 = 1.1813
-idd_at -40 = 4.5317
-imon_at 27 = 1.1790
-idd_at 27 = 3.6102
-imon_at 85 = 1.1562
-idd_at 85 = 3.1190
+def test_set_code_and_trim_pins():
+    text = trim.set_code(9, 1.8)
+    assert text.splitlines()[0] == "let tcode = 9"
+    # bit k of the code on buffer input k: 9 = 1001b
+    for k in range(4):
+        assert f"floor(tcode/{2 ** k}) - 2*floor(tcode/{2 ** (k + 1)})" in text
+        assert f"alter Va_t{k} dc = $&tbit" in text
+    pins = trim.trim_pins()
+    assert "Xbt3 a_t3 VSS VSS VDDD VDDD TRIM3 sky130_fd_sc_hd__buf_2" in pins
+    assert "Va_t0 a_t0 0 0" in pins
+
+
+def code_bits(code, vddd=1.8):
+    """The pin levels set_code gives, by ngspice's arithmetic done here."""
+    return [vddd * (math.floor(code / 2 ** k) - 2 * math.floor(code / 2 ** (k + 1))) for k in range(4)]
+
+
+@pytest.mark.parametrize("code", [1, 6, 8, 9, 14])
+def test_set_code_levels(code):
+    assert code_bits(code) == [1.8 * ((code >> k) & 1) for k in range(4)]
+
+
+# the deck's log as ngspice writes it: the three readings and the choice, with ngspice's own lines between
+SEARCH_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+search 8 0.99874 0.999965
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+search 9 1.02463 1.02589
+chosen 9
 Note: Simulation executed from .control section
 """
 
 
-def test_parse_idd_known_and_kept_apart_from_imon():
-    assert trim.parse_idd(TRIM_LOG, [-40, 27, 85]) == {-40: 4.5317, 27: 3.6102, 85: 3.119}
-    assert trim.parse_imon(TRIM_LOG, [-40, 27, 85]) == {-40: 1.1813, 27: 1.179, 85: 1.1562}
+def test_parse_search_known():
+    reads, chosen = trim.parse_search(SEARCH_LOG)
+    assert reads == {8: (0.99874, 0.999965), 9: (1.02463, 1.02589)}   # (IMON, IOUT): not swapped
+    assert chosen == 9
 
 
-def test_parse_idd_missing_garbled_and_no_current_fail():
+@pytest.mark.parametrize("log", [
+    "",                                                                   # nothing read
+    SEARCH_LOG.replace("chosen 9\n", ""),                                # no choice
+    SEARCH_LOG + "chosen 8\n",                                           # two choices
+    SEARCH_LOG.replace("1.02589", "1.0x589"),                             # garbled IOUT
+    SEARCH_LOG.replace("1.02589", "nan"),                                 # no IOUT
+    SEARCH_LOG.replace("1.02589", "-1.02589"),                            # sign
+    SEARCH_LOG.replace("search 9", "search 16"),                          # no code
+    SEARCH_LOG + "search 9 1.02463 1.03\n",                              # one code, two readings
+    SEARCH_LOG.replace("chosen 9", "chosen 9.5"),
+])
+def test_parse_search_missing_or_garbled_fails(log):
     with pytest.raises(m.MeasureError):
-        trim.parse_idd(TRIM_LOG, [-40, 27, 50, 85])          # 50 C missing
-    with pytest.raises(m.MeasureError):
-        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = 3.6.1"), [27])
-    with pytest.raises(m.MeasureError):
-        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = nan"), [27])
-    with pytest.raises(m.MeasureError):
-        trim.parse_idd(TRIM_LOG.replace("idd_at 27 = 3.6102", "idd_at 27 = -3.6102"), [27])   # sign
-    with pytest.raises(m.MeasureError):
-        trim.parse_idd("", [27])
+        trim.parse_search(log)
 
 
-def test_deck_prints_both_currents_at_each_temperature():
-    text = trim.deck("h.spice", "n.spice", 15, 5.5, 1.98, [-40, 85], "idd")
-    assert "Vdda VDDA 0 5.5" in text
-    for t in (-40, 85):
-        assert f"option temp={t}" in text
-        assert f'echo "imon_at {t} = $&imon"' in text
-        assert f'echo "idd_at {t} = $&idd"' in text
-    # the supply current is read into the channel (a positive figure), in uA
-    assert "let idd = -1e6*i(Vdda)" in text
-    assert "Xtie3 VSS VSS VDDD VDDD TRIM3 tie_nc3" in text   # code 15: all four pins high
-    assert "Vpd a_pd 0 1.98" in text                       # reset state: PD high
+def test_trimmed_and_supply_currents_known():
+    imon, iout = trim.trimmed_currents(os.path.join(TRIM_CASES, "trimmed.dat"))
+    assert imon[0] == pytest.approx(1.0042261, rel=1e-6)      # -40 C, in uA
+    assert iout[0] == pytest.approx(1.0057126, rel=1e-6)      # IOUT is the second column, not IMON
+    assert iout[-1] == pytest.approx(1.0055073, rel=1e-6)     # 85 C
+    idd = trim.supply_currents(os.path.join(TRIM_CASES, "idd.dat"))
+    assert idd[0] == pytest.approx(4.1514107, rel=1e-6)       # into the channel: positive
+    assert idd[-1] == pytest.approx(2.9543441, rel=1e-6)
 
 
-def test_run_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+def test_trimmed_currents_missing_wrong_sweep_and_sign_fail(tmp_path):
+    with pytest.raises(m.MeasureError):
+        trim.trimmed_currents(str(tmp_path / "trimmed.dat"))
+    lines = open(os.path.join(TRIM_CASES, "trimmed.dat")).read().splitlines()
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(lines[:-1]) + "\n")             # 85 C missing
+    with pytest.raises(m.MeasureError):
+        trim.trimmed_currents(str(short))
+    neg = tmp_path / "neg.dat"
+    neg.write_text("\n".join(lines).replace(" 1.0057125977e-06", "-1.0057125977e-06") + "\n")
+    with pytest.raises(m.MeasureError):
+        trim.trimmed_currents(str(neg))
+    wrong = tmp_path / "wrong.dat"                             # swept at other temperatures
+    wrong.write_text("\n".join(lines).replace("-4.0000000000e+01", "-3.0000000000e+01") + "\n")
+    with pytest.raises(m.MeasureError):
+        trim.trimmed_currents(str(wrong))
+    sourced = tmp_path / "idd.dat"                             # VDDA taking current back: no supply current
+    sourced.write_text(open(os.path.join(TRIM_CASES, "idd.dat")).read().replace("-4.15", " 4.15"))
+    with pytest.raises(m.MeasureError):
+        trim.supply_currents(str(sourced))
+
+
+def test_drift_pct_known():
+    assert trim.drift_pct([0.99, 1.01, 1.00]) == pytest.approx(2.0)
+    assert trim.drift_pct([1.01, 0.99, 1.00]) == pytest.approx(2.0)
+
+
+def test_deck_reads_iout_at_the_diode_and_sweeps_temperature():
+    text = trim.deck("h.spice", "n.spice", 4.5, 1.62, nominal=True)
+    assert "Vdda VDDA 0 5.0" in text                          # the tester's supply for the search
+    assert "alter Vdda dc = 4.5" in text                      # then the corner's
+    assert "option temp=27" in text
+    assert "let iout = 1e6*@m.xdut.xch.xbias.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]" in text
+    assert "dc temp -40 85 25" in text
+    assert "wrdata trimmed.dat i(Vimon) @m.xdut.xch.xbias.xmni" in text
+    assert "wrdata idd.dat i(Vdda)" in text
+    assert "Vpd a_pd 0 1.62" in text                          # reset state: PD high
+    assert "set num_threads=1" in text
+    sample = trim.deck("h.spice", "n.spice", 4.5, 1.62, nominal=False)
+    assert "idd.dat" not in sample
+
+
+def run_main(tmp_path, monkeypatch, log, seed=""):
+    """main() with ngspice replaced: the log given, and the case files as the sweep's output."""
+    for name in ("trimmed.dat", "idd.dat"):
+        shutil.copy(os.path.join(TRIM_CASES, name), tmp_path / name)
+    monkeypatch.setattr(trim, "WORK", str(tmp_path))
+    monkeypatch.setattr(trim, "run", lambda text, name: log)
+    for k, v in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "5.0"),
+                 ("SIGNOFF_VDDD", "1.8"), ("SIGNOFF_SEED", seed)):
+        monkeypatch.setenv(k, v)
+    trim.main()
+
+
+def test_main_prints_iout_beside_imon(tmp_path, monkeypatch, capsys):
+    run_main(tmp_path, monkeypatch, SEARCH_LOG)
+    out = capsys.readouterr().out
+    figs = {}
+    for ln in out.splitlines():
+        if " = " in ln and not ln.startswith("*"):
+            k, v = ln.split(" = ")
+            figs.setdefault(k, []).append(float(v))
+    assert figs["code"] == [9]
+    assert figs["untrimmed_ua"] == [pytest.approx(0.999965)]          # IOUT at code 8
+    assert figs["untrimmed_imon_ua"] == [pytest.approx(0.99874)]
+    assert figs["track_pct"] == [pytest.approx(100 * (1.02589 / 1.02463 - 1), rel=1e-4)]   # IOUT over IMON
+    assert figs["iref_ua"][0] == pytest.approx(1.0057126, rel=1e-5)   # iref_ua is IOUT
+    assert figs["imon_ua"][0] == pytest.approx(1.0042261, rel=1e-5)
+    assert len(figs["iref_ua"]) == len(figs["ref_idd_ua"]) == 6
+    assert "IOUT 1.0057 uA, IMON 1.0042 uA" in out
+
+
+def test_main_sample_skips_the_supply_sweep(tmp_path, monkeypatch, capsys):
+    run_main(tmp_path, monkeypatch, SEARCH_LOG, seed="3")
+    assert "ref_idd_ua" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", [SEARCH_LOG.replace("search 8 0.99874 0.999965\n", ""),   # no reset code
+                                 SEARCH_LOG.replace("chosen 9", "chosen 8")])             # 9 was nearer
+def test_main_fails_on_a_bad_search(tmp_path, monkeypatch, log):
+    with pytest.raises(SystemExit) as e:
+        run_main(tmp_path, monkeypatch, log)
+    assert e.value.code == 1
+
+
+def test_main_fails_without_the_sweep(tmp_path, monkeypatch):
+    os.makedirs(tmp_path / "empty")
+    monkeypatch.setattr(shutil, "copy", lambda *a: None)      # the deck wrote no trimmed.dat, no idd.dat
+    with pytest.raises(SystemExit) as e:
+        run_main(tmp_path / "empty", monkeypatch, SEARCH_LOG)
+    assert e.value.code == 1
+
+
+def test_run_refuses_a_transient_operating_point_and_a_missing_probe(tmp_path, monkeypatch):
     # a failed operating point that ngspice turned into a transient one is no DC figure
     class Done:
         returncode = 0
-        stdout = "Note: Transient op started\nNote: Transient op finished successfully\nimon_at 27 = 1.0\n"
+        stdout = "Note: Transient op started\nNote: Transient op finished successfully\n" + SEARCH_LOG
         stderr = ""
     monkeypatch.setattr(trim, "WORK", str(tmp_path))
     monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: Done())
     with pytest.raises(m.MeasureError):
-        trim.run("deck", "code8")
-    Done.stdout = "imon_at 27 = 1.0\nidd_at 27 = 3.0\n"
-    assert trim.parse_imon(trim.run("deck", "code8"), [27]) == {27: 1.0}
+        trim.run("deck", "trim")
+    # a device probe that ngspice cannot find
+    Done.stdout = SEARCH_LOG + "Error: no such vector @m.xdut.xch.xbias.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]\n"
+    with pytest.raises(m.MeasureError):
+        trim.run("deck", "trim")
+    Done.stdout = SEARCH_LOG
+    assert trim.parse_search(trim.run("deck", "trim"))[1] == 9
 
 
 def test_supplies_read_from_the_environment(monkeypatch):
