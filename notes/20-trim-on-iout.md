@@ -16,8 +16,10 @@ Mismatch, tt, 30 samples: trim_reach missed, 28 of 180 IOUT values outside 0.94.
 while every sample's trimmed IMON stays inside (0.946-1.045 uA). IOUT over IMON at the chosen code (track_pct):
 mean +0.22 %, sigma 3.63 %, from -7.8 to +8.7 %, against the 1 % sigma of the budget. Codes 4..13; untrimmed
 IOUT sigma 5.0 %; drift span 2.7-7.7 % (IOUT) and 2.1-7.8 % (IMON) against 3 % per sample.
-ss_cold, first 10 samples: 2 of 60 outside (0.931-1.059 uA); track sigma 3.2 % (-4.1..+4.4 %); codes 8..15
-(code 15, the end of the range, in some samples); drift 2.9-5.4 %.
+ss_cold, first 15 samples: 10 of 90 outside (0.908-1.095 uA); track sigma 3.5 % (-4.1..+8.4 %); codes 8..15,
+code 15 in 3 of the 15 (untrimmed IMON down to 0.829 uA at 27 C, 5.0 V: the top code reaches only
+45/38 of it, 0.98 uA); drift span up to 8.7 % (IOUT; sample 12: code 15, trimmed IMON down to 0.901 uA, IOUT
+0.908 uA at -40 C); untrimmed IOUT sigma 5.2 %.
 ff_hot: FFHOT
 
 An earlier run of the same bench at 8 samples (tt) gave the same picture: 4 of 48 outside, track sigma 3.35 %.
@@ -32,7 +34,9 @@ offset (notes/02 item 8), 2.8 % together; each DAC's 38 pfet units of 16 um2 at 
 inversion, gm/I about 15-20 /V, 3 mV sigma a unit) give about 0.7-1.0 % a DAC, 1.0-1.4 % between the
 two. Sum of squares 3.0-3.1 % against the 3.6 % measured. The trim cannot remove it: the code is chosen on
 IMON, so IOUT lands off by the whole ratio error. The drift span per sample (up to 7.7 %) is a second,
-smaller miss of the budget: the cores' copies (notes/07 item 2) tilt each sample's curve.
+smaller miss of the budget: the cores' copies (notes/07 item 2) tilt each sample's curve. At ss_cold the
+untrimmed spread (sigma 5.2 % against the 3 % budget, on top of ss's -8 %) reaches past the top code in
+some samples: a third cause, the same copies.
 
 ## Fix
 Not done here (no attempt run). What is left to try, each to be judged on this bench at 30 samples:
