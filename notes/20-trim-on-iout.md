@@ -20,7 +20,9 @@ ss_cold, first 15 samples: 10 of 90 outside (0.908-1.095 uA); track sigma 3.5 % 
 code 15 in 3 of the 15 (untrimmed IMON down to 0.829 uA at 27 C, 5.0 V: the top code reaches only
 45/38 of it, 0.98 uA); drift span up to 8.7 % (IOUT; sample 12: code 15, trimmed IMON down to 0.901 uA, IOUT
 0.908 uA at -40 C); untrimmed IOUT sigma 5.2 %.
-ff_hot: FFHOT
+ff_hot, first 4 samples (the run was stopped there): 2 of 24 outside (0.947-1.065 uA); track sigma
+3.3 %; codes 2..9; drift span up to 6.6 %. The row's whole figures at every corner are in the CI run that the README
+names.
 
 An earlier run of the same bench at 8 samples (tt) gave the same picture: 4 of 48 outside, track sigma 3.35 %.
 
