@@ -180,13 +180,13 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - buffer_pm stood as a 'tool:' row, but signoff rightly called it schematic: signoff/buffer.toml listed the reference, bias generator, shifters and gate as cells with no layout
      - only the buffer listed in signoff/buffer.toml; benches/buffer_loop.sp includes the other cells' netlists; the pending row removed
      - row buffer_pm (signoff/buffer.toml), judged extracted
-     - open
+     - met: buffer_pm 58.4 deg at ff_hot, judged extracted; SIGNOFF PASS on signoff/buffer.toml (CI run of the README)
    * - D13
      - major
      - BOOST's fall throws a settled column 28-41 mV off for about 80 ns (spikes of about +-40 mV), at tt, ss_cold and ff_hot, both directions: no step settles before 0.55-0.63 us
      - a quiet release in the circuit (boost units, the class-AB bias's boost share and the auxiliary pair let go without a step on the output gates)
      - a project row: a column within 2 mV before BOOST falls moves at most 5 mV after, every corner
-     - open
+     - built, missed: the bias generator's boost drivers (notes/19); the row boost_release reads 9.98 / 8.54 mV at tt (fast / economy), 7.16 / 6.41 at ss_cold, 13.21 / 10.82 at ff_hot, against 5 (85-97 mV at tt before); seven attempts in notes/19; pending
    * - D14
      - major
      - the model was compared on the full-scale pair only; on partial steps it settles 10-35 % early, on small steps 82-84 %
@@ -198,13 +198,13 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - the trim is chosen and judged on IMON, yet IOUT biases the channel: two DACs and a 1/5 mirror apart (about 3 % sigma between them, estimated, not simulated)
      - the trim bench reads IOUT too; iref_trimmed and trim_reach judge IOUT after the code is chosen on IMON; IMON shares IOUT's leg, or its mirror and DAC are large and common-centroid with IOUT's
      - rows iref_trimmed, trim_reach
-     - open
+     - built, missed: trim bench on IOUT (benches/trim.py); IOUT and IMON part by 3.6 % sigma (note 20); no rework of the reference attempted yet; pending
    * - D16
      - binding
      - trim_reach ran 8 samples at tt only; untrimmed sigma about 6 % against 3 %; at ss the nominal code is 12, so a die 1.6 sigma low cannot reach 0.94 uA at -40 C
      - trim_reach over 30 samples at all three corners, on IOUT; the reference's mismatch brought back to its budget where the reach misses
      - project row trim_reach
-     - open
+     - built, missed: trim_reach at 30 samples at tt, ss_cold, ff_hot on IOUT; 28 of 180 values outside at tt (note 20); pending
    * - D17
      - major
      - the stretch row read the ladder's mean as the select pin crossed VDDD/2, before the gate was off: the gate's charge injection was in no figure, and the column holds what follows
