@@ -52,7 +52,8 @@ Xc1 COL1 VSS panel_column
 .control
 set num_threads=1
 save v(SEL1) v(xdut.xch.s1) v(xdut.xch.sb1) v(BOOST) v(xdut.xch.bst_h) v(xdut.xch.bstb_h) v(PD) v(xdut.xch.pd_h) v(xdut.xch.pdb_h)
-tran 20p 320n
+* 100 ps steps at most: at tt, VDDA 4.5 V, VDDD 1.62 V every edge time came within 2 ps of 20 ps steps' figures, in a third of the time
+tran 20p 320n 0 100p
 wrdata ls.dat v(SEL1) v(xdut.xch.s1) v(xdut.xch.sb1) v(BOOST) v(xdut.xch.bst_h) v(xdut.xch.bstb_h) v(PD) v(xdut.xch.pd_h) v(xdut.xch.pdb_h)
 .endc
 .end

@@ -29,6 +29,8 @@ Every step of the set: step_err_pct in the same way (model_steps), each step's t
 
     python3 benches/model.py                 the whole bench (in signoff's environment)
     python3 benches/model.py --params-only   the block runs and the parameter file only (D10)
+    python3 benches/model.py --boost-only    the loop and slew block runs only, and the figures they give:
+                                             boost_ratio (model_boost_ratio) and the slew rates at mid-scale
 Outside signoff, --params-only needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDD and
 SIGNOFF_DIR as signoff sets them.
 """
@@ -664,8 +666,9 @@ def dat(name, names):
 
 # ---- the block runs -------------------------------------------------------------------------------
 
-def block_runs():
-    """Run every block simulation at this corner; return the parameters."""
+def block_runs(boost_only=False):
+    """Run every block simulation at this corner; return the parameters. boost_only: the loop and slew runs
+    only, the parameters that boost_ratio reads (no parameter file is written from them)."""
     vdda = ENV["vdd"]
     span = vdda - 0.6
     p = {}
@@ -673,13 +676,14 @@ def block_runs():
     for cm, pos in CMS.items():
         p[f"cm_{cm}_v"] = 0.3 + pos * span
     # offset: benches/offset.sp at the three common modes, one deck
-    log = run_deck(sweep_bench("offset.sp", {"cmpos": 0.0}, [([tap_alter(pos)], []) for pos in CMS.values()]),
-                   "offset")
-    vos = parse_echo(log, "vos_mv", "offset")
-    if len(vos) != len(CMS):
-        raise m.MeasureError(f"offset: {len(vos)} figures, expected {len(CMS)}")
-    for cm, v in zip(CMS, vos):
-        p[f"vos_{cm}_v"] = 1e-3 * v
+    if not boost_only:
+        log = run_deck(sweep_bench("offset.sp", {"cmpos": 0.0}, [([tap_alter(pos)], []) for pos in CMS.values()]),
+                       "offset")
+        vos = parse_echo(log, "vos_mv", "offset")
+        if len(vos) != len(CMS):
+            raise m.MeasureError(f"offset: {len(vos)} figures, expected {len(CMS)}")
+        for cm, v in zip(CMS, vos):
+            p[f"vos_{cm}_v"] = 1e-3 * v
     # loop: benches/loop.sp at every common mode, mode and boost, one deck. Its current injection (Vinj a
     # short in AC, 1 A into BUFOUT, every select open) is also the output-impedance test: v(BUFOUT) of that
     # run is BUFOUT's closed-loop output impedance (M5)
@@ -721,6 +725,8 @@ def block_runs():
             for d, ts, lat_level in (("rise", t1, 0.3 + LAT_FRAC * span), ("fall", t2, vdda - 0.3 - LAT_FRAC * span)):
                 rates = [p[f"sr_{mode}_{bo}_{d}_{k}_vps"] for k in range(len(levels))]
                 p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - 5e-9, lat_level, levels, rates)
+    if boost_only:
+        return p
     # the end of boost: the boosted rate's decay after BOOST falls in a rising step. A boost that does not
     # raise the rate has no decay to read: the model has no parameter file then (UNREAD), and the block
     # runs' figures still stand
@@ -1034,12 +1040,17 @@ def environment():
 
 def main():
     params_only = "--params-only" in sys.argv[1:]
+    boost_only = "--boost-only" in sys.argv[1:]
     environment()
     t_start = time.time()
     try:
-        params = block_runs()
+        params = block_runs(boost_only)
     except m.MeasureError as e:
         m.main_error(str(e))
+    if boost_only:
+        report_boost(params)
+        print(f"* loop and slew block runs: {time.time() - t_start:.0f} s")
+        return
     report_params(params)
     if UNREAD:
         # a parameter that cannot be read leaves the model without a file: the sequencer's bench
@@ -1155,9 +1166,8 @@ def boost_ratio(p, mode, k=BOOST_LEVEL):
     return min(ratios)
 
 
-def report_params(params):
-    """The main parameters as figures with units in their names (those the block runs established)."""
-    p = params
+def report_boost(p):
+    """The slew rates at mid-scale and boost_ratio, fast and economy (the loop and slew runs' figures)."""
     mid = BOOST_LEVEL
     for mode in MODES:
         for bo in BOOSTS:
@@ -1165,6 +1175,12 @@ def report_params(params):
                 m.say(f"sr_{mode}_{bo}_{d}_vus", 1e-6 * p[f"sr_{mode}_{bo}_{d}_{mid}_vps"])
     for mode in MODES:
         m.say("boost_ratio", boost_ratio(p, mode))
+
+
+def report_params(params):
+    """The main parameters as figures with units in their names (those the block runs established)."""
+    p = params
+    report_boost(p)
     for cm in CMS:
         m.say(f"ugf_fast_normal_{cm}_mhz", 1e-6 * p[f"ugf_fast_normal_{cm}_hz"])
     for d in ("rise", "fall"):
