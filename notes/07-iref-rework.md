@@ -75,12 +75,46 @@ those where ngspice fell back to a transient operating point. Channel-level figu
    23.7 / 24.9 / 26.4 us. Cause: IA's TC (0.9 %/K) is still far from IB's (1.3 %/K), so the kick is still
    too large at ff_hot or too small at ss_cold. Not taken.
 
-Open: ref_startup is still missed (four attempts above; best worst-case 26.3 us at ff_hot, 21.5 us at
-tt, against 20 us). What sets it: core B. At ff_hot its current is about 35 nA and its slowest time
-constant about 6 us; the kick, 0.6-0.8 uA at 5.5 V, drives it to about 10x and it takes some 20 us to
-come back; at ss_cold it is slow to hold b_drv before the release. A kick that follows core B's own TC,
-or a core B with more current at 85 C (the 5 uA budget at ff, -40 C, code 15 has about 0.45 uA left),
-are what remains to try.
+8. Start-up, attempt 5: a kick that follows core B's TC. Runs: cell alone as above, 1 us ramp, code 8,
+   60 us after the ramp; figures from the end of the ramp to IMON within 5 % of its value at 60 us. The
+   same deck on the present cell gives 21.4 / 22.9 / 26.4 us (tt / ss_cold / ff_hot). At the end of the
+   kick core B peaks at 456 / 411 / 442 nA (final 105 / 221 / 42 nA): at tt and ss_cold b_drv is 0.34 /
+   0.83 V under its final value at the release and IB falls to 71 / 41 nA before it recovers, at ff_hot b_drv is
+   0.13 V over it and IB relaxes from 5x with about 7 us. Two ideal kicks took MSB's place on b_pg, each
+   shaped by MSA's kick current (on and off with it): (i) a kick kx times core B's final current at that
+   corner, a kick that tracks IB exactly; (ii) a copy of core B's own current, n times MPB1's current plus
+   a seed s times MSA's kick. Figures t (us), tt / ss_cold / ff_hot:
+   (i)  kx 1: - / 36.3 / 55.1; 2: - / 24.3 / 48.1; 3: 28.7 / 19.6 / -; 4: 24.5 / 18.4 / 35.5;
+        5: 22.7 / 24.1 / 30.2; 6: 19.8 / 24.4 / 24.8; 8: 15.8 / 27.1 / 9.2; 10: 20.2 / - / 19.4;
+        12: - / - / 23.9 (the present MSB is kx 5.4 / 2.2 / 15.7).
+   (ii) s 0.25, n 0.5: 33.3 / 37.5 / 23.9; s 0.25, n 0.8: 28.3 / 30.2 / 9.1; s 0.5, n 0.8: 20.8 / 21.2 /
+        26.9; s 1, n 0.5: 15.0 / 18.0 / 27.9; at ff_hot s 0.5, n 0.65: 25.7 and s 0.75, n 0.5: 27.0.
+   Cause: ss_cold is fastest at kx 3-4 and tt and ff_hot at kx 8, so no kick that tracks IB meets all three
+   corners (best worst-case 24.8 us at kx 6), and ff_hot swings from 9.2 to 24.8 us between kx 6 and 8:
+   the figure is set by where the release (MDA-MDB on the drive nodes) finds core B's b_drv, which no kick
+   size fixes over the corners. The kick that settles fastest in absolute terms is about 0.8-0.9 uA at tt
+   and ss_cold and 0.34 uA at ff_hot, not a multiple of IB. Not taken: no device was drawn, since the ideal
+   kicks already miss; the schematic is unchanged.
+
+9. Start-up, attempt 6: more current in core B. Runs: the deck of item 8; a scratch copy of the netlist
+   with every core B device doubled (MPB1a-d, MPB2a-d, MNB2, MRBa-i at m 2, MNB1 four units), MPKB kept at
+   one column, so k IB and the operating point are unchanged (IMON at 27 C the same to 0.01 %) and each
+   device keeps its current density and TC; the supply current from operating points of the cell at code
+   15, 5.5 / 5.0 / 4.5 V, -40, 27, 85 C. With MSB 1:1: 28.8 / 33.6 / 19.6 us (tt / ss_cold / ff_hot); with
+   MSB m 2 (the kick scaled with the core): 20.9 / 22.7 / 23.1 us. The cell's VDDA current at -40 C rises
+   from 4.53 / 4.09 / 3.63 uA (ff / tt / ss) to 5.06 / 4.57 / 4.07 uA (+2 IB, core B's two branches; IB is
+   about 265 nA at ff, -40 C, half the rise), and the channel's ref_idd, 4.54 uA at ff_hot, is set by the cell: the row
+   (at most 5 uA) would be lost at ff_hot. Cause: doubling a core in parallel doubles its gate
+   capacitance with its transconductance, so its time constants stay; what moved was the kick's ratio to
+   IB (item 8). The smallest step that keeps every ratio a count of units is 2x; more current at 85 C alone
+   means a new core B TC and a re-chosen pair (items 1, 2). Not taken; the schematic is unchanged.
+
+Open: ref_startup is still missed (six attempts above; the present cell 21.5 / 23.3 / 26.3 us at tt /
+ss_cold / ff_hot, against 20 us). A kick that tracks core B (item 8) and a core B with twice the current
+(item 9) do not meet it at all three corners, and the second breaks the 5 uA budget. What the runs point
+to: the figure is set by core B's state at the release (b_drv under its final value at tt and ss_cold,
+over it at ff_hot), so a release that waits for core B's b_drv itself to reach its operating point, or a
+core B whose b_drv needs less charge (MNB2, 160/4, is most of its gate area), is what remains.
 
 Channel figures (`signoff sim signoff/channel.toml BENCH --corner C -j 2`, schematic, at this commit):
 - trim, tt, 8 samples: trimmed 0.971-1.045 uA, 48 of 48 inside (trim_reach met; before 0.81-1.18,
