@@ -107,7 +107,12 @@ those where ngspice fell back to a transient operating point. Channel-level figu
    (at most 5 uA) would be lost at ff_hot. Cause: doubling a core in parallel doubles its gate
    capacitance with its transconductance, so its time constants stay; what moved was the kick's ratio to
    IB (item 8). The smallest step that keeps every ratio a count of units is 2x; more current at 85 C alone
-   means a new core B TC and a re-chosen pair (items 1, 2). Not taken; the schematic is unchanged.
+   means a new core B TC and a re-chosen pair (items 1, 2). Channel check of the second variant, drawn in
+   the schematic for the run and then restored (`signoff sim signoff/channel.toml startup --corner C -j 1`,
+   `... trim --corner ff_hot --samples 0 -j 1`): startup 20.6 / 22.5 / 22.8 us (tt / ss_cold / ff_hot, 1 us
+   ramp; the 1 ms ramp settled at its end; iref_ua 0.999-1.000 / 0.885-0.886 / 1.060-1.062, ref_startup_level
+   met); trim at ff_hot code 6, iref_ua 1.010-1.034 (iref_trimmed met), ref_idd_ua up to 5.074 uA at -40 C:
+   ref_idd missed. Not taken; the schematic is unchanged.
 
 Open: ref_startup is still missed (six attempts above; the present cell 21.5 / 23.3 / 26.3 us at tt /
 ss_cold / ff_hot, against 20 us). A kick that tracks core B (item 8) and a core B with twice the current
@@ -115,6 +120,11 @@ ss_cold / ff_hot, against 20 us). A kick that tracks core B (item 8) and a core 
 to: the figure is set by core B's state at the release (b_drv under its final value at tt and ss_cold,
 over it at ff_hot), so a release that waits for core B's b_drv itself to reach its operating point, or a
 core B whose b_drv needs less charge (MNB2, 160/4, is most of its gate area), is what remains.
+A first look, same deck, MDB's gate from an ideal comparator on b_drv (high once b_drv passes 0.9 or
+0.97 of its final value), the present kick: 17.3 / 12.8 / 28.1 and 18.9 / 14.9 / 28.7 us (tt / ss_cold /
+ff_hot): tt and ss_cold meet, ff_hot's over-kick stays. With the smaller kicks of item 8 ((i) kx 4 and 8,
+(ii) s 0.25 or 0.5) the same comparator never released within 60 us or left the cell at 0 (behavioural
+runs, not read further): a release on b_drv wants a kick that brings b_drv to its level at every corner.
 
 Channel figures (`signoff sim signoff/channel.toml BENCH --corner C -j 2`, schematic, at this commit):
 - trim, tt, 8 samples: trimmed 0.971-1.045 uA, 48 of 48 inside (trim_reach met; before 0.81-1.18,
