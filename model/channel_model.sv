@@ -33,7 +33,7 @@ module channel_model #(
   localparam real   DT     = DT_NS * 1.0e-9;  // s
   localparam real   T_REST_NS = 2000.0;        // ns: an open column has come to rest (M7)
   localparam real   V_STEP = 0.1;              // V: an input error this large is a step (M3)
-  localparam int    NKICK  = 41;               // release table: 0 .. 40 steps after BOOST falls (M8)
+  localparam int    NKICK  = 65;               // release table: 0 .. 64 steps after BOOST falls (M8)
   localparam real   KICK_DT_NS = 10.0;         // ns, its step in fast mode (economy: twice)
 
   // ---- parameters (doc/model.rst, "Parameters"), read at time 0 ----
@@ -288,9 +288,14 @@ module channel_model #(
     a_kick = 1.0 - (v_p > v_buf ? v_p - v_buf : v_buf - v_p) / V_STEP;
     if (a_kick < 0.0) a_kick = 0.0;
   end
-  always @(ph_in)
-    v_kick = boost ? kick_at(eco, vin, 0.0)
-                   : a_kick * kick_at(eco, vin, ($realtime - t_boost_fell) / (KICK_DT_NS * (1 + eco)));
+  always @(ph_in) begin : m8_release
+    real x, wk;
+    x = ($realtime - t_boost_fell) * 1.0e-9;  // s since BOOST fell
+    // the weight grows from a at the fall to 1 as M3's boosted share decays (tau_b): what the decay does
+    // not stand for, the boost units letting go later on their ramped gates, lands whatever the step
+    wk = 1.0 - (1.0 - a_kick) * $exp(-x / tau_b_s[eco]);
+    v_kick = boost ? kick_at(eco, vin, 0.0) : wk * kick_at(eco, vin, x * 1.0e9 / (KICK_DT_NS * (1 + eco)));
+  end
 
   // M5 output drive and BUFOUT:  BUFOUT = V_buf - L_out di/dt, the loop's closed-loop output impedance
   // (inductive inside its bandwidth), L_out = L_n + w (L_b - L_n) at VIN with M3's boost weight w, and i = BUFOUT G - S, G = sum of 1 / (Ron_k + R) and
