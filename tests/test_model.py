@@ -4,6 +4,7 @@ garbled inputs, which must fail."""
 
 import math
 import os
+import re
 import shutil
 import sys
 
@@ -998,20 +999,44 @@ def test_model_release_kick_follows_the_table(tmp_path):
     assert m.value_at(ct, cv, t_f + 0.5e-6) - level == pytest.approx(0.0, abs=1e-3)
 
 
-def test_model_release_kick_waits_for_rest(tmp_path):
-    # BOOST falls 0.48 us into a 4 V/us full-scale step, 1.9 V short of the level: M3's decay covers the
-    # release there, and the table (+50 mV from 100 to 200 ns) leaves the column as it is without it
+@pytest.mark.parametrize("tau", [50e-9, 200e-9])
+def test_model_release_kick_in_a_step_grows_with_the_boost_decay(tmp_path, tau):
+    # BOOST falls 0.48 us into a 4 V/us full-scale step, 1.9 V short of the level (M8's a = 0): the table
+    # (+50 mV from 100 to 200 ns) lands weighted 1 - exp(-x / tau_b), x the time since the fall, on top of
+    # the column without it (the ideal buffer's rates and bandwidth are the same boosted and not, so tau_b
+    # moves nothing else). A weight of 1 or 0 throughout, or tau_b read twice too long or short, fails
     vdda = 5.0
     kick = {("fast", j): 0.05 for j in range(10, 21)}
     vvp = build_tb(tmp_path)
     codes = (0, 255)
     cols = []
     for tag, k in (("with", kick), ("without", None)):
+        p = ideal_params(vdda, sr=4e6, kick=k)
+        p["tau_boost_fast_s"] = tau
         params = tmp_path / f"p_{tag}.txt"
-        mb.write_params(params, ideal_params(vdda, sr=4e6, kick=k))
+        mb.write_params(params, p)
         mb.run_model(vvp, str(tmp_path), str(params), mb.step_stim(codes, vdda, 1.8), tag,
                      wave_all=str(tmp_path / f"{tag}.dat"), tstop_ns=mb.step_tstop_ns(codes))
         cols.append(m.read_wrdata(str(tmp_path / f"{tag}.dat"), mb.step_names())["col2"])
     t_f = 1e-9 * (mb.TSLOT1_NS + mb.TSLOT_NS) + 0.48e-6
-    for dt in (0.05e-6, 0.15e-6, 0.3e-6):
-        assert m.value_at(*cols[0], t_f + dt) == pytest.approx(m.value_at(*cols[1], t_f + dt), abs=1e-4)
+    for x in (110e-9, 150e-9, 190e-9):
+        got = m.value_at(*cols[0], t_f + x) - m.value_at(*cols[1], t_f + x)
+        assert got == pytest.approx(0.05 * (1 - math.exp(-x / tau)), abs=1.5e-3), f"at {x * 1e9:.0f} ns"
+    for x in (0.05e-6, 0.3e-6):   # outside the table's lobe: no kick
+        assert m.value_at(*cols[0], t_f + x) == pytest.approx(m.value_at(*cols[1], t_f + x), abs=1e-4)
+
+
+def test_release_table_reaches_the_high_rails_late_kick():
+    # the release run at the high rail (tt): a -5 mV lobe 420 ns after BOOST falls, as the last boost units
+    # let go on their ramped gates; the bench's table (KICK_N points of KICK_DT, rest level 0.55 slot after)
+    # must hold it, and the model must have as many points
+    shape = lambda x: -0.005 * math.exp(-((x - 420e-9) / 15e-9) ** 2)
+    ts, vs = kicked(1e-6, shape)
+    tab = mb.release_table(ts, vs, 1e-6, mb.KICK_DT, mb.KICK_N, 0.55 * mb.SLOT_S)
+    assert len(tab) == mb.KICK_N
+    assert tab[42] == pytest.approx(-0.005, abs=2e-4)
+    assert mb.release_peak(tab) == pytest.approx(-0.005, abs=2e-4)
+    sv = open(os.path.join(mb.ROOT, "model", "channel_model.sv")).read()
+    assert re.search(rf"localparam int\s+NKICK\s*=\s*{mb.KICK_N};", sv)
+    # economy: twice the step, still before its rest level
+    assert (mb.KICK_N - 1) * 2 * mb.KICK_DT < 0.55 * 2 * mb.SLOT_S
