@@ -61,6 +61,8 @@ V_STEP = 0.1                                      # V: an input error this large
 KICK_N = 65                                       # release table: BUFOUT at 0 .. 64 steps after BOOST falls
 KICK_DT = 10e-9                                   # s, its step in fast mode (economy: twice)
 LAT_FRAC = 0.1                                    # latency timed at 0.1 of the range into the step
+LAT_REST = 15e-9                                  # s: BUFOUT's rest level read this long before the tap
+                                                  # moves, before BOOST rises (its turn-on kick, 10 ns before)
 SIM_TIMEOUT = 1800                                # s, one ngspice or vvp run
 
 
@@ -724,7 +726,7 @@ def block_runs(boost_only=False):
             lt, lv_ = w["lvl"]
             for d, ts, lat_level in (("rise", t1, 0.3 + LAT_FRAC * span), ("fall", t2, vdda - 0.3 - LAT_FRAC * span)):
                 rates = [p[f"sr_{mode}_{bo}_{d}_{k}_vps"] for k in range(len(levels))]
-                p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - 5e-9, lat_level, levels, rates)
+                p[f"lat_{mode}_{bo}_{d}_s"] = latency(t, v, lt, lv_, ts - LAT_REST, lat_level, levels, rates)
     if boost_only:
         return p
     # the end of boost: the boosted rate's decay after BOOST falls in a rising step. A boost that does not

@@ -125,6 +125,21 @@ def test_latency_known(v0, v1, level, lat):
     assert got == pytest.approx(lat, abs=1e-9)
 
 
+@pytest.mark.parametrize("v0,v1,level,kick", [(0.3, 4.7, 0.74, -0.12), (4.7, 0.3, 4.26, 0.12)])
+def test_latency_from_the_level_before_boost_rises(v0, v1, level, kick):
+    # BOOST rises 10 ns before the tap moves and throws BUFOUT 120 mV the wrong way until the tap moves
+    # (ss_cold's boosted slew run): read from LAT_REST before the tap, the latency is the one without the
+    # kick; read from inside the kick, the tap never moves 0.1 V away from where BUFOUT stands, and it fails
+    t_tap, lat = 1e-6, 20e-9
+    ts, out, lv = tap_and_out(v0, v1, t_tap, lat, 8e6)
+    out = [o + (kick if t_tap - mb.BOOST_LEAD <= t < t_tap else 0.0) for t, o in zip(ts, out)]
+    got = mb.latency(ts, out, ts, lv, t_tap - mb.LAT_REST, level, LV, [8e6, 8e6])
+    assert got == pytest.approx(lat, abs=1e-9)
+    assert mb.LAT_REST > mb.BOOST_LEAD
+    with pytest.raises(m.MeasureError, match="no (rising|falling) edge"):
+        mb.latency(ts, out, ts, lv, t_tap - 5e-9, level, LV, [8e6, 8e6])
+
+
 def test_latency_reads_the_table_not_a_constant():
     # BUFOUT at 8 V/us read against a 4 V/us table: the travel is long and the latency negative
     ts, out, lv = tap_and_out(0.3, 4.7, 1e-6, 0.0, 8e6)
