@@ -76,7 +76,12 @@ M8 boost release
   levels). Its first point is the boost units' share of the offset (BUFOUT with BOOST high less BUFOUT
   after); the rest is the turn-off kick of the boost units on the output stage and, through the input
   pair, on VIN behind the tap, with the loop's recovery from it (D13). It stands outside M2 and M3: the
-  block run reads the closed loop's answer, so the model's loop does not answer it again.
+  block run reads the closed loop's answer, so the model's loop does not answer it again. After the fall
+  it is weighted by *w*\ :sub:`k` = 1 - (1 - *a*) exp(-(*t* - *t*\ :sub:`off`)/*tau*\ :sub:`b`), with
+  *a* = 1 - \|*v*\ :sub:`p` - *v*\ :sub:`buf`\|/0.1 V at the fall, within 0..1: at rest the table holds
+  whole; in a step (M3's input error of 0.1 V or more) its first part is M3's decay of the boosted rate
+  (the same *tau*\ :sub:`b`), and what that decay does not stand for, the boost units letting go later on
+  their ramped gates (some 200-420 ns after the fall at tt), lands whatever the step.
 
 Time step
   Every equation is evaluated on a fixed step of 1 ns (parameter ``DT_NS``), in four phases: M1, M4,
@@ -120,7 +125,8 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
   M2's single pole at that level and error.
 ``lat_{mode}_{boost}_{dir}_s`` (M3)
   The same runs: BUFOUT's crossing of 0.1 of the range into the step, less the slew table's time to it,
-  less the moment the tap was 0.1 V away from BUFOUT.
+  less the moment the tap was 0.1 V away from where BUFOUT stood 15 ns before the tap moved (before
+  BOOST rises, whose turn-on kick moves BUFOUT by up to 0.1 V in the boosted runs).
 ``tau_boost_{mode}_s`` (M3)
   Every select open, the previous slot's boost window, BOOST high from 10 ns before a full-scale rising
   step and falling 100 ns (economy 200 ns) into it: the integral, from BOOST's fall until BUFOUT reaches
@@ -137,7 +143,7 @@ buffer, logic pins from kit buffers, trim pins from kit tie cells) at the corner
   SEL1 on with its column, BOOST pulsing with a line's timing (high for 0.4 of each slot from 10 ns
   before the slot's tap moment), the tap at 0.3 V, then mid-supply, then VDDA-0.3 V, moving in the slot
   before each reading so that the column is at rest as BOOST falls (BUFOUT may move at most 2 mV in the
-  50 ns before, or the run fails): BUFOUT at 0, 10, .. 400 ns after BOOST's fall (economy 0 .. 800 ns in
+  50 ns before, or the run fails): BUFOUT at 0, 10, .. 640 ns after BOOST's fall (economy 0 .. 1280 ns in
   20 ns steps), less BUFOUT 0.55 of a slot after it. The run prints each table's largest point,
   ``release_{mode}_{cm}_mv``. It is a block run of the release itself, not of a step: no column settles
   in it.
@@ -178,8 +184,8 @@ What the model leaves out
   current goes through M5's limit only.
 - The level shifters' delay (about 1-2 ns), and the tap's 20 kOhm with the buffer's input
   capacitance.
-- The boost release in a step's tail: M8's table is read with the column at rest and weighted down as
-  the buffer's error at BOOST's fall nears 0.1 V; between the release run's three levels its shape is
+- The boost release in a step's tail: M8's table is read with the column at rest and, in a step, its
+  first part is weighted down as the buffer's error at BOOST's fall nears 0.1 V; between the release run's three levels its shape is
   interpolated, though it changes sign between 0.3 V and mid-supply.
 - The kick of BUFOUT the wrong way as a step starts and as a gate closes (up to 0.15 V for some 20 ns):
   M3's latency stands for its time, not its shape.

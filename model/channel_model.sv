@@ -276,10 +276,11 @@ module channel_model #(
     for (int k = 0; k < NCOL; k++) if (sel[k]) ron[k] = ron_at(0.5 * (b + vcol[k]));
 
   // M8 boost release:  the buffer's level is V_buf + v_k, with v_k = K(VIN, 0) while BOOST is high (the
-  // boost units' share of the offset) and a K(VIN, t - t_off) after BOOST falls at t_off, 0 past the
+  // boost units' share of the offset) and w_k K(VIN, t - t_off) after BOOST falls at t_off, 0 past the
   // table's end: BUFOUT's disturbance, less its rest level, read with a column at rest as BOOST falls
-  // (block run). a = 1 - |v_p - V_buf| / V_STEP at the fall, within 0..1: the table holds at rest; in a step
-  // (M3's input error of V_STEP or more) the boost units' end is M3's decay of the boosted rate
+  // (block run). w_k = 1 - (1 - a) exp(-(t - t_off) / tau_b), a = 1 - |v_p - V_buf| / V_STEP at the fall,
+  // within 0..1: the table holds at rest; in a step (M3's input error of V_STEP or more) its first part is
+  // M3's decay of the boosted rate (the same tau_b), and its later part lands whatever the step
   real v_kick = 0.0;               // V
   real a_kick = 0.0;               // the release's weight, set as BOOST falls
   real t_boost_fell = -1.0e9;      // ns, when BOOST last fell (M8)
