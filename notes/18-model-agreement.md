@@ -160,3 +160,65 @@ adds 509 s over the settle deck it replaces (about 2.6 times the settle deck's t
 load). CI measured 7-10 min a corner for the bench before; on that scale the bench is now about 11-15
 min a corner. Still open: the release run's two decks in one, and the slew, bend and wake decks in fewer
 decks by `alter` (each deck's load of the kit is some 15-25 s of it).
+
+## 7. The staggered boost release (notes/19): its late kick, in a step and past the table's end
+
+Runs: `signoff sim signoff/channel.toml model --corner C -j 1 --out /tmp/h2/NAME` (schematic cells, as
+signoff gives them); tt at e1b47a6 (tt1) and at 68fc306 (tt2), ss_cold and ff_hot at c86a74d (ss2, ff2;
+68fc306 changes only comments and doc/model.rst). The transistor records are the same at tt in the base
+run (d09dd12) and both tt runs.
+
+Symptom (tt, d09dd12): A2 (0 -> 255) 21.98 %, the model early (0.6884 us, transistors 0.8823 us); A3 2.44 %.
+Point by point the two columns agree within 20 mV to 0.6 us and within 1.5 mV from 0.62 to 0.84 us (4 mV
+short); at 0.865-0.885 us, 385-405 ns after BOOST's fall, the transistors' column dips to -10.0 mV and
+back within 40 ns, the model's stays at -2.4 mV.
+
+Cause: the boost drivers of notes/19 let the units go on ramped gates, each as its gate passes its
+source's level, so the release comes in two parts: the first 100 ns as before, and a late lobe whose time
+depends on the level. In the release run (tt, from the rest level 0.55 slot after the fall): +3.3 mV at
+210 ns (0.3 V), -4.2 mV at 260 ns (mid-supply), -6.8 mV at 420 ns (VDDA-0.3 V); ss_cold -5.2 mV at 400 ns
+and ff_hot -13.4 mV at 460 ns at VDDA-0.3 V. M8's table ended at 400 ns, and its weight a = 1 - |error| /
+0.1 V at the fall dropped the whole table in any step still 0.1 V out as BOOST fell (A2 is 0.4 V out).
+
+Fix: the release table to 640 ns (65 points; economy 1280 ns in 20 ns steps), still before its rest level
+0.55 slot after the fall. M8's weight after the fall w = 1 - (1 - a) exp(-(t - t_off) / tau_b): at rest the
+table holds whole, as before; in a step its first part is M3's decay of the boosted rate (the same tau_b,
+the bend run's), and the later part lands whatever the step. No new parameter. Tests: the weight in a step
+against 1 - exp(-x / tau_b) at two time constants (tests/test_model.py), the table holding a lobe at 420 ns.
+
+Reading fixed on the way (ss_cold, c86a74d): the boosted slew run failed there ("the tap has no falling
+edge through 4.208"): BOOST rises 10 ns before the tap moves and throws BUFOUT more than 0.1 V the wrong way
+by 5 ns before the tap, where the latency took its start level. The latency now takes BUFOUT 15 ns before
+the tap moves (LAT_REST, before BOOST rises); test with a 120 mV kick both ways. At tt this moves
+lat_fast_boost_fall from -1.85 ns to +7.45 ns (rise 14.28 -> 13.75 ns).
+
+Figures after (model_agreement rising / falling; steps over 10 %):
+- tt (tt1, the release change alone): 20.11 / 0.93 % (model 0.7049 us, transistors 0.8823 us; A3 0.7200 /
+  0.7268 us). tt2 (with the latency reading): 20.29 / 0.31 % (0.7033 / 0.8823 us, 0.7290 / 0.7268 us). Steps over
+  10 % (tt2): A4 0 -> 15 26.87 % (0.1383 / 0.1892 us), A12 120 -> 135 17.30 % (0.0849 / 0.0724 us), A9 64 -> 192
+  13.84 % (0.4806 / 0.5578 us), A6 0 -> 128 11.27 % (0.4269 / 0.4810 us), A7 128 -> 0 10.90 % (0.5351 / 0.4825 us);
+  A5 8.17 % (was 11.93), the high-rail steps B2-B6 within 0.5 %.
+- ss_cold (ss2): 3.10 / 0.54 % (0.8987 / 0.8717 us, 0.8936 / 0.8985 us). Steps over 10 %: A4 0 -> 15 26.49 %
+  (0.1329 / 0.1808 us), A6 0 -> 128 22.30 % (0.4299 / 0.5533 us), A12 120 -> 135 13.28 % (0.0870 / 0.0768 us),
+  A8 0 -> 64 10.10 % (0.2436 / 0.2710 us).
+- ff_hot (ff2): 0.92 / 1.08 % (0.9866 / 0.9776 us, 0.7353 / 0.7274 us). Steps over 10 %: A8 0 -> 64 106.07 %
+  (0.6138 / 0.2979 us), A9 64 -> 192 14.13 %, A11 64 -> 120 13.10 %, A12 120 -> 135 12.59 %, A7 128 -> 0 11.87 %,
+  A6 0 -> 128 10.78 %.
+- The weight alone, the model on the same run folders with w = a (the table to 640 ns kept): ff_hot A2 45.74 %
+  (model 0.5305 us: the -13.4 mV lobe at 460 ns left out), A3 8.40 %; ss_cold 0.24 / 0.09 %; the other
+  steps as above at both corners.
+
+Still missed:
+- tt A2: the model's late lobe comes at 430 ns after the fall and takes its column to -8.8 mV; the
+  transistors' comes at 405 ns and reaches -10.0 mV (from -4.0 mV; the release run's lobe is -4.9 mV from
+  the level before it). 1.2 mV decides 0.18 us. The lobe in a step is larger and earlier than at rest:
+  a reading of it in a step (BOOST falling with BUFOUT 0.4 V short, the bend run's timing, near VDDA-0.3 V)
+  is the next block run to try.
+- A4 (0 -> 15, low rail) at tt and ss_cold, model early by 50 ns: the transistors' column rises at 2.8 V/us
+  with a 0.23 V error, the model's at 5.6. Halving f_u at cm lo (the model alone, tt; a diagnostic)
+  gives A4 0.44 % but A5 49 % and A3 22 %: near the low rail the transistors' small-signal rise is slower
+  than their fall, which M2's one pole a level cannot be. A loop run at more common modes near the rail
+  does not answer that; a small-step block run each way near 0.3 V (every select open) would.
+- ff_hot A8 and the mid-scale partial steps: the column is settled as BOOST falls (a = 1), and the kick
+  interpolated between the release run's levels (+10.5 mV at 220 ns at 0.3 V, -5.3 mV at 300 ns at mid)
+  throws the model out where the transistors stay inside: the release run at five levels (item 6, Next).
