@@ -260,6 +260,6 @@ wires, slow and fast Liberty each loaded alone).
 
 Not run for this datasheet: IMON's compliance away from VDDA/2; noise (ngspice's devices are silent in
 transient and no .noise estimate was made); the crossings (``make crossings``) were recorded at f5fbca4
-(doc/crossings.rst), and the bias and buffer netlists have not changed since (their schematics were
-redrawn with wires and netgen found the netlists equal); ``make model-line`` was run at f5ab60b with the
-model of this run (doc/model_line.rst); ``make compare`` at 7a62dbf.
+(doc/crossings.rst), before the bias generator's boost drivers (notes/19), and have not been run since;
+``make model-line`` was run at f5ab60b (doc/model_line.rst), before the model's release table and weight
+of notes/18 item 7, and not since; ``make compare`` at 7a62dbf.

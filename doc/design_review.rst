@@ -156,7 +156,7 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - one slew rate per mode and direction misses model agreement by 10-19 % at ss_cold
      - the model's slew follows the output level; the end of boost an event
      - row model_agreement; project row model_boost_ratio
-     - built (M3 slew tables over the output level, boost's end an event with its decay); met at tt and ss_cold, missed at ff_hot falling (pending, notes/18)
+     - built (M3 slew tables over the output level, boost's end an event with its decay, M8 the boost release); with the staggered release of notes/19 met at ss_cold (3.10 % rising, 0.54 % falling) and ff_hot (0.92 %, 1.08 %), missed at tt rising, 20.29 % (the release's late kick 405 ns after BOOST falls ends the step; notes/18 item 7; pending)
    * - D9
      - major
      - the buffer alone has no economy pin; an ideal bias would stand in for the reference
@@ -191,8 +191,8 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - major
      - the model was compared on the full-scale pair only; on partial steps it settles 10-35 % early, on small steps 82-84 %
      - the model compared on a set of steps (small, partial, full scale, both directions, every corner), each figure printed, misses listed
-     - row model_agreement; the model bench
-     - open
+     - row model_agreement; project row model_steps (benches/model.py STEP_DECKS, tests/test_model.py)
+     - built, missed: 17 steps in two line-like decks at every corner, each step's two times and error printed; 11 to 13 of the 17 within 10 % at each corner; the misses (pending, with their figures) are the full rising step at tt and small and partial steps near the low rail and at mid-scale (notes/18 item 7)
    * - D15
      - binding
      - the trim is chosen and judged on IMON, yet IOUT biases the channel: two DACs and a 1/5 mirror apart (about 3 % sigma between them, estimated, not simulated)

@@ -16,7 +16,7 @@ The plots:
                with the 10 mV band (settle bench, settle.dat)
   loop.png     loop gain and phase of the channel at the three common modes, and of the drawn buffer
                alone (loop and buffer_loop benches, loop_v.dat and loop_i.dat)
-  trim.png     the trimmed reference over temperature per corner, with the iref_trimmed window
+  trim.png     the trimmed reference's IOUT over temperature per corner, with the iref_trimmed window
                (trim bench, command.log)
   offset.png   the offset's mismatch samples at each common mode (offset bench, run.log)
   model.png    the channel model against the transistors, V(COL2) and V(COL3) (model bench,
@@ -214,29 +214,32 @@ def bode(loop):
     return [20 * math.log10(abs(x)) for x in loop], m.unwrapped_phase(loop)
 
 
-TRIM_LINE = re.compile(r"^\* trimmed IMON at (-?[0-9.]+) C, ([0-9.]+) V: ([0-9.]+) uA$")
+TRIM_LINE = re.compile(r"^\* trimmed at (-?[0-9.]+) C, ([0-9.]+) V: IOUT ([0-9.]+) uA, IMON ([0-9.]+) uA$")
 
 
 def read_trim(path):
-    """[(temperature C, supply V, iref_ua)] of one trim run's command.log: each '* trimmed IMON at
-    T C, V V: I uA' line and the 'iref_ua = I' line that follows it, which must agree."""
+    """[(temperature C, supply V, IOUT uA)] of one trim run's command.log (benches/trim.py): each
+    '* trimmed at T C, V V: IOUT I uA, IMON J uA' line and the 'iref_ua = I' and 'imon_ua = J' lines that
+    follow it, which must agree with it."""
     lines = read_text(path).splitlines()
     out = []
     for n, ln in enumerate(lines):
         hit = TRIM_LINE.match(ln.strip())
         if not hit:
             continue
-        nxt = lines[n + 1].strip() if n + 1 < len(lines) else ""
-        fig = re.fullmatch(r"iref_ua = (\S+)", nxt)
-        if not fig:
-            raise PlotError(f"{path}:{n + 2}: no 'iref_ua = ...' after the trimmed IMON line")
+        nxt = [lines[k].strip() if k < len(lines) else "" for k in (n + 1, n + 2)]
+        fig = re.fullmatch(r"iref_ua = (\S+)", nxt[0])
+        mon = re.fullmatch(r"imon_ua = (\S+)", nxt[1])
+        if not fig or not mon:
+            raise PlotError(f"{path}:{n + 2}: no 'iref_ua = ...' and 'imon_ua = ...' after the trimmed line")
         try:
-            temp, vdd, i_note, i_fig = (float(hit[1]), float(hit[2]), float(hit[3]),
-                                        float(fig[1]))
+            temp, vdd, i_note, m_note, i_fig, m_fig = (float(hit[1]), float(hit[2]), float(hit[3]),
+                                                       float(hit[4]), float(fig[1]), float(mon[1]))
         except ValueError as e:
             raise PlotError(f"{path}:{n + 1}: not a number: {e}") from e
-        if abs(i_note - i_fig) > 1e-4 or math.isnan(i_fig):
-            raise PlotError(f"{path}:{n + 1}: IMON {i_note} and iref_ua {fig[1]} disagree")
+        if math.isnan(i_fig) or math.isnan(m_fig) or abs(i_note - i_fig) > 1e-4 or abs(m_note - m_fig) > 1e-4:
+            raise PlotError(f"{path}:{n + 1}: IOUT {i_note} / IMON {m_note} and iref_ua {fig[1]} / "
+                            f"imon_ua {mon[1]} disagree")
         out.append((temp, vdd, i_fig))
     if len(out) < 2:
         raise PlotError(f"{path}: {len(out)} trimmed points, expected one per temperature")
@@ -362,8 +365,10 @@ def plot_trim(ctx):
     lo, hi = limit_of(ctx.limits, "iref_trimmed", ctx.limits_path)
     plt, fig, ax = new_figure()
     samples = sorted(glob.glob(os.path.join(ctx.run, "spec", "trim", "tt_sample_*")))
+    seen = []
     for n, s in enumerate(samples):
         pts = read_trim(os.path.join(s, "command.log"))
+        seen += [p[2] for p in pts]
         ax.plot([p[0] for p in pts], [p[2] for p in pts], color="0.7", lw=0.7,
                 label="tt, mismatch samples" if n == 0 else None)
     for corner in CORNERS:
@@ -375,13 +380,14 @@ def plot_trim(ctx):
         ax.axhline(y, color="tab:green", lw=0.8, ls="--")
     ax.text(0.99, hi, f" iref_trimmed {lo:g}-{hi:g} uA ", transform=ax.get_yaxis_transform(),
             ha="right", va="bottom", fontsize=7, color="tab:green")
-    ax.set_ylim(lo - 0.02, hi + 0.02)
+    # every sample in view: those outside the window are trim_reach's misses
+    ax.set_ylim(min([lo - 0.02] + [v - 0.01 for v in seen]), max([hi + 0.02] + [v + 0.01 for v in seen]))
     ax.set_xlabel("temperature (C)", fontsize=8)
-    ax.set_ylabel("IMON, trimmed (uA)", fontsize=8)
+    ax.set_ylabel("IOUT, trimmed (uA)", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="lower center")
-    fig.suptitle("Trimmed reference over temperature (trim bench: trimmed at 27 C, 5.0 V)",
+    fig.suptitle("Trimmed reference: IOUT over temperature (trim bench: code chosen on IMON at 27 C, 5.0 V)",
                  fontsize=10)
     fig.tight_layout(rect=(0, 0.045, 1, 1))
     return save(plt, fig, ctx.out, "trim",

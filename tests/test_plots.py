@@ -116,7 +116,7 @@ def test_read_loop_missing_file_names_it(tmp_path):
 
 def test_read_trim_known_answer():
     assert plots.read_trim(os.path.join(CASES, "trim_command.log")) == [
-        (-40.0, 4.5, 0.97612), (27.0, 4.5, 1.00401), (85.0, 4.5, 1.0523)]
+        (-40.0, 4.5, 0.97612), (10.0, 4.5, 1.00401), (85.0, 4.5, 1.0523)]
 
 
 def test_read_trim_disagreeing_or_missing_figure(tmp_path):
@@ -124,6 +124,12 @@ def test_read_trim_disagreeing_or_missing_figure(tmp_path):
     bad = tmp_path / "command.log"
     bad.write_text(text.replace("iref_ua = 1.00401", "iref_ua = 1.10401"))
     with pytest.raises(plots.PlotError, match="disagree"):
+        plots.read_trim(str(bad))
+    bad.write_text(text.replace("imon_ua = 1.01729", "imon_ua = 1.0729"))
+    with pytest.raises(plots.PlotError, match="disagree"):
+        plots.read_trim(str(bad))
+    bad.write_text(text.replace("imon_ua = 1.01729\n", ""))
+    with pytest.raises(plots.PlotError, match="command.log"):
         plots.read_trim(str(bad))
     bad.write_text(text.replace("iref_ua = 1.00401\n", ""))
     with pytest.raises(plots.PlotError, match="command.log"):

@@ -48,31 +48,40 @@ by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build
 
 ## Results
 
-Figures from CI's own run: `bash .ci/run` on a clean clone of commit 07900c3 with an empty HOME, 2026-12-23, which
+Figures from CI's own run: `bash .ci/run` on a clean clone of commit 836498e with an empty HOME, 2026-12-23, which
 ran `signoff run signoff/buffer.toml` and `signoff run signoff/channel.toml` (signoff 1.6c). The table is signoff's
 spec/table.md of those two runs, unchanged, the buffer's row last. In these runs the buffer is simulated from its
 extracted layout (build/layout/buffer.gds, Magic's extraction) in every bench; the reference, bias generator, level
 shifters and gates are schematics. signoff marks a figure "on the schematic" whenever any cell of its bench is a
 schematic, so these rows read "schematic" although their buffer is the drawn, extracted core; the model's rows
-compare the model with that netlist, and the sequencer's rows are RTL simulations and the routed flow. Both verdicts
-were SIGNOFF OPEN: the rows not met stand in signoff/pending, with their attempts; the stretch rows gate nothing.
+compare the model with that netlist, and the sequencer's rows are RTL simulations and the routed flow.
+signoff/buffer.toml: SIGNOFF PASS. signoff/channel.toml: SIGNOFF OPEN, all that failed stands in signoff/pending
+with its attempts (ref_startup, model_agreement at tt, trim_reach, boost_release, model_steps); its three
+planted faults were caught; the stretch rows gate nothing. That run then stopped in `make plots` (the trim plot
+still read the trim bench's earlier log lines; mended in doc/plots.py after it, and the datasheet's plots are
+made from that run's data).
 The datasheet (doc/datasheet.rst) gives min, typ and max of the same run, and its plots are made from it. The
-crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst.
+crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst, both from
+earlier commits that they name.
+
+CI time: that run took 2698 s (45.0 min) on this machine's 8 cores with nothing else running: buffer.toml 2.5
+min, channel.toml's spec check 1880 s and its faults 472 s, the tests 218 s. That is over the 30 minutes aimed
+at; notes/21 gives the split and what is left (signoff/pending, ci_time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.88156 | us | ss_cold eco=0 | 0.57561 | 0.88156 | met on the schematic |
-| Fast-mode settling, stretch goal | at most 0.8 | 0.88156 | us | ss_cold eco=0 | 0.57561 | 0.88156 | missed on the schematic (stretch) |
-| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.4543 | us | ss_cold eco=1 | 1.1275 | 1.4543 | met on the schematic |
-| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -7.9843 | mV | tt cmpos=0, 3sigma of 50 samples | -7.9843 | 7.9682 | met on the schematic |
-| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 59.075 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 59.075 | 88.083 | met on the schematic |
-| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0304 | uA | ff_hot | 0.97575 | 1.0304 | met on the schematic |
-| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 1.9361 | us | ss_cold eco=1 | 0.98097 | 1.9361 | met on the schematic |
-| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 83.239 | uA | tt | 83.239 | 83.239 | met on the schematic |
-| Average VDDA current in fast mode, stretch goal | at most 60 | 83.239 | uA | tt | 83.239 | 83.239 | missed on the schematic (stretch) |
-| Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 | 11.427 | % | ff_hot | 0.82607 | 11.427 | missed on the schematic |
-| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 0.32944 | mV | tt | 0.029293 | 0.32944 | met on the schematic |
-| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 0.54325 | mV | ss_cold | 0.050276 | 0.54325 | met on the schematic |
+| Fast-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 1.2 | 0.97763 | us | ff_hot eco=0 | 0.72679 | 0.97763 | met on the schematic |
+| Fast-mode settling, stretch goal | at most 0.8 | 0.97763 | us | ff_hot eco=0 | 0.72679 | 0.97763 | missed on the schematic (stretch) |
+| Economy-mode settling to 10 mV at the demultiplexer output, 0.3 V to VDDA-0.3 V and back (extracted core) | at most 2.4 | 1.5518 | us | ss_cold eco=1 | 1.0376 | 1.5518 | met on the schematic |
+| Input offset before trim, 3-sigma, at 0.3 V, mid-supply crossover and VDDA-0.3 V common mode (Monte Carlo) | at least -10, at most 10 | -8.9722 | mV | tt cmpos=0, 3sigma of 50 samples | -8.9722 | 7.3343 | met on the schematic |
+| Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 58.435 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 58.435 | 88.557 | met on the schematic |
+| Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0341 | uA | ff_hot | 0.97661 | 1.0341 | met on the schematic |
+| Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 2.4358 | us | ss_cold eco=1 | 1.437 | 2.4358 | met on the schematic |
+| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 88.687 | uA | tt | 88.687 | 88.687 | met on the schematic |
+| Average VDDA current in fast mode, stretch goal | at most 60 | 88.687 | uA | tt | 88.687 | 88.687 | missed on the schematic (stretch) |
+| Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 | 20.288 | % | tt | 0.30513 | 20.288 | missed on the schematic |
+| Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 1.8434 | mV | tt | 0.093121 | 1.8434 | met on the schematic |
+| Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 1.8434 | mV | tt | 0.20554 | 1.8434 | met on the schematic |
 | Reference start-up from a dead supply: end of the VDDA ramp until IMON stays within 5% of its final current | at most 20 | 26.283 | us | ff_hot tramp=1e-06 | 0 | 26.283 | missed on the schematic |
 | Reference after start-up, untrimmed at code 8: in its designed state, inside the trim's reach with its temperature drift | at least 0.8, at most 1.3 | 0.88126 | uA | ss_cold tramp=1e-06 | 0.88126 | 1.0617 | met on the schematic |
 | Self-checking bench of the slot sequencer around the channel model, both speeds | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -83,14 +92,17 @@ crossings and power-up runs are recorded in doc/crossings.rst, the model line in
 | Sequencer after routing: hold slack at the fast corner | at least 0 | 0.188 | ns | tt | 0.188 | 0.188 | met |
 | Sequencer after routing: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Project row (R7): the code chosen at 27 C and VDDA 5.0 V lies inside 1..14, leaving a step of reach each way | at least 1, at most 14 | 12 |  | ss_cold | 6 | 12 | met on the schematic |
-| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.4223 | uA | ss_cold eco=0 | 2.8454 | 3.4223 | met on the schematic |
-| Project row (design review, trim reach): with fixed-seed device mismatch, the production trim brings every sample's current into 0.94..1.06 uA over temperature | at least 0.94, at most 1.06 | 1.0454 | uA | tt sample 6 | 0.97105 | 1.0454 | met on the schematic |
-| Project stretch row (D2): the column ladder's mean within 10 mV of its target as its select falls, whole fast line, every corner (printed, gates nothing) | at most 10 | 28.754 | mV | ss_cold | 1.0914 | 28.754 | missed on the schematic (stretch) |
-| Project row (R8): level shifters of SEL1, BOOST and PD, pin to 5 V nets, both edges, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at most 10 | 1.7562 | ns | ss_cold vdd=4.5 vddd=1.62 | 0.26926 | 1.7562 | met on the schematic |
-| Project row (R8): width of a 40 ns pin pulse on the 5 V nets, less the pin's, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at least -5, at most 5 | 1.3125 | ns | ss_cold vdd=4.5 vddd=1.62 | -0.61828 | 1.3125 | met on the schematic |
-| Project row (D11, reference budget): VDDA current of the whole channel in reset (PD high) at trim code 15, over -40..85 C at the corner's supply; the rest of the channel draws under 0.1 uA in power-down (pd_current), so this bounds the reference's own current from above | at most 5 | 4.5451 | uA | ff_hot | 2.6843 | 4.5451 | met on the schematic |
-| Project row (R3, D8): boost at least doubles the buffer's internal slew rate at mid-scale, the smaller direction, fast and economy, from the model bench's block runs (every select open, a line's boost timing); the design's units are x3 and the model at ss_cold needs about 2.2 to settle a full-scale fast step in its slot | at least 2 | 2.2689 |  | ff_hot | 2.2689 | 2.5006 | met on the schematic |
-| Phase margin of the drawn buffer in unity gain, biased by the channel's own reference, bias generator and level shifters without the demultiplexer, both modes, boost on and off, output at 0.3 V, mid-supply and VDDA-0.3 V, with one column behind a demultiplexer gate and with every gate open (extracted core) | at least 55 | 59.075 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 59.075 | 88.083 | met on the schematic |
+| Project row (power-down budget): VDDA current settled in power-down, the reference's 5 uA and under 0.1 uA for the rest | at most 5.1 | 3.4223 | uA | ss_cold eco=0 | 2.8468 | 3.4223 | met on the schematic |
+| Project row (design review D15, trim reach): with fixed-seed device mismatch, the code chosen on IMON at 27 C and 5.0 V brings every sample's IOUT (the reference's current into the bias generator) into 0.94..1.06 uA over -40..85 C at the corner's supply | at least 0.94, at most 1.06 | 1.1383 | uA | ff_hot sample 15 | 0.88908 | 1.1383 | missed on the schematic |
+| Project design figure (architecture, iref budget): IOUT over IMON less one at the chosen code, 27 C, 5.0 V, sigma over the mismatch samples; IOUT and IMON track within 1 % sigma (printed, gates nothing) | at most 1 | 3.7056 | % | ff_hot, sigma of 30 samples | 3.6229 | 3.7056 | missed on the schematic (stretch) |
+| Project stretch row (D2, D17): the held column, the column ladder's mean 0.3 us after its gate is off (the gate's charge injection included), within 10 mV of its target, whole fast line, every corner (printed, gates nothing) | at most 10 | 30.498 | mV | ss_cold | 0.72852 | 30.498 | missed on the schematic (stretch) |
+| Project row (R8): level shifters of SEL1, BOOST and PD, pin to 5 V nets, both edges, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at most 10 | 1.7068 | ns | ss_cold vdd=4.5 vddd=1.62 | 0.24555 | 1.7068 | met on the schematic |
+| Project row (R8): width of a 40 ns pin pulse on the 5 V nets, less the pin's, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at least -5, at most 5 | 1.3045 | ns | ss_cold vdd=4.5 vddd=1.62 | -0.62332 | 1.3045 | met on the schematic |
+| Project row (D11, reference budget): VDDA current of the whole channel in reset (PD high) at trim code 15, over -40..85 C at the corner's supply; the rest of the channel draws under 0.1 uA in power-down (pd_current), so this bounds the reference's own current from above | at most 5 | 4.5452 | uA | ff_hot | 2.6845 | 4.5452 | met on the schematic |
+| Project row (R3, D8): boost at least doubles the buffer's internal slew rate at mid-scale, the smaller direction, fast and economy, from the model bench's loop and slew block runs (benches/model.py --boost-only: every select open, a line's boost timing); the design's units are x3 and the model at ss_cold needs about 2.2 to settle a full-scale fast step in its slot | at least 2 | 2.3026 |  | tt | 2.3026 | 2.403 | met on the schematic |
+| Project row (D13, boost release): a column settled within 2 mV of its level moves at most 5 mV after BOOST falls, small steps at mid-scale and near both rails, both directions, fast and economy | at most 5 | 13.211 | mV | ff_hot eco=0 | 6.2132 | 13.211 | missed on the schematic |
+| Project row (D14): the real-number model against the extracted transistors on a set of steps, fast mode, every corner: each step's settling time to 10 mV at the demultiplexer output, \|model - transistors\| / transistors. Seventeen steps in two line-like decks (each slot one step, its column precharged to its start level): small (15 codes) rising and falling near each rail and at mid-scale, partial (64 to 135 codes) from and to each rail and across mid-scale, and the full-scale pair; the parameters come from the model bench's block runs only | at most 10 | 106.07 | % | ff_hot | 0.052147 | 106.07 | missed on the schematic |
+| Phase margin of the drawn buffer in unity gain, biased by the channel's own reference, bias generator and level shifters without the demultiplexer, both modes, boost on and off, output at 0.3 V, mid-supply and VDDA-0.3 V, with one column behind a demultiplexer gate and with every gate open (extracted core) | at least 55 | 58.435 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 58.435 | 88.557 | met |
 
 ## Set up and run
 
