@@ -228,27 +228,25 @@ model_agreement, rising / falling (%)                 5.68 / 2.49             0.
 Sign-off status
 ===============
 
-The named run is CI's own: ``bash .ci/run`` on a clean clone of commit 07900c3 with an empty HOME, on
+The named run is CI's own: ``bash .ci/run`` on a clean clone of commit 4dd8f5f with an empty HOME, on
 2026-12-23, which runs ``signoff run`` (signoff 1.6c) on signoff/buffer.toml and signoff/channel.toml, the
-project's tests and ``make plots``. Both verdicts are SIGNOFF OPEN: everything that failed is on
-signoff/pending. Only SIGNOFF PASS is signed off, so this channel is not signed off. Rows not met in that run:
+project's tests and ``make plots``. signoff/buffer.toml is SIGNOFF PASS; signoff/channel.toml is SIGNOFF OPEN:
+everything that failed is on signoff/pending. Only SIGNOFF PASS is signed off, so this channel is not signed
+off. Rows not met in that run:
 
 - ref_startup: the reference settles 21.5 us (tt), 23.3 us (ss_cold) and 26.3 us (ff_hot) after a 1 us
-  VDDA ramp, against 20 us; the 1 ms ramp settles before its end. Seven attempts are recorded (notes/02,
-  notes/07).
-- model_agreement: the model meets 10 % at tt (5.68 % rising, 2.49 % falling) and ss_cold (0.83 %, 5.47 %)
-  and misses at ff_hot falling, 11.43 % (model 0.663 us against 0.595 us): at ff_hot BOOST falls in the
-  column's tail, and the model has no equation for the boost units' turn-off kick (notes/18, items 1-5).
-- buffer_pm (signoff/buffer.toml): 59.1 deg against 55 deg on the extracted buffer, which signoff holds as
-  met only on the schematic because the bench's reference, bias generator and shifters are schematics
-  there by design; it stands in pending with a reason that starts 'tool:'.
-- Stretch rows (gate nothing): settle_fast_stretch 0.88 us against 0.8, idd_fast_stretch 83.2 uA against
-  60, line_mean_err 28.8 mV against 10.
-
-In that run the idd bench ran at trim code 8 and line_mean_err read the ladder's mean as the select pin
-fell; both benches have changed since: idd runs at the code the trim bench chooses at tt and prints its
-activity and blanking apart (`Supply current over a line`_), and line_mean_err reads the held column
-(`Column charge: the near end and the held column`_), whose figures are from the runs named there.
+  VDDA ramp, against 20 us; the 1 ms ramp settles before its end. Nine attempts are recorded (notes/02,
+  notes/07 items 4-9).
+- model_agreement: met at ss_cold (3.10 % rising, 0.54 % falling) and ff_hot (0.92 %, 1.08 %), missed at tt
+  rising, 20.29 % (model 0.7033 us, transistors 0.8823 us): a late part of the staggered boost release,
+  about 405 ns after BOOST falls, takes the column 10.0 mV off at the band's edge (notes/18 item 7).
+- model_steps: 11 to 13 of the 17 steps within 10 % at each corner; the misses are the full rising step at
+  tt and small and partial steps near the low rail and at mid-scale (worst 106 % at ff_hot, 0 to 64 codes).
+- trim_reach: with mismatch, 28 / 31 / 40 of 180 trimmed IOUT values per corner outside 0.94..1.06 uA
+  (tt / ss_cold / ff_hot): IOUT and IMON part by 3.6-3.7 % sigma (notes/20).
+- boost_release: a settled column moves 6.2 to 13.2 mV as BOOST falls, against 5 mV (notes/19).
+- Stretch rows (gate nothing): settle_fast_stretch 0.978 us against 0.8, idd_fast_stretch 88.7 uA against
+  60, line_mean_err 30.5 mV against 10 (ss_cold); the design figure iref_track 3.71 % sigma against 1 %.
 
 What the figures are simulated on: in every channel bench the buffer is its drawn core, extracted by
 Magic from build/layout/buffer.gds; the reference, bias generator, level shifters and gates are

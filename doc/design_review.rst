@@ -210,7 +210,7 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - the stretch row read the ladder's mean as the select pin crossed VDDD/2, before the gate was off: the gate's charge injection was in no figure, and the column holds what follows
      - the row reads the held column: the ladder's mean 0.3 us after the gate is off (its 5 V select pair at the rails), injection included; the datasheet and the model line report it beside the near end; meeting it needs the near end about 0.9 us before the gate opens
      - stretch row line_mean_err (benches/line.sp, benches/post_line.py, tests/test_measure.py); model/line.py (tests/test_model.py); the datasheet's column-charge table (doc/tables.py fill)
-     - built: the row reads the held column, 16.8 mV at tt, 27.5 mV at ss_cold, 13.9 mV at ff_hot (line bench, one-bench runs at 2c2aedc; stretch, missed); the model line's report carries it (``make model-line`` not run since); meeting it open
+     - built: the row reads the held column, 15.8 mV at tt, 30.5 mV at ss_cold, 14.2 mV at ff_hot, the near end within 1.9 mV (line bench, CI run at 4dd8f5f; stretch, missed; pending); the model line's report carries it (``make model-line`` not run since); meeting it open
    * - D18
      - major
      - the output stage's current runs on 0.29 um metal-1 tap strips; VDDA and VSS on metal 1 with no strap, OUT on 0.32 um metal 2 with one via2 a side (about 28 and 19 Ohm to the output devices' sources, estimated)
@@ -222,7 +222,7 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - idd averaged a 20.8 us line with 3.16 us of blanking in power-down, which the datasheet did not name (97.6 uA over the activity alone); the bench ran at code 8 where a trimmed part runs near 9
      - the bench states its line period and blanking and prints the current of its activity and of its blanking; the datasheet gives the current as a function of blanking; idd runs at the code the trim bench chooses at tt (benches/inc/trim_chosen.spice)
      - rows idd_fast, idd_fast_stretch (benches/idd.sp, benches/post_idd.py, tests/test_measure.py); the datasheet's line-current table
-     - built: idd at code 9, 84.9 uA over the 20.8 us line, 99.3 uA back to back, 4.31 uA in its blanking (one-bench run at 2c2aedc, tt); the datasheet's table of current against blanking
+     - built: idd at code 9, 88.7 uA over the 20.8 us line, 103.7 uA back to back, 4.90 uA in its blanking (CI run at 4dd8f5f, tt); the datasheet's table of current against blanking
    * - D20
      - major
      - every channel row reads "on the schematic": five of six cells, the demultiplexer gate in the signal path among them, have no layout
@@ -234,10 +234,10 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - the datasheet's comparison with the source paper printed RISE_TT, FALL_TT and IDD_TT where figures belong
      - the generator fills the comparison from the named run or fails; a placeholder left in a page fails a test
      - doc/tables.py fill, tests/test_tables.py
-     - built: the comparison filled from the named runs (settle 0.6373 / 0.7111 us, idd 84.9 uA at tt; one-bench runs at 2c2aedc)
+     - built: the comparison filled from the named run (settle 0.8823 / 0.7268 us, idd 88.7 uA at tt; CI run at 4dd8f5f)
    * - D22
      - major
      - CI took 29.4 min on a quiet machine, 603 s of it the faults (the model fault reruns the whole model bench at every corner); thirty trim samples at three corners will add to it
      - each fault aimed at the shortest bench that catches it; CI within 30 min on 8 cores, measured on a clean clone and stated in the README
-     - .ci/run; README.md
-     - open
+     - .ci/run; README.md; signoff/channel.toml's faults (the boost bench, the sequencer's timing test); notes/21
+     - built, missed: the boost fault reruns the loop and slew block runs only (bench boost), the sequencer fault its timing test, the faults 348-472 s; CI 2378 s (39.6 min) at 4dd8f5f on a quiet machine (2698 s at 836498e), the spec check alone some 240 core-minutes (notes/21); pending (ci_time)

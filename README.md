@@ -48,25 +48,23 @@ by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build
 
 ## Results
 
-Figures from CI's own run: `bash .ci/run` on a clean clone of commit 836498e with an empty HOME, 2026-12-23, which
-ran `signoff run signoff/buffer.toml` and `signoff run signoff/channel.toml` (signoff 1.6c). The table is signoff's
-spec/table.md of those two runs, unchanged, the buffer's row last. In these runs the buffer is simulated from its
-extracted layout (build/layout/buffer.gds, Magic's extraction) in every bench; the reference, bias generator, level
-shifters and gates are schematics. signoff marks a figure "on the schematic" whenever any cell of its bench is a
-schematic, so these rows read "schematic" although their buffer is the drawn, extracted core; the model's rows
-compare the model with that netlist, and the sequencer's rows are RTL simulations and the routed flow.
-signoff/buffer.toml: SIGNOFF PASS. signoff/channel.toml: SIGNOFF OPEN, all that failed stands in signoff/pending
-with its attempts (ref_startup, model_agreement at tt, trim_reach, boost_release, model_steps); its three
-planted faults were caught; the stretch rows gate nothing. That run then stopped in `make plots` (the trim plot
-still read the trim bench's earlier log lines; mended in doc/plots.py after it, and the datasheet's plots are
-made from that run's data).
+Figures from CI's own run: `bash .ci/run` on a clean clone of commit 4dd8f5f with an empty HOME, 2026-12-23, which
+ran `signoff run signoff/buffer.toml` and `signoff run signoff/channel.toml` (signoff 1.6c), the project's tests
+and `make plots`, and passed. The table is signoff's spec/table.md of those two runs, unchanged, the buffer's row
+last. In these runs the buffer is simulated from its extracted layout (build/layout/buffer.gds, Magic's
+extraction) in every bench; the reference, bias generator, level shifters and gates are schematics. signoff marks
+a figure "on the schematic" whenever any cell of its bench is a schematic, so these rows read "schematic" although
+their buffer is the drawn, extracted core; the model's rows compare the model with that netlist, and the
+sequencer's rows are RTL simulations and the routed flow. signoff/buffer.toml: SIGNOFF PASS. signoff/channel.toml:
+SIGNOFF OPEN, all that failed stands in signoff/pending with its attempts (ref_startup, model_agreement at tt,
+trim_reach, boost_release, model_steps); its three planted faults were caught; the stretch rows gate nothing.
 The datasheet (doc/datasheet.rst) gives min, typ and max of the same run, and its plots are made from it. The
 crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst, both from
 earlier commits that they name.
 
-CI time: that run took 2698 s (45.0 min) on this machine's 8 cores with nothing else running: buffer.toml 2.5
-min, channel.toml's spec check 1880 s and its faults 472 s, the tests 218 s. That is over the 30 minutes aimed
-at; notes/21 gives the split and what is left (signoff/pending, ci_time).
+CI time: that run took 2378 s (39.6 min) on this machine's 8 cores with nothing else running: buffer.toml about
+2.5 min, channel.toml's spec check 1754 s and its faults 348 s, the tests 177 s. That is over the 30 minutes
+aimed at; notes/21 gives the split and what is left (signoff/pending, ci_time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +98,7 @@ at; notes/21 gives the split and what is left (signoff/pending, ci_time).
 | Project row (R8): width of a 40 ns pin pulse on the 5 V nets, less the pin's, at VDDA 4.5/5.5 V by VDDD 1.62/1.98 V | at least -5, at most 5 | 1.3045 | ns | ss_cold vdd=4.5 vddd=1.62 | -0.62332 | 1.3045 | met on the schematic |
 | Project row (D11, reference budget): VDDA current of the whole channel in reset (PD high) at trim code 15, over -40..85 C at the corner's supply; the rest of the channel draws under 0.1 uA in power-down (pd_current), so this bounds the reference's own current from above | at most 5 | 4.5452 | uA | ff_hot | 2.6845 | 4.5452 | met on the schematic |
 | Project row (R3, D8): boost at least doubles the buffer's internal slew rate at mid-scale, the smaller direction, fast and economy, from the model bench's loop and slew block runs (benches/model.py --boost-only: every select open, a line's boost timing); the design's units are x3 and the model at ss_cold needs about 2.2 to settle a full-scale fast step in its slot | at least 2 | 2.3026 |  | tt | 2.3026 | 2.403 | met on the schematic |
-| Project row (D13, boost release): a column settled within 2 mV of its level moves at most 5 mV after BOOST falls, small steps at mid-scale and near both rails, both directions, fast and economy | at most 5 | 13.211 | mV | ff_hot eco=0 | 6.2132 | 13.211 | missed on the schematic |
+| Project row (D13, boost release): a column settled within 2 mV of its level moves at most 5 mV after BOOST falls, small steps (16 codes) at mid-scale, both directions, fast and economy; near the rails the model bench's step set covers them | at most 5 | 13.211 | mV | ff_hot eco=0 | 6.2132 | 13.211 | missed on the schematic |
 | Project row (D14): the real-number model against the extracted transistors on a set of steps, fast mode, every corner: each step's settling time to 10 mV at the demultiplexer output, \|model - transistors\| / transistors. Seventeen steps in two line-like decks (each slot one step, its column precharged to its start level): small (15 codes) rising and falling near each rail and at mid-scale, partial (64 to 135 codes) from and to each rail and across mid-scale, and the full-scale pair; the parameters come from the model bench's block runs only | at most 10 | 106.07 | % | ff_hot | 0.052147 | 106.07 | missed on the schematic |
 | Phase margin of the drawn buffer in unity gain, biased by the channel's own reference, bias generator and level shifters without the demultiplexer, both modes, boost on and off, output at 0.3 V, mid-supply and VDDA-0.3 V, with one column behind a demultiplexer gate and with every gate open (extracted core) | at least 55 | 58.435 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 58.435 | 88.557 | met |
 

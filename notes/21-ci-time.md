@@ -41,7 +41,7 @@ deck were added.
 Run at d09dd12 with these changes and two other simulations beside it: 3286 s (54.8 min), the spec check
 2544 s, the faults 431 s (it failed: the slew latency could not be read at ss_cold, so model_boost_ratio had no
 value there with or without the fault; notes/18 item 7 mends the reading).
-Run at 836498e on a quiet machine (the README's): 2698 s (45.0 min): buffer.toml about 2.5 min, the spec check
+Run at 836498e on a quiet machine: 2698 s (45.0 min), stopped in `make plots`: buffer.toml about 2.5 min, the spec check
 1880 s, the faults 472 s (all three caught), the tests 218 s. The spec check's runs summed to 242 core-minutes:
 trim 57, model 51 (its slowest corner 19.6 minutes), offset 16, release 15, loop 15, line 15, boost 14, ls 13,
 settle 12, seq_bench 11, idd 9, startup 5, wake 5, line_short 4, seq_flow 2. About 55 of them are ngspice's
@@ -49,3 +49,5 @@ netlist expansion (about 9 s a run by its rusage on the offset deck, over some 3
 30 minutes of spec check before the faults and the tests. Meeting 30 minutes for the whole of CI needs cheaper
 runs (fewer separate transistors in the flattened channel, the trim's search in fewer operating points) or
 fewer of them; the row counts and corners are the specification's and the project's rows', and are kept.
+Run at 4dd8f5f on a quiet machine (the README's, green): 2378 s (39.6 min): the spec check 1754 s, the faults
+348 s, the tests 177 s.
