@@ -32,6 +32,10 @@ deck were added.
   second. The seq_bench row also catches it; it is no longer rerun for it.
 - The level-shifter bench steps at 100 ps at most: 52 s a run at tt, every edge time within 2 ps of the 20 ps
   run's (tt, VDDA 4.5 V, VDDD 1.62 V).
+- `make plots`, the last step of CI, stopped at 836498e: the trim plot still parsed the trim bench's earlier
+  lines ('* trimmed IMON at ...'), which the bench no longer prints since it reads IOUT. Fix: doc/plots.py reads
+  the '* trimmed at T C, V V: IOUT I uA, IMON J uA' lines and both figures after them, its test case rewritten
+  to that form; the plot shows IOUT with every sample in view. Green at 4dd8f5f.
 - Tried and not taken: `option itl1=400` in the trim deck gave the same search readings and temperature
   curves on all 31 tt runs (within 1e-4) and 25 s against 31 s on one run; the gain, about 20 % of trim's
   time, was left for a later change. `option gminsteps=0` found the reference's dead state (IMON 57 pA):
