@@ -18,7 +18,9 @@ PLOTS_OUT  ?= doc/img
 PLOTS      ?= settle loop trim offset model
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help netlists cosim layout sim signoff test pytest pending crossings plots compare model-line flow seq clean
+IDD_CODES  ?= 0,16,32,48,64,80,96,112,128,144,160,176,192,208,224,240,255
+
+.PHONY: help netlists cosim layout sim signoff test pytest pending crossings plots compare model-line idd-sweep flow seq clean
 
 help:  ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -74,6 +76,9 @@ compare: netlists cosim layout  ## outside CI: the plain buffer (BOOST held low)
 	 || { echo "make compare: a sed edit found nothing to change"; exit 1; }
 	signoff sim doc/compare/plain.toml settle_plain --corner tt --at eco=0 -j 2 --out build/compare/settle
 	signoff sim doc/compare/plain.toml idd_plain --corner tt -j 1 --out build/compare/idd
+
+idd-sweep: netlists cosim layout  ## outside CI: the idd bench at tt at each tap code of IDD_CODES -> build/idd_sweep (worst code: benches/idd.py)
+	signoff sim $(CONFIG) idd --corner tt --at tap_code=$(IDD_CODES) -j $(or $(WORKERS),2) --out build/idd_sweep
 
 flow:  ## the sequencer through ORFS sky130hd at 25 MHz (flow/run.py) -> build/flow: slacks slow/fast, route violations
 	$(PYTHON) flow/run.py --out build/flow

@@ -1,8 +1,9 @@
-idd: whole channel, average VDDA current over a fast line held at a constant mid-scale code; avg_ua
+idd: whole channel, average VDDA current over a fast line held at a constant code; avg_ua
 * Stimulus: slot sequencer (d_cosim), fast mode, two lines 520 clocks (20.8 us) apart, as a WXGA panel at 60 Hz:
 * each line is 17.64 us of activity (wake and 12 slots, line_start's clock to PD's rise) and 3.16 us of blanking
-* in power-down. The tap holds mid-scale; the trim is at the code a tester chooses at tt (benches/inc/trim_chosen.spice).
-* Load: twelve 5 x (3 kOhm, 4 pF) columns precharged to mid-scale, so no load charge is drawn.
+* in power-down. The tap holds code tap_code (mid-scale here; benches/idd.py runs this deck at each code of its
+* list); the trim is at the code a tester chooses at tt (benches/inc/trim_chosen.spice).
+* Load: twelve 5 x (3 kOhm, 4 pF) columns precharged to the tap's level, so no load charge is drawn.
 * Figures by benches/post_idd.py, over the second line (its line_start clock at 21.02 us to the next, 41.82 us):
 * avg_ua, the VDDA current averaged over the line; active_ua over its activity alone (lines back to back, no
 * blanking); blank_ua over its blanking; line_us and blank_us, the line period and the blanking measured on PD.
@@ -13,7 +14,8 @@ idd: whole channel, average VDDA current over a fast line held at a constant mid
 .include benches/inc/seq_pins.spice
 .include benches/inc/trim_chosen.spice
 
-.param vmid={0.3+128*(vdd-0.6)/255}
+.param tap_code=128
+.param vmid={0.3+tap_code*(vdd-0.6)/255}
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 Vss VSS 0 0

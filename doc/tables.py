@@ -239,20 +239,21 @@ class Run:
         return [v for w, v, _, _ in self.values.get(row, []) if same_point(parse_where(w), corner, cond)]
 
     def log(self, bench, corner, **cond):
-        """What the bench printed at one point: spec/BENCH/POINT/run.log (the deck's output) and, where its
-        post script ran, post.log after it. Exactly one folder of the run must hold the point."""
+        """What the bench printed at one point: spec/BENCH/POINT/run.log (a deck's output) and, where its
+        post script ran, post.log after it; command.log for a command bench. Exactly one folder of the run
+        must hold the point."""
         found = []
         for f in self.folders:
             base = os.path.join(f, "spec", bench)
             names = sorted(os.listdir(base)) if os.path.isdir(base) else []
             found += [os.path.join(base, n) for n in names
                       if same_point(parse_folder(n, corner), corner, cond)
-                      and os.path.isfile(os.path.join(base, n, "run.log"))]
+                      and any(os.path.isfile(os.path.join(base, n, log)) for log in ("run.log", "command.log"))]
         if len(found) != 1:
             point = " ".join([corner] + [f"{k}={v:g}" for k, v in cond.items()])
             raise TableError(f"{len(found)} runs of {bench} at {point} in the run (spec/{bench}/...)")
         text = ""
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             path = os.path.join(found[0], name)
             if os.path.isfile(path):
                 with open(path) as f:
@@ -305,16 +306,38 @@ def settle_tt(run):
     return {"RISE_TT": f"{by_dir['rising']:.4g}", "FALL_TT": f"{by_dir['falling']:.4g}"}
 
 
+IDD_NAMES = ("avg_ua", "active_ua", "blank_ua", "line_us", "blank_us", "code")
+
+
+def idd_records(text):
+    """The idd bench's figures by tap code, [(tap code, {name: value})] in the log's order: each record opens
+    with `tap_code = C` and holds each of IDD_NAMES once; a code run twice, a figure outside a record or
+    missing from one fails."""
+    records = []
+    for name, value in FIGURE.findall(text):
+        if name == "tap_code":
+            code = number(value)
+            if code != int(code) or any(c == int(code) for c, _ in records):
+                raise TableError(f"idd at tt: tap code {value} is no code or is run twice")
+            records.append((int(code), {}))
+        elif name in IDD_NAMES:
+            if not records or name in records[-1][1]:
+                raise TableError(f"idd at tt: {name} outside a tap code's record, or twice in one")
+            records[-1][1][name] = number(value)
+    if not records:
+        raise TableError("idd at tt: no tap code's figures")
+    for code, f in records:
+        if set(f) != set(IDD_NAMES):
+            raise TableError(f"idd at tt, tap code {code}: missing {sorted(set(IDD_NAMES) - set(f))}")
+    return records
+
+
 def idd_tt(run):
-    """The line's current at tt: the idd bench's figures and its current at other blankings."""
-    text = run.log("idd", "tt")
-    f = {}
-    for name in ("avg_ua", "active_ua", "blank_ua", "line_us", "blank_us", "code"):
-        got = figures_of(text, name)
-        if len(got) != 1:
-            raise TableError(f"idd at tt: {len(got)} figures {name}")
-        f[name] = got[0]
-    agree([f["avg_ua"]], run.at("idd_fast", "tt"), "idd_fast at tt")
+    """The line's current at tt at the idd bench's worst tap code (the one that draws most): its figures,
+    the code, every code's average, and the current at other blankings."""
+    records = idd_records(run.log("idd", "tt"))
+    agree([f["avg_ua"] for _, f in records], run.at("idd_fast", "tt"), "idd_fast at tt")
+    tap, f = max(records, key=lambda r: (r[1]["avg_ua"], -r[0]))
     active_us = f["line_us"] - f["blank_us"]
     if not abs(post_idd.at_blanking(f["active_ua"], f["blank_ua"], active_us, f["blank_us"]) - f["avg_ua"]) \
             <= AGREE * f["avg_ua"]:
@@ -330,7 +353,9 @@ def idd_tt(run):
              "==============  ==============  ==============  =============================="]
     table += [f"{a:<14}  {b:<14}  {c:<14}  {d}".rstrip() for a, b, c, d in rows]
     table.append(table[0])
-    return {"IDD_TT": f"{f['avg_ua']:.1f}", "ACTIVE_TT": f"{f['active_ua']:.1f}",
+    return {"IDD_TT": f"{f['avg_ua']:.1f}", "TAP_CODE_TT": f"{tap}",
+            "IDD_CODES_TT": ", ".join(f"{g['avg_ua']:.1f} uA at code {c}" for c, g in sorted(records)),
+            "ACTIVE_TT": f"{f['active_ua']:.1f}",
             "BLANK_TT": f"{f['blank_ua']:.2f}", "LINE_US_TT": f"{f['line_us']:.2f}",
             "ACTIVE_US_TT": f"{active_us:.2f}", "BLANK_US_TT": f"{f['blank_us']:.2f}",
             "CODE_TT": f"{f['code']:.0f}", "BLANKING_TABLE_TT": "\n".join(table)}

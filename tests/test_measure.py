@@ -751,3 +751,30 @@ def test_unwrapped_phase_has_no_jump_and_keeps_its_sign():
     # rising phase the other way round
     back = m.unwrapped_phase(list(reversed(pts)))
     assert [round(g) for g in back] == [90, 179, 190, 350]
+
+
+# ---- idd.py: the tap codes a run holds ---------------------------------------------------------------
+
+def test_idd_tap_codes_list_and_sweep_point():
+    import idd
+    assert idd.tap_codes({}) == list(idd.CODES) and 64 in idd.CODES
+    assert idd.tap_codes({"SIGNOFF_TAP_CODE": "112"}) == [112]
+    assert idd.tap_codes({"SIGNOFF_TAP_CODE": "16.0"}) == [16]      # as signoff sim passes --at values
+    assert idd.tap_codes({"SIGNOFF_TAP_CODE": "0"}) == [0]
+
+
+@pytest.mark.parametrize("given", ["", "abc", "12.5", "-1", "256", "nan"])
+def test_idd_tap_code_garbled_fails(given):
+    import idd
+    with pytest.raises(m.MeasureError):
+        idd.tap_codes({"SIGNOFF_TAP_CODE": given})
+
+
+def test_idd_deck_holds_the_code():
+    import idd
+    import model
+    model.ENV.update(header="/h.spice", netlist="/n.spice", vdd=5.0, vddd=1.8)
+    text = idd.deck(64)
+    assert ".param tap_code=64\n" in text and ".param tap_code=128" not in text
+    assert "wrdata idd_64.dat" in text and "wrdata idd.dat" not in text
+    assert ".include /h.spice" in text and ".param vdd=5.0 vddd=1.8" in text

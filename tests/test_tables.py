@@ -170,10 +170,35 @@ def test_fill_log_against_values_csv_fails(tmp_path):
 
 def test_fill_garbled_log_fails(tmp_path):
     run = copy_run(tmp_path)
-    post = run / "spec" / "idd" / "tt" / "post.log"
-    post.write_text(post.read_text().replace("active_ua = 100", "active_ua = 1o0"))
+    log = run / "spec" / "idd" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("active_ua = 100", "active_ua = 1o0"))
     v, _ = fields([run])
     assert "ACTIVE_TT" not in v
+
+
+def test_fill_idd_worst_tap_code_both_orders(tmp_path):
+    # two tap codes: the worst (112, 85.56 uA) gives the figures and names its code, in either order
+    v, _ = fields()
+    assert (v["IDD_TT"], v["TAP_CODE_TT"], v["ACTIVE_TT"]) == ("85.6", "112", "100.0")
+    assert v["IDD_CODES_TT"] == "83.9 uA at code 64, 85.6 uA at code 112"
+    run = copy_run(tmp_path)
+    log = run / "spec" / "idd" / "tt" / "command.log"
+    lines = log.read_text().splitlines()
+    log.write_text("\n".join(lines[8:] + lines[:8]) + "\n")
+    v, _ = fields([run])
+    assert (v["IDD_TT"], v["TAP_CODE_TT"], v["ACTIVE_TT"]) == ("85.6", "112", "100.0")
+
+
+def test_fill_idd_record_broken_fails(tmp_path):
+    # a code's record short of a figure, a figure before any tap code, a code run twice: no figures
+    for edit in (lambda t: t.replace("blank_us = 3.16\ncode = 9\n* tap code 112", "code = 9\n* tap code 112"),
+                 lambda t: "avg_ua = 85.5577\n" + t,
+                 lambda t: t.replace("tap_code = 112", "tap_code = 64")):
+        run = copy_run(tmp_path / str(id(edit)))
+        log = run / "spec" / "idd" / "tt" / "command.log"
+        log.write_text(edit(log.read_text()))
+        v, _ = fields([run])
+        assert "IDD_TT" not in v and "TAP_CODE_TT" not in v
 
 
 def test_fill_placeholder_left_fails():
