@@ -5,9 +5,10 @@ The row idd_fast holds at any constant code, and the channel's current depends o
 buffer's common mode (note 22). Each code runs benches/idd.sp, the deck of the bench, with its tap at that
 code: two fast lines 520 clocks apart, every column precharged to the tap's level; its figures come from
 benches/post_idd.py over the second line. The codes:
-  64     the quarter scale, where the drawn core once drew most (1.40 V at 5.0 V, note 22);
+  64     the quarter scale (1.40 V at 5.0 V), on the rise of the drawn output stage's rest current at low
+         output levels (note 22);
   WORST  the code that the sweep of the tap over the whole range (`make idd-sweep`, doc/line_current.rst)
-         found to draw most at tt, with the circuit as it now is.
+         found to draw most at tt, with the circuit as it now is: 52 (1.19 V).
 With SIGNOFF_TAP_CODE set (signoff sim ... idd --at tap_code=C, as `make idd-sweep` does), the one code C.
 Prints, for each code in turn: tap_code, then avg_ua (the row's figure), active_ua, blank_ua, line_us,
 blank_us and code (the trim code on the pins), as post_idd.py defines them.
@@ -24,7 +25,7 @@ import model  # noqa: E402  (the deck of a bench for this corner, and one ngspic
 import post_idd  # noqa: E402
 
 QUARTER = 64
-WORST = 96            # the sweep's worst code at tt (doc/line_current.rst); set from `make idd-sweep`
+WORST = 52            # the sweep's worst code at tt (doc/line_current.rst); set from `make idd-sweep`
 CODES = tuple(sorted({QUARTER, WORST}))
 DECK_DEFAULT = ".param tap_code=128"   # the deck's own code line, which each run replaces
 

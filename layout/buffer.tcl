@@ -301,8 +301,8 @@ set xN3 [row n $X0 $yN3 {
 }]
 # N2: mirror switch, NMOS cascodes, power-down pulls, class-AB replica, output sinks (right, by the caps)
 set xN2 [row n 50.0 $yN2 {
-    {SB 4 0.5 4} {MNC1 3 1 2} {MNC2 3 1 2} {gap 0.2} {PK6 1 0.5 1} {PK4 1 0.5 1} {PK1 1 0.5 1} {MDN2 2 0.6 1}
-    {gap 0.2} {MONA 4 0.6 4} {MON 4 0.6 4} {SONA 4 0.5 4}
+    {SB 4 0.5 4} {MNC1 3 1 2} {MNC2 3 1 2} {gap 0.2} {PK6 1 0.5 1} {PK4 1 0.5 1} {PK1 1 0.5 1} {MDN2 2 0.5 1}
+    {gap 0.2} {MONA 4 0.5 4} {MON 4 0.5 4} {SONA 4 0.5 4}
 }]
 # N1: input pair MN1 (A) / MN2 (B) as A B B A in nf 2 cells with dummies; summing mirror MB1 (C) /
 # MB2 (E) interdigitated C E C E with dummies
@@ -378,10 +378,10 @@ set xP7 [row p $X0 $yP7 {
     {MP1_3 12 4 2} {MP2_3 12 4 2} {MP2_4 12 4 2} {MP1_4 12 4 2} {DP7b 12 4 1}
 }]
 # P6: class-AB replica (left, by MDP1); power-down pulls, PMOS cascodes, output sources (right, by the caps)
-set xP6 [row p $X0 $yP6 {{MDP2 3 0.6 2}}]
+set xP6 [row p $X0 $yP6 {{MDP2 3 0.5 2}}]
 set xP6 [row p 45.0 $yP6 {
     {PK2 1 0.5 1} {PK5 1 0.5 1} {MPC1 4 1 3} {MPC2 4 1 3} {PK3 2 0.5 1} {gap 0.2}
-    {MOPA 4 0.6 12} {MOP 4 0.6 12} {SOPA 4 0.5 12}
+    {MOPA 4 0.5 12} {MOP 4 0.5 12} {SOPA 4 0.5 12}
 }]
 # P5, P4: folding sources MF1 (A) / MF2 (B), 8/8 units in nf 2 cells: A B A (P4) over B A B (P5)
 set xP5 [row p $X0 $yP5 {{DP5a 8 8 1} {MF2_1 8 8 2} {MF1_1 8 8 2} {MF2_2 8 8 2} {DP5b 8 8 1}}]

@@ -234,20 +234,19 @@ N 3300 -200 3800 -200 {lab=gn}
 N 3800 -200 3800 320 {lab=gn}
 N 3800 320 3860 320 {lab=gn}
 C {lab_pin.sym} 3800 -200 0 1 {name=l_gn lab=gn}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3880 -760 0 0 {name=MOP L=0.6 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3880 -760 0 0 {name=MOP L=0.5 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3900 -760 0 1 {name=l_MOP_k lab=VDDA}
-T {MOP: 12 x W/L 4/0.6, as drawn: 3.1 mA source at Vsg 2.5 V and Vsd 2.25 V (ss_cold, scratch DC run),
-against the 1.1 mA the first column section draws (R1). L 0.6, not 0.5: at 0.5 the 4 um fingers'
-DIBL made the rest current follow the output level (24 uA at 1.1 V, 19 uA at 2.5 V, note 22)} 3980 -770 0 0 0.2 0.2 {}
+T {MOP: W/L 48/0.5: 4.0 mA source at Vsg 2.5 V and Vsd 2.25 V (ss_cold, scratch DC run),
+against the 1.1 mA the first column section draws (R1)} 3980 -770 0 0 0.2 0.2 {}
 N 3900 -1100 3900 -790 {lab=VDDA}
 N 3900 -730 3900 -480 {lab=OUT}
 N 3900 -480 3900 -100 {lab=OUT}
 N 3900 -100 3900 200 {lab=OUT}
 N 3900 200 3900 290 {lab=OUT}
 N 3900 -100 4300 -100 {lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3880 320 0 0 {name=MON L=0.6 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3880 320 0 0 {name=MON L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3900 320 0 1 {name=l_MON_k lab=VSS}
-T {MON: 4 x W/L 4/0.6, as drawn: 3.1 mA sink at Vgs 2.5 V and Vds 2.25 V (ss_cold, scratch DC run); L as MOP} 3980 310 0 0 0.2 0.2 {}
+T {MON: W/L 16/0.5: 3.5 mA sink at Vgs 2.5 V and Vds 2.25 V (ss_cold, scratch DC run)} 3980 310 0 0 0.2 0.2 {}
 N 3900 350 3900 900 {lab=VSS}
 T {Miller compensation (kit MIM); the drawn core (layout/buffer.tcl) brings its own wiring} 3000 940 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -560 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -291,17 +290,17 @@ T {MDN1: replica of MABN, p-well on its source as MABN's} 4920 -510 0 0 0.2 0.2 
 N 4820 -470 4820 -360 {lab=dn1}
 N 4820 -360 4820 -330 {lab=dn1}
 C {lab_pin.sym} 4820 -360 0 1 {name=l_dn1 lab=dn1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -300 0 0 {name=MDN2 L=0.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -300 0 0 {name=MDN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4820 -300 0 1 {name=l_MDN2_k lab=VSS}
 N 4780 -300 4780 -400 {lab=dn1}
 N 4780 -400 4820 -400 {lab=dn1}
-T {MDN2: replica of MON at an eighth of its width, at its L:
-MON rests near 8 x 2 uA (16 uA, flat over the output level), its gm keeps the output
+T {MDN2: replica of MON at an eighth of its width:
+MON rests near 8 x 2 uA, its gm keeps the output
 pole above the unity-gain frequency} 4920 -310 0 0 0.2 0.2 {}
 N 4820 -270 4820 900 {lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -1000 0 0 {name=MDP2 L=0.6 W=3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -1000 0 0 {name=MDP2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 5420 -1000 0 1 {name=l_MDP2_k lab=VDDA}
-T {MDP2: replica of MOP at an eighth of its width, at its L (2 x 3/0.6, as drawn)} 5520 -1010 0 0 0.2 0.2 {}
+T {MDP2: replica of MOP at an eighth of its width} 5520 -1010 0 0 0.2 0.2 {}
 N 5420 -1100 5420 -1030 {lab=VDDA}
 N 5420 -970 5420 -900 {lab=dp1}
 N 5420 -900 5420 -830 {lab=dp1}
@@ -422,7 +421,7 @@ T {MSP1B: boost, two units: +4 uA (x3)} 8020 -710 0 0 0.2 0.2 {}
 N 7920 -670 7920 -600 {lab=vb_abn}
 C {lab_pin.sym} 7920 -600 0 1 {name=l_vbabn_b lab=vb_abn}
 T {auxiliary pair: joins OUT through SOPA and SONA in boost; their gates BSTH, BSTBH turn off slowly (charge onto OUT spread)} 8450 -1240 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8500 -900 0 0 {name=MOPA L=0.6 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8500 -900 0 0 {name=MOPA L=0.5 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 8480 -900 0 0 {name=l_MOPA_g lab=gp}
 C {lab_pin.sym} 8520 -900 0 1 {name=l_MOPA_k lab=VDDA}
 T {MOPA: auxiliary source, a copy of MOP; joins only in boost} 8620 -910 0 0 0.2 0.2 {}
@@ -444,7 +443,7 @@ T {SONA: its switch} 8620 190 0 0 0.2 0.2 {}
 N 8520 230 8520 300 {lab=xb}
 N 8520 300 8520 370 {lab=xb}
 C {lab_pin.sym} 8520 300 0 1 {name=l_xb lab=xb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8500 400 0 0 {name=MONA L=0.6 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8500 400 0 0 {name=MONA L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 8480 400 0 0 {name=l_MONA_g lab=gn}
 C {lab_pin.sym} 8520 400 0 1 {name=l_MONA_k lab=VSS}
 T {MONA: auxiliary sink, a copy of MON} 8620 390 0 0 0.2 0.2 {}
