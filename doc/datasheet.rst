@@ -228,8 +228,8 @@ model_agreement, rising / falling (%)                 5.68 / 2.49             0.
 Sign-off status
 ===============
 
-The named run is CI's own: ``bash .ci/run`` on a clean clone of commit 4dd8f5f with an empty HOME, on
-2026-12-23, which runs ``signoff run`` (signoff 1.6c) on signoff/buffer.toml and signoff/channel.toml, the
+The named run is CI's own: ``bash .ci/run`` on a clean clone of commit ba768e4 with an empty HOME, on
+2026-12-24, which runs ``signoff run`` (signoff 1.6c) on signoff/buffer.toml and signoff/channel.toml, the
 project's tests and ``make plots``. signoff/buffer.toml is SIGNOFF PASS; signoff/channel.toml is SIGNOFF OPEN:
 everything that failed is on signoff/pending. Only SIGNOFF PASS is signed off, so this channel is not signed
 off. Rows not met in that run:
@@ -242,10 +242,14 @@ off. Rows not met in that run:
   about 405 ns after BOOST falls, takes the column 10.0 mV off at the band's edge (notes/18 item 7).
 - model_steps: 11 to 13 of the 17 steps within 10 % at each corner; the misses are the full rising step at
   tt and small and partial steps near the low rail and at mid-scale (worst 106 % at ff_hot, 0 to 64 codes).
+- idd_fast: at tt the idd bench's worst tap code, 52 (1.19 V), draws 93.6 uA over the 20.8 us line and code 64
+  92.5 uA, against 90 uA; the row is missed from about code 44 to 94 (`Supply current over a line`_). The drawn
+  output stage rests at up to 23.5 uA at low output levels where its schematic rests at 16 uA; three attempts
+  at a mend are recorded and were left out, each having moved model_steps (notes/22).
 - trim_reach: with mismatch, 28 / 31 / 40 of 180 trimmed IOUT values per corner outside 0.94..1.06 uA
   (tt / ss_cold / ff_hot): IOUT and IMON part by 3.6-3.7 % sigma (notes/20).
 - boost_release: a settled column moves 6.2 to 13.2 mV as BOOST falls, against 5 mV (notes/19).
-- Stretch rows (gate nothing): settle_fast_stretch 0.978 us against 0.8, idd_fast_stretch 88.7 uA against
+- Stretch rows (gate nothing): settle_fast_stretch 0.978 us against 0.8, idd_fast_stretch 93.6 uA against
   60, line_mean_err 30.5 mV against 10 (ss_cold); the design figure iref_track 3.71 % sigma against 1 %.
 
 What the figures are simulated on: in every channel bench the buffer is its drawn core, extracted by

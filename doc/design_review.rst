@@ -2,8 +2,8 @@ Design review findings and their state
 ======================================
 
 One table for every finding of the channel's reviews: R1-R12 (the plan, read before any circuit), S1-S3
-(the second reading of the plan), D1-D11 (the review of the first whole channel) and D12-D22 (the review
-of the drawn core, the model and the datasheet). Severity: *binding*,
+(the second reading of the plan), D1-D11 (the review of the first whole channel), D12-D22 (the review
+of the drawn core, the model and the datasheet) and D23 (found after it). Severity: *binding*,
 a binding row of the specification would fail; *major*, a row or budget of the plan would fail or a
 figure could not be trusted; *minor*, form or cost. Each names the row, bench or run that covers it. The
 figures are in README.md's results table (the whole run named there); the status column is from that run,
@@ -241,3 +241,9 @@ but for D12-D22, whose statuses name their own runs; *open* is not done yet.
      - each fault aimed at the shortest bench that catches it; CI within 30 min on 8 cores, measured on a clean clone and stated in the README
      - .ci/run; README.md; signoff/channel.toml's faults (the boost bench, the sequencer's timing test); notes/21
      - built, missed: the boost fault reruns the loop and slew block runs only (bench boost), the sequencer fault its timing test, the faults 348-472 s; CI 2378 s (39.6 min) at 4dd8f5f on a quiet machine (2698 s at 836498e), the spec check alone some 240 core-minutes (notes/21); pending (ci_time)
+   * - D23
+     - binding
+     - idd at codes 44-94: 93.6 uA worst (code 52)
+     - idd bench at the sweep's worst code and 64; output-stage mend
+     - idd_fast; notes/22
+     - open: three mends moved model_steps (CI run at ba768e4)

@@ -48,7 +48,7 @@ by layout/picture.py with KLayout's Python: `$PYTHON_EXE layout/picture.py build
 
 ## Results
 
-Figures from CI's own run: `bash .ci/run` on a clean clone of commit 4dd8f5f with an empty HOME, 2026-12-23, which
+Figures from CI's own run: `bash .ci/run` on a clean clone of commit ba768e4 with an empty HOME, 2026-12-24, which
 ran `signoff run signoff/buffer.toml` and `signoff run signoff/channel.toml` (signoff 1.6c), the project's tests
 and `make plots`, and passed. The table is signoff's spec/table.md of those two runs, unchanged, the buffer's row
 last. In these runs the buffer is simulated from its extracted layout (build/layout/buffer.gds, Magic's
@@ -57,13 +57,16 @@ a figure "on the schematic" whenever any cell of its bench is a schematic, so th
 their buffer is the drawn, extracted core; the model's rows compare the model with that netlist, and the
 sequencer's rows are RTL simulations and the routed flow. signoff/buffer.toml: SIGNOFF PASS. signoff/channel.toml:
 SIGNOFF OPEN, all that failed stands in signoff/pending with its attempts (ref_startup, model_agreement at tt,
-trim_reach, boost_release, model_steps); its three planted faults were caught; the stretch rows gate nothing.
+idd_fast, trim_reach, boost_release, model_steps); its three planted faults were caught; the stretch rows gate
+nothing. idd_fast runs the idd bench at tap codes 52 (the worst of a sweep over the whole range, `make idd-sweep`)
+and 64: 93.6 and 92.5 uA against 90 (notes/22: the drawn output stage's rest current rises at low output levels;
+three attempts at a mend moved model_steps and were left out).
 The datasheet (doc/datasheet.rst) gives min, typ and max of the same run, and its plots are made from it. The
 crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst, both from
 earlier commits that they name.
 
-CI time: that run took 2378 s (39.6 min) on this machine's 8 cores with nothing else running: buffer.toml about
-2.5 min, channel.toml's spec check 1754 s and its faults 348 s, the tests 177 s. That is over the 30 minutes
+CI time: that run took 2160 s (36.0 min) on this machine's 8 cores with nothing else running: buffer.toml about
+2.5 min, channel.toml's spec check 1518 s and its faults 368 s, the tests 172 s. That is over the 30 minutes
 aimed at; notes/21 gives the split and what is left (signoff/pending, ci_time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -75,8 +78,8 @@ aimed at; notes/21 gives the split and what is left (signoff/pending, ci_time).
 | Phase margin, both modes, boost on and off, column load and all switches open, output at 0.3 V, mid-supply and VDDA-0.3 V | at least 55 | 58.435 | deg | ff_hot boost=1 cmpos=0.5 column=1 eco=0 | 58.435 | 88.557 | met on the schematic |
 | Reference current trimmed at 27 C, over -40 to 85 C: target 1.00 uA within 6% | at least 0.94, at most 1.06 | 1.0341 | uA | ff_hot | 0.97661 | 1.0341 | met on the schematic |
 | Wake-up from the power-down pin to mid-scale within 10 mV on a loaded column | at most 3 | 2.4358 | us | ss_cold eco=1 | 1.437 | 2.4358 | met on the schematic |
-| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 88.687 | uA | tt | 88.687 | 88.687 | met on the schematic |
-| Average VDDA current in fast mode, stretch goal | at most 60 | 88.687 | uA | tt | 88.687 | 88.687 | missed on the schematic (stretch) |
+| Average VDDA current in fast mode over a line held at a constant code | at most 90 | 93.594 | uA | tt | 92.486 | 93.594 | missed on the schematic |
+| Average VDDA current in fast mode, stretch goal | at most 60 | 93.594 | uA | tt | 92.486 | 93.594 | missed on the schematic (stretch) |
 | Real-number model against extracted transistors: fast-mode settling time, rising and falling | at most 10 | 20.288 | % | tt | 0.30513 | 20.288 | missed on the schematic |
 | Whole channel, fast mode: each of 12 columns within 10 mV of its target at the demultiplexer output as its select opens | at most 10 | 1.8434 | mV | tt | 0.093121 | 1.8434 | met on the schematic |
 | Whole channel, fast mode, wake and three slots: each driven column within 10 mV of its target as its select opens | at most 10 | 1.8434 | mV | tt | 0.20554 | 1.8434 | met on the schematic |
@@ -113,6 +116,7 @@ with ORFS under `$FLOW_HOME`, python3, the SKY130 kit under `$PDK_ROOT`, and `si
     make test                    # what CI runs: signoff run on each configuration, the own tests, the pending list
     make crossings               # outside CI: the crossings and power-up runs, recorded in doc/crossings.rst
     make model-line              # outside CI: every code through the model at each corner, recorded in doc/model_line.rst
+    make idd-sweep               # outside CI: the idd bench at tt at each tap code of IDD_CODES (its worst code goes into benches/idd.py)
     make compare                 # outside CI: the plain buffer (BOOST held low), for the datasheet's comparison
     make plots RUN=COMMIT        # the datasheet's plots (doc/img) from the whole run in build/signoff
     make flow                    # the sequencer through ORFS sky130hd (also the seq_flow bench)

@@ -55,3 +55,5 @@ runs (fewer separate transistors in the flattened channel, the trim's search in 
 fewer of them; the row counts and corners are the specification's and the project's rows', and are kept.
 Run at 4dd8f5f on a quiet machine (the README's, green): 2378 s (39.6 min): the spec check 1754 s, the faults
 348 s, the tests 177 s.
+Run at ba768e4 on a quiet machine (the README's, green): 2160 s (36.0 min): the spec check 1518 s (the idd bench now
+runs two tap codes one after the other), the faults 368 s, the tests 172 s.
