@@ -4,8 +4,8 @@ metslew: 5 V output channel of a mobile LCD source driver (SKY130)
 
 Reference manual of the IP. Every figure in it names the run that made it; the parameter table and the
 plots are generated from one whole run (`Parameter table`_), and the sections on the column's charge, the
-supply current over a line and the comparison with the source paper are filled by ``python3 doc/tables.py
-fill`` from the run each of them names (doc/\*.rst.in, the templates; a figure the run does not hold fails
+supply current over a line, the comparison with the source paper and the model's parameters are filled by
+``python3 doc/tables.py fill`` from the run each of them names (doc/\*.rst.in, the templates; a figure the run does not hold fails
 the fill).
 
 What it is
@@ -125,8 +125,12 @@ boost                       clocks 0..11, 0.48 us    clocks 0..23, 0.96 us    0.
 sel[k]                      clocks 0..28             clocks 0..58             opens one clock before the next slot
 every select open           clock 29                 clock 59                 break before make: 40 ns
 pd rises                    edge 441                 edge 801                 blanking until the next line_start
-line length                 441 clocks, 17.64 us     801 clocks, 32.04 us     edge 0 to pd high
+activity                    441 clocks, 17.64 us     801 clocks, 32.04 us     edge 0 to pd high
 ==========================  =======================  =======================  ======================================
+
+The line period, and with it the blanking in power-down after pd rises, is set by the panel through
+line_start: the benches use 520 clocks (20.8 us) fast and 1040 (41.6 us) economy, a WXGA panel at 60 Hz.
+The supply current over a line depends on it (`Supply current over a line`_).
 
 ::
 
@@ -196,30 +200,7 @@ The plots are made by ``make plots RUN=COMMIT`` (doc/plots.py, matplotlib) from 
 Model parameters
 ================
 
-The model bench's block runs at each corner, printed by the same run as the parameter table (model bench,
-``benches/model.py``; every select open unless said; fast mode unless said; simulated on the extracted
-buffer among the other cells' schematics). These are the figures the model's equations take
-(`The channel's real-number model`_).
-
-====================================================  ======================  ======================  ======================
-Parameter (model bench figure)                        tt                      ss_cold                 ff_hot
-====================================================  ======================  ======================  ======================
-internal slew, normal, rise / fall (V/us)             3.94 / 3.99             3.08 / 3.11             4.73 / 4.87
-internal slew, boosted, rise / fall (V/us)            8.97 / 10.3             7.23 / 8.08             10.7 / 12.6
-internal slew, economy, boosted, rise / fall (V/us)   4.92 / 5.57             4.01 / 4.34             5.85 / 6.86
-boost ratio, fast / economy (row model_boost_ratio)   2.28 / 2.39             2.35 / 2.50             2.27 / 2.30
-follower -3 dB at 0.3 V / mid / VDDA-0.3 V (MHz)      2.77 / 7.86 / 4.03      2.63 / 7.33 / 4.04      3.13 / 10.7 / 5.74
-slew latency after a boosted step, rise / fall (ns)   19 / 25                 25 / 28                 19 / 21
-boost decay after BOOST falls, fast / economy (ns)    51 / 82                 49 / 78                 57 / 85
-output inductance at 0.3 V / mid / VDDA-0.3 V (uH)    17.0 / 7.2 / 13.4       15.1 / 5.5 / 10.3       11.4 / 25.7 / 52.2
-gate Ron, largest over 0.3 .. VDDA-0.3 V (kOhm)       0.335                   0.333                   0.309
-output current limit, source / sink (mA)              21.5 / 15.9             19.5 / 15.0             24.1 / 16.8
-systematic offset at 0.3 V / mid / VDDA-0.3 V (mV)    -0.15 / -0.03 / -0.04   -0.07 / -0.01 / -0.01   -0.22 / -0.21 / -0.51
-wake delay, fast / economy (us)                       0.42 / 0.57             0.40 / 0.57             0.42 / 0.58
-settle, rising, transistors / model (us)              0.637 / 0.673           0.838 / 0.831           0.576 / 0.531
-settle, falling, transistors / model (us)             0.711 / 0.693           0.882 / 0.833           0.595 / 0.663
-model_agreement, rising / falling (%)                 5.68 / 2.49             0.83 / 5.47             7.74 / 11.43
-====================================================  ======================  ======================  ======================
+.. include:: model_params.rst
 
 .. include:: model.rst
 

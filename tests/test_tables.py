@@ -78,7 +78,8 @@ FILL_CORNERS = os.path.join(CASES, "fill_corners.toml")
 
 
 def fields(folders=(FILL_RUN,)):
-    values, reasons = tb.fields(tb.Run(list(folders)), tb.read_corners(FILL_CORNERS), "the run at abc1234")
+    values, reasons = tb.fields(tb.Run(list(folders)), tb.read_corners(FILL_CORNERS), "the run at abc1234",
+                                tb.read_rows(FILL_CORNERS))
     return values, reasons
 
 
@@ -285,3 +286,77 @@ def test_fill_nan_or_missing_row_fails(tmp_path):
                                   if not ln.startswith("line_mean_err,ff_hot")) + "\n")
     v, _ = fields([run2])
     assert "HELD_TABLE" not in v                      # the row's figures at ff_hot are not in values.csv
+
+
+def test_shortest_line_known():
+    # 100 uA over 17.64 us of activity, 5 uA in blanking, limit 90: blanking 17.64 * 10 / 85 = 2.075 us
+    assert tb.shortest_line(100.0, 5.0, 17.64, 90.0) == pytest.approx(17.64 + 17.64 * 10 / 85)
+    # its average at that line is the limit itself
+    t = tb.shortest_line(100.0, 5.0, 17.64, 90.0)
+    assert (100.0 * 17.64 + 5.0 * (t - 17.64)) / t == pytest.approx(90.0)
+    # activity within the limit: back to back holds; blanking at or over the limit never helps
+    assert tb.shortest_line(85.0, 5.0, 17.64, 90.0) == 17.64
+    assert tb.shortest_line(100.0, 95.0, 17.64, 90.0) is None
+    with pytest.raises(tb.TableError):
+        tb.shortest_line(100.0, 5.0, 0.0, 90.0)
+
+
+def test_fill_shortest_line_of_the_worst_code():
+    # fill_run: the worst code draws 100 uA active, 5 uA blank over 17.64 us: 19.72 us, 2.08 us of blanking
+    v, _ = fields()
+    assert (v["MIN_LINE_US_TT"], v["MIN_BLANK_US_TT"], v["IDD_LIMIT"]) == ("19.72", "2.08", "90")
+
+
+def test_fill_shortest_line_needs_the_row(tmp_path):
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n[[corner]]\nname = "ff_hot"\n')
+    v, reasons = tb.fields(tb.Run([FILL_RUN]), tb.read_corners(str(cfg)), "x", tb.read_rows(str(cfg)))
+    assert "MIN_LINE_US_TT" not in v and any("idd_fast" in r for r in reasons)
+
+
+def model_cells(v):
+    rows = {}
+    for ln in v["MODEL_TABLE"].splitlines():
+        parts = re.split(r"\s{2,}", ln.strip())
+        if len(parts) == 4 and not ln.startswith("="):
+            rows[parts[0]] = parts[1:]
+    return rows
+
+
+def test_fill_model_table_known_cells():
+    # each case figure is (corner + 1) * 100 + its place in the log: every cell from its own corner and name
+    rows = model_cells(fields()[0])
+    assert rows["internal slew, normal, rise / fall (V/us)"] == ["100 / 101", "200 / 201", "300 / 301"]
+    assert rows["boost ratio, fast / economy (row model_boost_ratio)"] == ["108 / 109", "208 / 209", "308 / 309"]
+    assert rows["model_agreement, rising / falling (%)"] == ["134 / 135", "234 / 235", "334 / 335"]
+    assert rows["settle, falling, transistors / model (us)"] == ["138 / 139", "238 / 239", "338 / 339"]
+
+
+def test_fill_model_table_missing_or_disagreeing_fails(tmp_path):
+    run = copy_run(tmp_path / "a")
+    log = run / "spec" / "model" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("ron_max_kohm = 220.25\n", ""))
+    v, reasons = fields([run])
+    assert "MODEL_TABLE" not in v and any("ron_max_kohm" in r for r in reasons)
+    run = copy_run(tmp_path / "b")
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("settle_err_pct = 135.25", "settle_err_pct = 13.25"))
+    v, _ = fields([run])
+    assert "MODEL_TABLE" not in v                   # the log is not of the run that values.csv records
+    run = copy_run(tmp_path / "c")
+    log = run / "spec" / "model" / "ff_hot" / "command.log"
+    log.write_text(log.read_text().replace("vos_mid_mv = 324.25", "vos_mid_mv = 3x4"))
+    v, _ = fields([run])
+    assert "MODEL_TABLE" not in v
+
+
+def test_table_notes_name_the_line(tmp_path):
+    # a configuration with idd_fast: the note gives the bench's line and the shortest line of the worst code
+    text = tb.rst([], "the run at abc1234", tb.notes([(FILL_CORNERS, FILL_RUN)]))
+    assert "line of 20.80 us, 17.64 us of activity and 3.16 us of blanking" in text
+    assert "at tap code 112" in text and "lines of 19.72 us or longer (2.08 us of blanking or more)" in text
+    assert tb.notes([(CONFIG, RUN)]) == []          # no idd_fast row: no note
+    empty = tmp_path / "run"
+    (empty / "spec").mkdir(parents=True)
+    with pytest.raises(tb.TableError):
+        tb.notes([(FILL_CORNERS, str(empty))])      # the row but no idd run: fails

@@ -1,4 +1,4 @@
-# the corners for tests/test_tables.py's fill (names only; not a signoff configuration)
+# the corners and the one row limit for tests/test_tables.py's fill (not a signoff configuration)
 [[corner]]
 name = "tt"
 
@@ -7,3 +7,8 @@ name = "ss_cold"
 
 [[corner]]
 name = "ff_hot"
+
+[[spec]]
+name = "idd_fast"
+figure = "idd.avg_ua"
+max = 90

@@ -60,7 +60,10 @@ SIGNOFF OPEN, all that failed stands in signoff/pending with its attempts (ref_s
 idd_fast, trim_reach, boost_release, model_steps); its three planted faults were caught; the stretch rows gate
 nothing. idd_fast runs the idd bench at tap codes 52 (the worst of a sweep over the whole range, `make idd-sweep`)
 and 64: 93.6 and 92.5 uA against 90 (notes/22: the drawn output stage's rest current rises at low output levels;
-three attempts at a mend moved model_steps and were left out).
+three attempts at a mend moved model_steps and were left out). The figure is over the idd bench's line of 20.8 us
+(17.64 us of activity from line_start's clock to PD's rise, 3.16 us of blanking in power-down), a WXGA panel at
+60 Hz; the panel sets the line period. At code 52 the row's 90 uA holds for lines of 21.68 us or longer (4.04 us
+of blanking or more), from that run's activity and blanking currents, 109.5 and 4.93 uA (doc/line_current.rst).
 The datasheet (doc/datasheet.rst) gives min, typ and max of the same run, and its plots are made from it. The
 crossings and power-up runs are recorded in doc/crossings.rst, the model line in doc/model_line.rst, both from
 earlier commits that they name.
